@@ -1,0 +1,34 @@
+* Fentherm start-up: both generator currents after a 10 us supply ramp and enable
+
+.include ../netlist/ref_gen.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param vref = 0.3
+
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 2
+vreference reference 0 {vref}
+rreference reference vref_in 10k
+ven en_drive 0 pwl(0 0 12u 0 12.001u {vdd})
+ren en_drive en 2k
+
+* the analog core as in fentherm_analog, with a probe in each generator output
+xptat vdd 0 en bp bpc iptat ptat_core
+xref vdd 0 en vref_in bp bpc iref ref_gen
+vprobe_ptat iptat iptat_bias 0
+vprobe_ref iref iref_bias 0
+xbias_ptat vdd 0 en iptat_bias bpp bnp ring_bias
+xring_ptat vdd 0 en bpp bnp clk_ptat ring5
+xbias_ref vdd 0 en iref_bias bpr bnr ring_bias
+xring_ref vdd 0 en bpr bnr clk_ref ring5
+xbuf_ref clk_ref_buf clk_ref vdd 0 sg13g2_buf_1
+xbuf_ptat clk_ptat_buf clk_ptat vdd 0 sg13g2_buf_1
+
+.control
+save i(vprobe_ptat) i(vprobe_ref)
+tran 5n 150u
+set wr_singlescale
+wrdata currents.txt i(vprobe_ptat) i(vprobe_ref)
+.endc
+
+.end

@@ -1,0 +1,34 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -60 -60 60 {}
+L 4 60 -60 60 60 {}
+L 4 -80 -40 -60 -40 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 20 -60 20 {}
+L 4 -80 40 -60 40 {}
+L 4 60 0 80 0 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=inp dir=in}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=inn dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
+B 5 -82.5 17.5 -77.5 22.5 {name=bp dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=bpc dir=in}
+T {@symname} -40 -10 0 0 0.25 0.25 {}
+T {@name} 65 -60 0 0 0.2 0.2 {}
+T {inp} -55 -47 0 0 0.15 0.15 {}
+T {inn} -55 -27 0 0 0.15 0.15 {}
+T {bp} -55 13 0 0 0.15 0.15 {}
+T {bpc} -55 33 0 0 0.15 0.15 {}
+T {out} 30 -7 0 0 0.15 0.15 {}

@@ -1,0 +1,29 @@
+# Design values of the generator currents, from the equations and the kit's rppd
+
+namespace eval ::design {
+    variable units_ptat 5
+    variable units_reference 21
+    variable ln_k [expr {log(16.0)}]
+}
+
+# One rppd unit (w 0.5 um, l 68 um) at a temperature, for a passive corner
+proc ::design::unit_resistance {temperature corner} {
+    set sheet [dict get {typ 260.0 wcs 286.0 bcs 234.0} $corner]
+    set delta [expr {$temperature - 27.0}]
+    set body [expr {$sheet * 68.0 / 0.506 * (1 + 170e-6 * $delta + 0.4e-6 * $delta * $delta)}]
+    set heads [expr {70.0 * (1 - 950e-6 * $delta)}]
+    return [expr {$body + $heads}]
+}
+
+# Output of the PTAT core, twice the R_P branch current
+proc ::design::ptat_current {temperature corner} {
+    variable units_ptat
+    variable ln_k
+    set thermal_voltage [expr {1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
+    return [expr {2 * $thermal_voltage * $ln_k / ($units_ptat * [unit_resistance $temperature $corner])}]
+}
+
+proc ::design::reference_current {temperature corner vref} {
+    variable units_reference
+    return [expr {$vref / ($units_reference * [unit_resistance $temperature $corner])}]
+}

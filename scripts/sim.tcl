@@ -1,0 +1,110 @@
+# ngspice runs for the command benches: the analog core at a chosen temperature and supply
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval ::sim {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc ::sim::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "sim: $name is not set; run this through signoff"
+    }
+    return $::env($name)
+}
+
+proc ::sim::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Header with its temperature and supply replaced
+proc ::sim::header {temperature vdd} {
+    set text [read_file [environment SIGNOFF_HEADER]]
+    if {![regsub -line {^\.temp .*$} $text ".temp $temperature" text]} {
+        error "sim: the header has no .temp line"
+    }
+    if {![regsub -line {^\.param vdd=.*$} $text ".param vdd=$vdd" text]} {
+        error "sim: the header has no vdd parameter"
+    }
+    return $text
+}
+
+# Run one deck in the bench folder; an ngspice error or a missing output fails
+proc ::sim::run {name text} {
+    variable root
+    set folder [environment SIGNOFF_DIR]
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    set log [file join $folder $name.log]
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        error "sim: ngspice failed on $name, see $log"
+    }
+    set output [read_file $log]
+    foreach pattern {{(?i)^error} {(?i)timestep too small} {(?i)no such vector}} {
+        if {[regexp -line $pattern $output line]} {
+            error "sim: $name: $line (see $log)"
+        }
+    }
+    return $output
+}
+
+# The analog core with its ring outputs loaded by standard cells
+proc ::sim::core_deck {temperature vdd control {extra ""}} {
+    variable root
+    set netlist [environment SIGNOFF_NETLIST]
+    set stdcells [file join [environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    return [join [list \
+        "* Fentherm analog core at $temperature C and $vdd V" \
+        [header $temperature $vdd] \
+        ".include $netlist" \
+        ".include $stdcells" \
+        ".include [file join $root netlist ref_gen.spice]" \
+        ".include [file join $root netlist fentherm_analog.spice]" \
+        "vsupply supply 0 $vdd" \
+        "rsupply supply vdd 2" \
+        "vreference reference 0 {vref}" \
+        "rreference reference vref_in 10k" \
+        "ven en_drive 0 pwl(0 0 1u 0 1.001u $vdd)" \
+        "ren en_drive en 2k" \
+        "xdut vdd 0 vref_in en clk_ref clk_ptat fentherm_analog" \
+        "xbuf_ref clk_ref_buf clk_ref vdd 0 sg13g2_buf_1" \
+        "xbuf_ptat clk_ptat_buf clk_ptat vdd 0 sg13g2_buf_1" \
+        $extra \
+        ".control" \
+        {*}$control \
+        ".endc" \
+        ".end"] \n]
+}
+
+# Frequency ratio of the settled rings
+# The ratio is taken over the last `cycles` reference periods of the run.
+proc ::sim::ratio {name temperature vdd {stop 80u} {cycles 32} {extra ""}} {
+    set table_file [file join [environment SIGNOFF_DIR] clocks_$name.txt]
+    set control [list "save clk_ref clk_ptat" "tran 2n $stop" "set wr_singlescale" "wrdata $table_file clk_ref clk_ptat"]
+    run $name [core_deck $temperature $vdd $control $extra]
+    set table [measure::read_table $table_file 3]
+    lassign $table times reference ptat
+    set level [expr {$vdd / 2.0}]
+    set reference_edges [measure::rising_edges $times $reference $level]
+    set ptat_edges [measure::rising_edges $times $ptat $level]
+    set end [lindex $reference_edges end]
+    set ratio [measure::ratio_over $reference_edges $ptat_edges $cycles $end]
+    set start [lindex $reference_edges end-$cycles]
+    set reference_frequency [measure::frequency $reference_edges $start $end]
+    return [list $ratio $reference_frequency]
+}
+
+# Operating point values that a list of control lines echoes as "name = value"
+proc ::sim::op_values {name temperature vdd control} {
+    set output [run $name [core_deck $temperature $vdd [list "op" {*}$control]]]
+    set values {}
+    foreach {line key value} [regexp -all -line -inline {^(\w+) = (\S+)$} $output] {
+        dict set values $key $value
+    }
+    return $values
+}

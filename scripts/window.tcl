@@ -1,0 +1,47 @@
+# Output window of the reference OTA: its output devices against 8 UT at four extremes
+#
+# The bench keeps the corner's process and passives and moves temperature and supply
+# to -40 and 125 C, 1.08 and 1.32 V. The margin is the smaller of the output NMOS's
+# Vds and the output PMOS's Vsd, in units of 8 UT.
+
+source [file join [file dirname [info script]] sim.tcl]
+
+set probes {
+    "let out_low = v(xref.g)"
+    "let out_high = v(xref.xamp.cs) - v(xref.g)"
+    "echo out_low = $&out_low"
+    "echo out_high = $&out_high"
+    "echo vr = $&v(xref.vr)"
+}
+set extra {
+    "xptat vdd 0 en bp bpc iptat ptat_core"
+    "xref vdd 0 en vref_in bp bpc iref ref_gen"
+    "xbias_ptat vdd 0 en iptat bpp bnp ring_bias"
+    "xbias_ref vdd 0 en iref bpr bnr ring_bias"
+}
+
+set margins {}
+foreach temperature {-40 125} {
+    foreach vdd {1.08 1.32} {
+        set name [string map {- m . v} "window_t${temperature}_$vdd"]
+        set text [sim::header $temperature $vdd]
+        set deck [join [list "* OTA output window at $temperature C and $vdd V" $text \
+            ".include [sim::environment SIGNOFF_NETLIST]" \
+            ".include [file join $sim::root netlist ref_gen.spice]" \
+            "vsupply vdd 0 $vdd" "ven en 0 $vdd" \
+            "vreference reference 0 {vref}" "rreference reference vref_in 10k" \
+            {*}$extra ".control" "op" {*}$probes ".endc" ".end"] \n]
+        set output [sim::run $name $deck]
+        foreach key {out_low out_high vr} {
+            if {![regexp -line "^$key = (\\S+)$" $output -> value($key)]} {
+                error "window: $name printed no $key"
+            }
+        }
+        set eight_ut [expr {8 * 1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
+        set margin [expr {min($value(out_low), $value(out_high)) / $eight_ut}]
+        lappend margins $margin
+        puts "${name}_margin = [format %.3f $margin]"
+        puts "${name}_vr = $value(vr)"
+    }
+}
+puts "margin_8ut = [format %.3f [tcl::mathfunc::min {*}$margins]]"
