@@ -9,10 +9,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists typ test unit corners pending
+.PHONY: all netlists schematics typ test unit corners pending
 all: netlists cosim
 
 netlists: $(NETLISTS)
+
+# Generated schematics
+# ptat_core, ring_bias and ring5 are written by their device tables in cells/*.tcl.
+# ota5t is drawn by hand.
+GENERATED := ptat_core ring_bias ring5
+schematics:
+	@for cell in $(GENERATED); do tclsh cells/$$cell.tcl || exit 1; done
 
 # Schematic netlists
 # xschem needs a HOME with an .xschem folder, or it may exit without a netlist.

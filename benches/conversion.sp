@@ -44,12 +44,14 @@ ren_a en_a en_a_in 2k
 + t_rise = 1n t_fall = 1n)
 .model controller d_cosim(simulation = "$ROOT/build/cosim/fentherm_cosim.so" delay = 100p)
 
-.options method=gear reltol=1e-4 noinit
+* The 1 ns step limit keeps the kit's models from stopping with a timestep too
+* small on the ring edges.
+.options noinit klu
 
 .control
 save clk_ref clk_ptat data_valid en_a count0 count1 count2 count3 count4 count5 count6
 + count7 count8 count9 count10 count11
-tran 2n 240u
+tran 10n 215u 0 1n
 
 * count, read half a microsecond after data_valid rises
 meas tran t_valid when v(data_valid) = 0.6 rise = 1

@@ -10,17 +10,22 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 2
 vreference reference 0 {vref}
 rreference reference vref_in 10k
-ven en_drive 0 pwl(0 0 1u 0 1.001u {vdd})
+ven en_drive 0 {vdd}
 ren en_drive en 2k
 
 xdut vdd 0 vref_in en clk_ref clk_ptat fentherm_analog
 xbuf_ref clk_ref_buf clk_ref vdd 0 sg13g2_buf_1
 xbuf_ptat clk_ptat_buf clk_ptat vdd 0 sg13g2_buf_1
 
-* Twenty reference periods after 50 us, when every current has settled
-.tran 2n 80u
-.meas tran first when v(clk_ref) = {vdd / 2} rise = 1 td = 50u
-.meas tran last when v(clk_ref) = {vdd / 2} rise = 21 td = 50u
-.meas tran freq_mhz param = '20 / (last - first) / 1e6'
+* The run starts from the settled operating point with en high, and the .ic kicks
+* each ring out of its balanced DC state. The 1 ns step limit keeps the kit's
+* models from stopping with a timestep too small on the ring edges.
+.ic v(xdut.xring_ref.x1)=0 v(xdut.xring_ptat.x1)=0
+
+* six reference periods after the first
+.tran 10n 8.5u 0 1n
+.meas tran first when v(clk_ref) = {vdd / 2} rise = 2
+.meas tran last when v(clk_ref) = {vdd / 2} rise = 8
+.meas tran freq_mhz param = '6 / (last - first) / 1e6'
 
 .end

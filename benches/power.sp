@@ -13,16 +13,26 @@ rsupply supply vdd 2
 vdigital vdd_digital 0 {vdd}
 vreference reference 0 {vref}
 rreference reference vref_in 10k
-ven en_drive 0 pwl(0 0 1u 0 1.001u {vdd})
+ven en_drive 0 {vdd}
 ren en_drive en 2k
 
 xdut vdd 0 vref_in en clk_ref clk_ptat fentherm_analog
 xbuf_ref clk_ref_buf clk_ref vdd_digital 0 sg13g2_buf_1
 xbuf_ptat clk_ptat_buf clk_ptat vdd_digital 0 sg13g2_buf_1
 
-* Average over 30 us, about 40 reference periods, once the currents have settled
-.tran 2n 80u
-.meas tran supply_current avg i(vsupply) from = 50u to = 80u
-.meas tran analog_uw param = '-supply_current * vdd * 1e6'
+* Start from the settled operating point, as in the fref bench
+.ic v(xdut.xring_ref.x1)=0 v(xdut.xring_ptat.x1)=0
+
+* average over six reference periods
+.control
+save clk_ref supply i(vsupply)
+tran 10n 8.5u 0 1n
+let half = v(supply)[0] / 2
+meas tran first when v(clk_ref) = $&half rise = 2
+meas tran last when v(clk_ref) = $&half rise = 8
+meas tran supply_current avg i(vsupply) from = $&first to = $&last
+let analog_uw = -supply_current * v(supply)[0] * 1e6
+echo analog_uw = $&analog_uw
+.endc
 
 .end

@@ -80,8 +80,8 @@ The plan was reviewed twice by reading it against the specification and the kit'
    * - DR14
      - A fixed sharpener delay d bends the ratio as r(1+delta)/(1+delta r), about -1.75 C at -40 C for delta of 5%.
      - high
-     - The claim that the delay is harmless was dropped. The sharpener is sized for a short delay, and its curvature has its own term in the trim budget.
-     - trim_error; doc/ring.md
+     - The claim that the delay is harmless was dropped, and the sharpener is sized for a lag under 1 ns. The ring current sweep shows the case holds with a different cause. The fixed delay of the first-cut ring is about 42 ns, delta 6 to 7%, and it comes from the source devices' channel and internal-node charge, not from the sharpener. Still open.
+     - own row ring_curvature (ring_sweep bench), trim_error; doc/ring.md
    * - DR15
      - The conversion bench compares the count with the ratio over the same window, so a window that opens before the rings settle goes unseen.
      - high

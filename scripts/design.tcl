@@ -3,7 +3,8 @@
 namespace eval ::design {
     variable units_ptat 5
     variable units_reference 21
-    variable ln_k [expr {log(16.0)}]
+    # V(R_P) is about 3.0 UT in the kit's models rather than ln 16 (doc/ptat_core.md)
+    variable ptat_voltage_ut 3.0
 }
 
 # One rppd unit (w 0.5 um, l 68 um) at a temperature, for a passive corner
@@ -18,9 +19,9 @@ proc ::design::unit_resistance {temperature corner} {
 # Output of the PTAT core, twice the R_P branch current
 proc ::design::ptat_current {temperature corner} {
     variable units_ptat
-    variable ln_k
+    variable ptat_voltage_ut
     set thermal_voltage [expr {1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
-    return [expr {2 * $thermal_voltage * $ln_k / ($units_ptat * [unit_resistance $temperature $corner])}]
+    return [expr {2 * $thermal_voltage * $ptat_voltage_ut / ($units_ptat * [unit_resistance $temperature $corner])}]
 }
 
 proc ::design::reference_current {temperature corner vref} {

@@ -54,6 +54,9 @@ proc ::sim::run {name text} {
 }
 
 # The analog core with its ring outputs loaded by standard cells
+# en is high from the start, so the operating point is the settled state of the
+# generators and the ring biases. The .ic lines kick one node of each ring during
+# that operating point, so both rings leave their balanced DC state at once.
 proc ::sim::core_deck {temperature vdd control {extra ""}} {
     variable root
     set netlist [environment SIGNOFF_NETLIST]
@@ -69,11 +72,12 @@ proc ::sim::core_deck {temperature vdd control {extra ""}} {
         "rsupply supply vdd 2" \
         "vreference reference 0 {vref}" \
         "rreference reference vref_in 10k" \
-        "ven en_drive 0 pwl(0 0 1u 0 1.001u $vdd)" \
+        "ven en_drive 0 $vdd" \
         "ren en_drive en 2k" \
         "xdut vdd 0 vref_in en clk_ref clk_ptat fentherm_analog" \
         "xbuf_ref clk_ref_buf clk_ref vdd 0 sg13g2_buf_1" \
         "xbuf_ptat clk_ptat_buf clk_ptat vdd 0 sg13g2_buf_1" \
+        ".ic v(xdut.xring_ref.x1)=0 v(xdut.xring_ptat.x1)=0" \
         $extra \
         ".control" \
         {*}$control \
@@ -81,17 +85,25 @@ proc ::sim::core_deck {temperature vdd control {extra ""}} {
         ".end"] \n]
 }
 
-# Frequency ratio of the settled rings
-# The ratio is taken over the last `cycles` reference periods of the run.
-proc ::sim::ratio {name temperature vdd {stop 80u} {cycles 32} {extra ""}} {
+# Frequency ratio of the rings, started from the settled operating point
+# The ratio is taken over the last `cycles` reference periods. The run is long
+# enough for a reference ring above about 1 MHz, and a slower ring fails the run
+# with too few edges rather than giving a ratio. The 1 ns step limit is needed
+# because the kit's models stop with a timestep too small on the rings' edges with
+# longer steps (doc/failures/ring-timestep.md).
+proc ::sim::ratio {name temperature vdd {cycles 6} {extra ""}} {
+    set stop [expr {($cycles + 1.5) * 1e-6}]
     set table_file [file join [environment SIGNOFF_DIR] clocks_$name.txt]
-    set control [list "save clk_ref clk_ptat" "tran 2n $stop" "set wr_singlescale" "wrdata $table_file clk_ref clk_ptat"]
+    set control [list "save clk_ref clk_ptat" "tran 10n $stop 0 1n" "set wr_singlescale" "wrdata $table_file clk_ref clk_ptat"]
     run $name [core_deck $temperature $vdd $control $extra]
     set table [measure::read_table $table_file 3]
     lassign $table times reference ptat
     set level [expr {$vdd / 2.0}]
     set reference_edges [measure::rising_edges $times $reference $level]
     set ptat_edges [measure::rising_edges $times $ptat $level]
+    if {[llength $reference_edges] < $cycles + 1} {
+        error "sim: $name: only [llength $reference_edges] reference edges in [expr {$stop * 1e6}] us"
+    }
     set end [lindex $reference_edges end]
     set ratio [measure::ratio_over $reference_edges $ptat_edges $cycles $end]
     set start [lindex $reference_edges end-$cycles]
@@ -100,8 +112,11 @@ proc ::sim::ratio {name temperature vdd {stop 80u} {cycles 32} {extra ""}} {
 }
 
 # Operating point values that a list of control lines echoes as "name = value"
+# A plain op stops at some temperatures, with both rings balanced at mid-rail. The
+# operating point of a short transient has the rings kicked by the .ic lines and
+# converges, so the probes read the first point of a 10 ns run.
 proc ::sim::op_values {name temperature vdd control} {
-    set output [run $name [core_deck $temperature $vdd [list "op" {*}$control]]]
+    set output [run $name [core_deck $temperature $vdd [list "tran 1n 10n 0 1n" {*}$control]]]
     set values {}
     foreach {line key value} [regexp -all -line -inline {^(\w+) = (\S+)$} $output] {
         dict set values $key $value

@@ -7,8 +7,8 @@ set temperatures {-40 -20 0 20 40 60 80 100 120 125}
 
 # PTAT probes: the R_P branch current at 27 C and M5's Vds at 125 C
 set probes {
-    "let ptat_current_ua = @n.xdut.xptat.xrp1.nr1[ibody] * 1e6"
-    "let m5_vds_v = v(xdut.xptat.d5) - v(xdut.xptat.s5)"
+    "let ptat_current_ua = abs(@n.xdut.xptat.xrp1.nr1[ibody]) * 1e6"
+    "let m5_vds_v = v(xdut.xptat.d5)[0] - v(xdut.xptat.s5)[0]"
     "echo ptat_current_ua = $&ptat_current_ua"
     "echo m5_vds_v = $&m5_vds_v"
 }

@@ -1,0 +1,90 @@
+# Fentherm
+
+Fentherm is a digital-output temperature sensor IP for IHP SG13G2. A subthreshold PTAT current generator of the Kimura type and a reference generator, which holds the 0.3 V bench reference across a resistor of the same rppd unit, each starve an identical five-stage ring oscillator. The PTAT ring runs at twice the PTAT current, so the frequency ratio is about 2 at 27 °C and proportional to absolute temperature, while the resistor's temperature coefficient and the slope factor cancel. A SystemVerilog controller counts PTAT ring cycles over 128 or 1024 reference cycles and raises data_valid. Firmware turns the count into degrees with a two-point trim at 0 and 100 °C. The supply is 1.08 to 1.32 V, the range is -40 to 125 °C, and every device is sg13_lv.
+
+```
+              bp,bpc (OTA tail, precharge)
+        ┌────────────┐──────────┐
+ en_a ─►│ ptat_core  │ iout 2×  │   ┌───────────┐ bp,bn ┌────────┐ clk_ptat
+        │ Kimura pair├──────────┼──►│ ring_bias ├──────►│ ring5  ├─────────┐
+        │ R_P units  │          │   └───────────┘       └────────┘         ▼
+        └────────────┘          ▼                                 ┌─────────────┐
+ vref 0.3 V ──────────►┌──────────────────────────┐               │fentherm_ctrl│─► count[11:0]
+                       │ ref_gen: ota5t, MN1 into │               │  (d_cosim)  │─► data_valid
+                       │ MP's diode, R_R, precharge               └─────────────┘
+                       └────────────┬─────────────┘ iout 1×              ▲    ▲  clk, rst_n,
+                                    │   ┌───────────┐ bp,bn ┌────────┐   │    │  en, win_sel
+                                    └──►│ ring_bias ├──────►│ ring5  ├───┘ clk_ref
+                                        └───────────┘       └────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vref | in | 0.3 V bench reference, high impedance |
+| clk | in | interface clock, 50 MHz at most |
+| rst_n | in | reset, asserted low |
+| en | in | a rise starts a conversion, low powers the analog core down |
+| win_sel | in | 0 for 128 and 1 for 1024 reference cycles, sampled when en rises |
+| count[11:0] | out | PTAT cycles in the window, held while data_valid is high, 4095 for a failed conversion |
+| data_valid | out | high from the end of a conversion until en falls |
+
+The analog core fentherm_analog has the ports vdd, vss, vref, en (the controller's en_a), clk_ref and clk_ptat. doc/controller.md describes the controller's sequence and registers.
+
+## Setting up
+
+The project needs the IHP SG13G2 kit under $PDK_ROOT and the tools below on PATH. Two commands build everything and run the tests:
+
+```
+make netlists cosim
+make test
+```
+
+`make test` is the test command. It runs the measurement scripts' tcltest cases, then `signoff run` on each configuration in signoff/, then prints the open items in signoff/pending. `make typ` runs the whole circuit at 27 °C with the 128-cycle window and prints the count and the frequency ratio. `make corners` runs `signoff run` on each configuration.
+
+## Tools
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list |
+| ngspice 45 with the kit's OSDI models | every bench |
+| xschem | netlists of the leaf cells |
+| Verilator | the controller as a d_cosim library for ngspice, and lint |
+| Icarus Verilog | the controller's self-checking bench and reset test |
+| Yosys with read_slang | synthesis check of the controller |
+| tclsh 8.6 with tcltest | measurement scripts and their tests |
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | leaf cells as xschem schematics and symbols: ptat_core, ota5t, ring_bias, ring5 |
+| netlist/ | hand-written SPICE above them: ref_gen, fentherm_analog |
+| benches/ | ngspice decks |
+| scripts/ | Tcl measurement and command benches |
+| rtl/, tb/ | controller, its d_cosim wrapper and its benches |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | tcltest cases, their inputs and the planted faults |
+| doc/ | block notes, the design review table and the notes on design failures |
+
+## Checks not done
+
+These checks are not done yet, or not done here. The open rows and parts are also in signoff/pending, which `make test` prints.
+
+| check | why |
+|---|---|
+| LU.b and the wide-metal spacing rules of the kit | The specification asks for an own script measuring these two rules. signoff's drc runs the kit's own deck, which holds exactly these rules, so the project writes no second copy of that check. No block is drawn yet, so neither has run. |
+| layout, DRC, LVS and the extracted rerun of ptat_core | ptat_core is not drawn yet. Every figure here comes from the schematic with estimated wire loads. |
+| real-number model, its agreement and its trimmed error | not built yet |
+| controller through the stock OpenROAD flow | not built yet |
+| datasheet | not built yet |
+| residual study of rsil, rppd and rhigh | only rppd has been run |
+| each block's shortest bench at the crossings of the ranges | not run yet |
+| noise | ngspice's devices are silent in transient, and no .noise estimate has been made yet |
+| ring kickback in the start-up run | The start-up bench holds the rings off, because running rings need a 1 ns step limit and 150 us of them would take most of an hour. Their bias inputs still load ring_bias. |

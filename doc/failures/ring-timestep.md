@@ -1,0 +1,15 @@
+# Timestep too small on the ring edges
+
+## What we saw
+
+The first whole-circuit runs stopped with "timestep too small, trouble with node vdd" after 2 to 12 us, as soon as both rings ran. The ring alone with its bias stopped the same way when the supply came through 2 ohm. The failure moved in time with every small change (tolerances, a decoupling capacitor on vdd, integration method), which is the mark of a numerical problem rather than a circuit one.
+
+## Cause
+
+Two things added up. The Schmitt trigger's inner nodes sp and sn had no capacitance, so its feedback snapped in femtoseconds. Once they had their 0.5 fF wire load, the ring alone ran, but the whole circuit still stopped. The rest comes from long time steps. Between edges the stage nodes ramp slowly and ngspice grows the step to 3 or 4 ns, and a step of that length that lands on a sharpener edge cannot be recovered at any smaller step with the kit's PSP models. With a 1 ns step limit every run went through, and the ring frequency changed by 0.13% between a 1 ns and a 0.5 ns limit, while runs with the default step were up to 1.6% off.
+
+With the 1 ns limit a run at 0 C still stopped at 1.3 us. The same run went through with ngspice's KLU solver, and with SPARSE at a pivot threshold of 1e-2, so the rest is pivoting in a matrix whose conductances span from the MIM caps' 55 mOhm series resistors to nanoamp branches.
+
+## Fix
+
+The Schmitt trigger's inner nodes carry wire loads in ring5, every bench that runs the rings sets a 1 ns step limit, and every simulation uses KLU. The cost is run time, about 16 s of CPU for each microsecond of the whole circuit. So the benches that need a settled ratio start from the operating point with en high, kick each ring with an .ic during that operating point, and measure over a few reference periods. The start-up bench holds the rings off, since it needs 150 us.

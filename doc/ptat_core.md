@@ -1,0 +1,113 @@
+# PTAT core
+
+ptat_core makes the PTAT current of Fentherm. M4 and sixteen unit copies of it, M5 and M5_1 to M5_15, share the gate n4 and have their bulks on vss. R_P (five rppd units) sits between the common source of M5 and the source of M4, so with equal branch currents the drop across R_P is UT ln 16 in the ideal case (review item DR7). Both devices are cascoded from one bias, bnc, so they see the same Vds at every corner (DR8). A cascoded copy of four PTAT mirror units hands twice the branch current to the ring bias through iout, and the cell exports bp and bpc for the OTA tail and the reference generator's precharge.
+
+The schematic cells/ptat_core.sch and its symbol are written by cells/ptat_core.tcl, which holds the device table. Run `tclsh cells/ptat_core.tcl` after a change and commit the three files together.
+
+| port | dir | meaning |
+|---|---|---|
+| vdd, vss | inout | supply |
+| en | in | analog enable from the controller, at vdd level |
+| bp, bpc | out | PTAT mirror gate and cascode gate, one unit carries 0.2 uA at tt 27 C in the ideal case |
+| iout | out | four cascoded mirror units, twice the branch current |
+
+## How it works
+
+Each branch is fed by two PTAT mirror units (2/16 um with a 2/2 um cascode on bpc). The R_P branch holds the wide-swing PMOS diode, so bp sits on the drains of its cascodes.
+
+M4 and every unit of M5 are 20/1 um. At 0.45 uA in M4 that is W/L 20, so the inversion coefficient is under 0.1 at every corner, and L is 1 um for matching. M5 is drawn as sixteen separate instances so that it can go into a common centroid with M4.
+
+The cascodes are unit devices of the same size, one on M4 (MN4C) and sixteen on M5 (MN5C to MN5C_15), all on bnc. In weak inversion with the bulk on vss, a device's source voltage is set by its gate voltage and its current density alone. MN5C runs at one sixteenth of MN4C's density, so d5 sits UT ln 16 above x4, which is exactly how far s5 sits above the source of M4. M4 and M5 therefore see the same Vds to first order, however vdd and temperature move. The drop that sets this Vds comes from MBN, a weak-inversion unit-style diode whose source sits on R_B (sixteen rppd units). R_B carries the MBN and MBS currents, which are PTAT, so Vds of M4 and M5 is about 9.5 UT at every corner.
+
+M4 and R_P return to q, which R_Q (two rppd units) lifts by about 80 mV at tt. We did this because at ff 125 C M4 needs a gate voltage slightly below its source at its own current, and n4 cannot go below vss. The pair's relation depends only on the difference between the two sources, so R_Q does not change V(R_P).
+
+The M4 branch's high-impedance node is y4, on top of MN4C. A source follower from y4 to n4 cannot close the loop here. y4 must sit 8 UT above x4, so about 17 UT above q, while n4 is a gate voltage that falls with temperature, and the shift between them grows by about 0.25 V from ss -40 C to ff 125 C. We close the loop through a small amplifier instead. MA, a PMOS in strong inversion with its gate on y4, feeds the mirror MDA and MD, and MD pulls n4 down against MU, a copy of MBP of about 50 nA. y4 then sits one MA Vsg below vdd, which stays within the window at ss -40 C and ff 125 C. CC splits the two poles of this loop. MD may sit in triode at ff 125 C, which only lowers the loop gain, since its current never enters either branch.
+
+bpc comes from MBP, a long PMOS diode fed by MBS, a quarter copy of MBN.
+
+## Start-up
+
+With en high, st is pulled up weakly by MSW, six long PMOS devices in series (about 8 nA), and pulled down by MSS as soon as bnc is up. While the core is at zero, bnc is low, st rises, and MSI and MSI2 pull bp and bpc down until the core runs. Both injectors have their sources on si, which goes to vss through MSIC. CK lifts st at the rise of en, so the first start does not wait for MSW. The loop re-arms by itself if the core collapses while en stays high.
+
+Cutting the source of MSIC from vss removes the whole start-up. This is the planted fault for the startup bench (DR4). With it cut, the core stays at zero after the supply ramp at tt and at ss -40 C, but not at ff 125 C or ss 125 C (see open problems).
+
+## Enable
+
+With en low, bp, bpc and y4 go to vdd, n4 and bnc go to vss, and st is cleared. MQS opens the common return of all core branches under R_Q, because at ff 125 C the pair and its cascodes conduct hundreds of nA with their gates on vss.
+
+## Sizes
+
+| device | W/L (um) | why |
+|---|---|---|
+| M4, M5 to M5_15 | 20/1 each | W/L 20, inversion coefficient under 0.1, K = 16 as sixteen instances |
+| MN4C, MN5C to MN5C_15 | 20/1 each | one and sixteen units, so Vds of M4 equals Vds of M5 |
+| RP1 to RP5 | rppd 0.5/68 each | R_P, the same unit as R_R |
+| RQ1, RQ2 | rppd 0.5/68 each | lift q so n4 stays above vss at ff 125 C |
+| RB1 to RB16 | rppd 0.5/68 each | PTAT drop for bnc, about 8 UT |
+| MBN | 2/1 | weak diode on R_B |
+| MBS | 0.5/1 | quarter of MBN, about 50 nA into MBP |
+| MBP | 0.35/64 | long diode for bpc |
+| MP4A/B, MP5A/B, MO1 to MO4, MBU | 2/16 | PTAT mirror unit |
+| cascodes of the above | 2/2 | unit cascode on bpc |
+| MA | 0.15/8 | strong inversion, holds y4 about 0.6 V below vdd |
+| MDA, MD | 1/1 | loop mirror, MD may sit in triode |
+| MU | 0.35/64 | copy of MBP, pull-up on n4 |
+| CC | cap_cmim 10/10 | splits the poles of the M4 loop |
+| MSW to MSW_5, MSWE | 0.15/100, 0.15/0.13 | weak pull-up on st, about 8 nA, and its enable |
+| MSS | 0.3/1 | clears st once bnc is up |
+| MSI, MSI2 | 0.15/8, 0.3/2 | injectors on bp and bpc, MSI long for its leakage |
+| MSIC | 0.3/0.13 | source of both injectors, the start-up cut |
+| CK | cap_cmim 8/8 | lifts st at the rise of en |
+| MQS | 4/0.13 | opens the core return while off |
+| enable switches | 0.3/0.13 | pull bp, bpc, y4 up and n4, bnc, st down while off |
+
+## Results
+
+All figures come from the schematic netlist (build/xschem/ptat_core.spice) with iout into an NMOS diode of 1/4 um, and bp and bpc loaded by one OTA tail unit and three precharge units, each into a diode-connected NMOS. The decks are in the dev run folder runs/ptat2. bench_op.sp takes its nodeset from the end of a bench_start.sp run at the same corner. Where bench_start.sp or bench_restart.sp stopped on 'timestep too small' at ff 125 C, we reran them with a 20 ns maximum step (bench_start_ff.sp, bench_restart_ff.sp). bench_start_edge.sp is bench_start.sp with a 100 ns edge on en. ss 125 C uses the slow_cold header with the temperature set to 125 C.
+
+| figure | value | deck and corner |
+|---|---|---|
+| M4 and M5 currents | 0.448 uA each | bench_op.sp, tt 27 C 1.2 V |
+| iout | 0.896 uA | bench_op.sp, tt 27 C 1.2 V |
+| bp, bpc, bnc | 0.661, 0.438, 0.474 V | bench_op.sp, tt 27 C 1.2 V |
+| y4, x4, n4, q | 0.645, 0.328, 0.202, 0.081 V | bench_op.sp and bench_start.sp, tt 27 C 1.2 V |
+| V(R_P)/UT | 3.006 | bench_start.sp, tt 27 C 1.2 V |
+| Vds of M5 and M4 | 0.245 and 0.247 V, 9.5 UT | bench_op.sp, tt 27 C 1.2 V |
+| cell supply current, iout included | 2.17 uA | bench_op.sp, tt 27 C 1.2 V |
+| V(R_P)/UT | 3.063, 3.042, 3.025, 3.006, 2.992, 2.981, 2.971, 2.963 at -40, -20, 0, 27, 50, 75, 100, 125 C | bench_start.sp, tt 1.2 V |
+| bare pair V(R_P)/UT, equal Vds of 0.3 V | 3.061, 3.006, 2.964 at -40, 27, 125 C | pair2.py, tt |
+| trimmed residual at 0 and 100 C | +0.29, +0.13, -0.12, -0.16, -0.12, +0.24 C at -40, -20, 27, 50, 75, 125 C | trim.py on bench_start.sp, tt 1.2 V |
+| iout at 1.08, 1.2, 1.32 V | 0.89559, 0.89585, 0.89607 uA, +0.053% | bench_start.sp, tt 27 C |
+| start-up, en to iout within 1% | 7.5, 8.5, 3.7, 7.9 us | bench_start.sp, tt, ss -40 C, ss 125 C; bench_start_ff.sp, ff 125 C |
+| start-up cut, iout at 60 us | 18 pA, 4.7 pA | bench_start_edge.sp, tt; ss -40 C |
+| start-up cut, iout at 60 us | 1.27 uA and 1.03 uA, the core starts without it | bench_start_ff.sp, ff 125 C; bench_start_edge.sp, ss 125 C 1.08 V |
+| restart with en high, within 1% after the collapse is released | 12.5, 17.4, 9.8 us | bench_restart.sp, tt, ss -40 C; bench_restart_ff.sp, ff 125 C |
+| restart with the start-up cut, iout at 80 us | 0.83 uA (still rising), 3.5 pA, 1.27 uA | bench_restart.sp, tt, ss -40 C; bench_restart_ff.sp, ff 125 C |
+| start-up sense current (MSW) | 8.6, 7.3, 7.9 nA | bench_op.sp, tt, ss -40 C, ff 125 C |
+| injector leakage (MSI) | 0.03 nA, 0.00 nA, 4.8 nA | bench_op.sp, tt, ss -40 C, ff 125 C |
+| supply current with en low | 0.79 nA, 0.04 nA, 66 nA | bench_off.sp, tt, ss -40 C, ff 125 C |
+
+Margins of the devices that must stay saturated, as Vds less PSP's vdss and Vds less 8 UT, in volts, from bench_op.sp.
+
+| device | ss -40 C 1.08 V | ff 125 C 1.32 V | tt 27 C 1.2 V | ss 125 C 1.08 V |
+|---|---|---|---|---|
+| M5 | +0.106 / +0.030 | +0.181 / +0.048 | +0.136 / +0.038 | +0.128 / -0.006 |
+| M4 | +0.107 / +0.032 | +0.182 / +0.051 | +0.138 / +0.040 | +0.148 / +0.015 |
+| MN5C | +0.114 / +0.038 | +0.143 / +0.011 | +0.149 / +0.050 | -0.109 / -0.243 |
+| MN4C | +0.184 / +0.109 | +0.200 / +0.069 | +0.208 / +0.110 | -0.008 / -0.141 |
+| MP5A (unit) | +0.030 / +0.022 | +0.194 / +0.187 | +0.120 / +0.114 | +0.053 / +0.035 |
+| MP5AC (diode cascode) | +0.289 / +0.223 | -0.155 / -0.235 | +0.094 / +0.011 | +0.106 / -0.007 |
+| MP4A | +0.030 / +0.022 | +0.220 / +0.213 | +0.120 / +0.114 | +0.053 / +0.035 |
+| MP4AC | +0.277 / +0.211 | -0.125 / -0.219 | +0.110 / +0.027 | +0.084 / -0.030 |
+| MO1 | +0.030 / +0.023 | +0.254 / +0.247 | +0.121 / +0.115 | +0.054 / +0.035 |
+| MO1C | +0.405 / +0.339 | +0.310 / +0.201 | +0.399 / +0.316 | +0.227 / +0.114 |
+| MBUC | +0.307 / +0.241 | +0.174 / +0.066 | +0.281 / +0.198 | +0.110 / -0.003 |
+
+## Open problems
+
+- V(R_P)/UT is 3.006 at 27 C, 8.4% above ln 16, so each branch carries 0.448 uA and iout 0.896 uA instead of 0.41 and 0.82 uA. The bare pair in this kit's PSP model gives the same value with equal Vds and deep weak inversion, so the excess is the model's, not the circuit's. Going to R_P of 5.5 units, or a branch ratio of 4 to 5, would bring the current back. The change over temperature, from 3.063 to 2.963, is also the bare pair's, and the trimmed residual stays within 0.3 C.
+- At ff 125 C the unit's Vsg of 0.50 V cannot hold 8 UT on both a unit and its cascode. MBP's Vsg grows with temperature, so the units take 0.46 V there and the diode cascodes MP5AC and MP4AC fall into triode. A bpc bias that tracks the unit's saturation voltage is the next step.
+- At ss 125 C and 1.08 V, MN5C and MN4C are in triode and M5 sits at 7.8 UT. V(s5), Vds of M5 and the unit's Vsg leave no room for the cascode there.
+- With the start-up cut, the core starts by itself at ff 125 C and ss 125 C, because M4, M5 and MBS conduct with their gates on vss there. The startup bench's 10% check then catches the planted fault only at tt and ss -40 C. After a forced collapse with the start-up cut, the core also returns at tt within 80 us.
+- MSI leaks 4.8 nA into bp at ff 125 C, which lifts the M4 branch current by 0.7% there.
+- Supply current with en low is 66 nA at ff 125 C.
