@@ -46,7 +46,7 @@ ren_a en_a en_a_in 2k
 
 * The 1 ns step limit keeps the kit's models from stopping with a timestep too
 * small on the ring edges.
-.options noinit klu
+.options noinit
 
 .control
 save clk_ref clk_ptat data_valid en_a count0 count1 count2 count3 count4 count5 count6
