@@ -45,8 +45,9 @@ ren_a en_a en_a_in 2k
 .model controller d_cosim(simulation = "$ROOT/build/cosim/fentherm_cosim.so" delay = 100p)
 
 * The 1 ns step limit keeps the kit's models from stopping with a timestep too
-* small on the ring edges.
-.options noinit
+* small on the ring edges. This run also needs SPARSE with a pivot threshold of
+* 1e-2, because it stops at 6.4 us with KLU (doc/failures/ring-timestep.md).
+.options noinit sparse pivrel=1e-2
 
 .control
 save clk_ref clk_ptat data_valid en_a count0 count1 count2 count3 count4 count5 count6

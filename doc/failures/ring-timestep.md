@@ -8,8 +8,8 @@ The first whole-circuit runs stopped with "timestep too small, trouble with node
 
 Two things added up. The Schmitt trigger's inner nodes sp and sn had no capacitance, so its feedback snapped in femtoseconds. Once they had their 0.5 fF wire load, the ring alone ran, but the whole circuit still stopped. The rest comes from long time steps. Between edges the stage nodes ramp slowly and ngspice grows the step to 3 or 4 ns, and a step of that length that lands on a sharpener edge cannot be recovered at any smaller step with the kit's PSP models. With a 1 ns step limit every run went through, and the ring frequency changed by 0.13% between a 1 ns and a 0.5 ns limit, while runs with the default step were up to 1.6% off.
 
-With the 1 ns limit a run at 0 C still stopped at 1.3 us, and the whole conversion stopped at 6.4 us. Both went through with SPARSE at a relative pivot threshold (pivrel) of 1e-2 instead of the default 1e-3, and the first also with ngspice's KLU solver, so the rest is pivoting in a matrix whose conductances span from the MIM caps' 55 mOhm series resistors to nanoamp branches. KLU took ten times as long on the start-up run and still stopped in the conversion, so we kept SPARSE.
+With the 1 ns limit a run at 0 C still stopped at 1.3 us, and the whole conversion stopped at 6.4 us. The first went through with ngspice's KLU solver and the second with SPARSE at a relative pivot threshold (pivrel) of 1e-2 instead of the default 1e-3, but each stopped again with the other setting (the 6-cycle ratio runs at -40 C with pivrel=1e-2, the conversion with KLU). So the rest is pivoting in a matrix whose conductances span from the MIM caps' 55 mOhm series resistors to nanoamp branches, and no one setting has carried every run yet.
 
 ## Fix
 
-The Schmitt trigger's inner nodes carry wire loads in ring5, every bench that runs the rings sets a 1 ns step limit, and every simulation runs with pivrel=1e-2. The cost is run time, about 16 s of CPU for each microsecond of the whole circuit. So the benches that need a settled ratio start from the operating point with en high, kick each ring with an .ic during that operating point, and measure over a few reference periods. The start-up bench holds the rings off, since it needs 150 us.
+The Schmitt trigger's inner nodes carry wire loads in ring5, every bench that runs the rings sets a 1 ns step limit. The simulations run on KLU, except the conversion, which runs on SPARSE with pivrel=1e-2, and the start-up run with the rings held off, which runs on SPARSE because KLU takes ten times as long there. This is a workaround, not a cure, and a run that still stops fails its row. The cost is run time, about 16 s of CPU for each microsecond of the whole circuit. So the benches that need a settled ratio start from the operating point with en high, kick each ring with an .ic during that operating point, and measure over a few reference periods. The start-up bench holds the rings off, since it needs 150 us.
