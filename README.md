@@ -20,7 +20,23 @@ Fentherm is a digital-output temperature sensor IP for IHP SG13G2. A subthreshol
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists with estimated wire loads, none from an extracted layout or the model, which are not built yet. The table is signoff's spec/table.md from `make test` in .ci/run on a clean clone (RUN_NOTE). Worst, Least and Greatest are taken over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and each row's temperatures.
+
+CI_TABLE
+
+The rows that are not met, and why, are in signoff/pending. In short, the first-cut rings carry a fixed stage delay of about 42 ns (delta of 6 to 7%), which bends the ratio and moves it with the supply, so trim_error, supply_shift and ring_curvature are not met (doc/failures/ring-fixed-delay.md). V(R_P) is 3.0 UT in the kit's models rather than ln 16, so the PTAT ring runs at 0.9 uA and the ratio at 27 C is about 2.05 (doc/ptat_core.md).
+
+The tt operating figures from the block benches at tt (`signoff sim signoff/fentherm.toml BENCH --corner tt`, schematic) are these:
+
+| figure | value |
+|---|---|
+| PTAT current in R_P at 27 C | 0.448 uA |
+| M5 Vds at 125 C | 0.304 V |
+| reference generator loop gain, unity gain, phase margin | 43.9 dB, 87.8 kHz, 83.3 deg |
+| OTA output margin, worst of -40 and 125 C at 1.08 and 1.32 V | 1.27 times 8 UT |
+| reference frequency at -40, 27, 125 C | 1.463, 1.408, 1.362 MHz |
+| analog power at 1.2 V | 10.8 uW |
+| start-up, en to both currents within 1%, at -40 and 125 C | 11.4 and 10.0 us |
 
 ## Ports
 
