@@ -33,31 +33,18 @@ proc ::sim::header {temperature vdd} {
 }
 
 # Run one deck in the bench folder; an ngspice error or a missing output fails
-proc ::sim::run_once {name text} {
+proc ::sim::run {name text} {
+    variable root
     set folder [environment SIGNOFF_DIR]
     set deck [file join $folder $name.sp]
     set channel [open $deck w]
     puts $channel $text
     close $channel
     set log [file join $folder $name.log]
-    set status [catch {exec ngspice -b $deck >& $log}]
-    return [list $status [read_file $log] $log]
-}
-
-# Run one deck in the bench folder; an ngspice error or a missing output fails
-# The rings' runs stop now and then with a timestep too small, and which solver
-# setting carries a run changes from run to run (doc/failures/ring-timestep.md).
-# So a run that stops that way is run again on SPARSE with a pivot threshold of
-# 1e-2, and a second stop fails. Both logs are kept.
-proc ::sim::run {name text} {
-    lassign [run_once $name $text] status output log
-    if {[regexp -line {(?i)timestep too small} $output]} {
-        set retry [string map {".control" ".options sparse pivrel=1e-2\n.control"} $text]
-        lassign [run_once ${name}_sparse $retry] status output log
-    }
-    if {$status} {
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
         error "sim: ngspice failed on $name, see $log"
     }
+    set output [read_file $log]
     foreach pattern {{(?i)^error} {(?i)timestep too small} {(?i)no such vector}} {
         if {[regexp -line $pattern $output line]} {
             error "sim: $name: $line (see $log)"
@@ -105,7 +92,7 @@ proc ::sim::core_deck {temperature vdd control {extra ""}} {
 # because the kit's models stop with a timestep too small on the rings' edges with
 # longer steps (doc/failures/ring-timestep.md).
 proc ::sim::ratio {name temperature vdd {cycles 6} {extra ""}} {
-    set stop [expr {($cycles + 2) * 1e-6}]
+    set stop [expr {($cycles + 1.5) * 1e-6}]
     set table_file [file join [environment SIGNOFF_DIR] clocks_$name.txt]
     set control [list "save clk_ref clk_ptat" "tran 10n $stop 0 1n" "set wr_singlescale" "wrdata $table_file clk_ref clk_ptat"]
     run $name [core_deck $temperature $vdd $control $extra]
@@ -114,15 +101,12 @@ proc ::sim::ratio {name temperature vdd {cycles 6} {extra ""}} {
     set level [expr {$vdd / 2.0}]
     set reference_edges [measure::rising_edges $times $reference $level]
     set ptat_edges [measure::rising_edges $times $ptat $level]
-    if {[llength $reference_edges] < $cycles + 2} {
+    if {[llength $reference_edges] < $cycles + 1} {
         error "sim: $name: only [llength $reference_edges] reference edges in [expr {$stop * 1e6}] us"
     }
-
-    # The window ends one reference edge before the last, so that a PTAT edge
-    # follows its end.
-    set end [lindex $reference_edges end-1]
+    set end [lindex $reference_edges end]
     set ratio [measure::ratio_over $reference_edges $ptat_edges $cycles $end]
-    set start [lindex $reference_edges end-[expr {$cycles + 1}]]
+    set start [lindex $reference_edges end-$cycles]
     set reference_frequency [measure::frequency $reference_edges $start $end]
     return [list $ratio $reference_frequency]
 }
