@@ -30,7 +30,7 @@ The plan was reviewed twice by reading it against the specification and the kit'
    * - DR4
      - With the start-up branch dead both currents stay at zero and read as settled.
      - high
-     - startup gives no figure unless each final current is within 10% of its design value. A flat zero trace is a tcltest case that must fail, and a planted fault cuts the start-up branch.
+     - startup gives no settling time unless each final current is within 10% of its design value. A current that ends away from it is charged the whole run after enable, which fails the row. A flat zero trace is a tcltest case that must fail, and a planted fault cuts the start-up branch.
      - startup row; tests/measure.test settle-flat-zero; fault no_startup
    * - DR5
      - The OTA would slew the pass gate for 40 to 60 us.

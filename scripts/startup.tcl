@@ -13,8 +13,23 @@ lassign $table times ptat reference
 
 set ptat_design [design::ptat_current $temperature $corner]
 set reference_design [design::reference_current $temperature $corner $vref]
-set ptat_settle [measure::settle_time $times $ptat $enable 0.01 $ptat_design]
-set reference_settle [measure::settle_time $times $reference $enable 0.01 $reference_design]
+# A current that ends away from its design value has not started, so it gets no
+# settling time. It is charged the whole run after enable instead, which fails the
+# row, rather than giving no figure, which would read as a broken bench.
+proc settle_or_run {times values design} {
+    global enable
+    if {[catch {measure::settle_time $times $values $enable 0.01 $design} settle]} {
+        if {![string match "*not within 10%*" $settle]} {
+            error $settle
+        }
+        puts "not_started = 1"
+        return [expr {[lindex $times end] - $enable}]
+    }
+    return $settle
+}
+
+set ptat_settle [settle_or_run $times $ptat $ptat_design]
+set reference_settle [settle_or_run $times $reference $reference_design]
 
 puts "ptat_final_ua = [format %.4f [expr {[lindex $ptat end] * 1e6}]]"
 puts "reference_final_ua = [format %.4f [expr {[lindex $reference end] * 1e6}]]"

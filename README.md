@@ -20,11 +20,27 @@ Fentherm is a digital-output temperature sensor IP for IHP SG13G2. A subthreshol
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads, none from an extracted layout or the model, which are not built yet. The table is signoff's spec/table.md from `make test` in .ci/run on a clean clone (RUN_NOTE). Worst, Least and Greatest are taken over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and each row's temperatures.
+Every figure below comes from the schematic netlists with estimated wire loads, none from an extracted layout or the model, which are not built yet. The figures come from `make test` in .ci/run on a clean clone of the commit "KLU for the ratio runs, SPARSE with pivrel 1e-2 for the conversion". Later commits change only documents, the pending list and the start-up script's handling of a current that never starts. Each figure is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and the row's temperatures, unless the table names a corner.
 
-CI_TABLE
+| row | limit | figure | status | bench |
+|---|---|---|---|---|
+| trim_error | within 3 C | 1.99 C at tt (worst at -40 C); no figure at slow_cold and fast_hot | met at tt, not measured at the other corners | trim |
+| supply_shift | at most 1.5 C | 3.82 C at tt (ratio 2.0332 at 1.08 V, 2.0548 at 1.32 V); no figure at slow_cold and fast_hot | not met | supply |
+| analog_power | at most 20 uW | 10.8 uW at tt, 27 C, 1.2 V | met | power |
+| ref_frequency | 0.8 to 2.5 MHz | 1.25 to 1.62 MHz in the five runs that finish; four of nine give no figure | not measured at slow_cold -40 and 27 C, fast_hot 27 and 125 C | fref |
+| startup | at most 50 us | 6.9 to 15.0 us, worst at slow_cold -40 C | met at every corner | startup |
+| phase_margin | at least 55 deg | 82.5 to 117.9 deg, worst at fast_hot | met at every corner | loop |
+| conversion_typ | within 1 count | no figure; the run stops at 81 us | not measured | conversion |
+| conversion | within 1 count | no figure; the runs stop at 81, 30 and 19 us | not measured | conversion |
+| spread (stretch) | within 8 C, three sigma | 16 of 30 samples finish, with errors from -70 to +12 C about the design line | not measured | spread |
+| ota_window (own) | at least 1 | 1.20 to 1.30 times 8 UT, worst at fast_hot | met at every corner | window |
+| ring_curvature (own) | at most 0.4 C | 2.13 C at tt, 2.07 C at slow_cold; no figure at fast_hot | not met | ring_sweep |
+| logic_bench | 0 failures | 0 | met | logic |
+| logic_reset | 0 unknown outputs | 0 | met | logic |
+| model_agreement, trim_error_model | 1%, 1.5 C | the model is not built yet | not measured | model |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | the flow is not built yet | not measured | flow |
 
-The rows that are not met, and why, are in signoff/pending. In short, the first-cut rings carry a fixed stage delay of about 42 ns (delta of 6 to 7%), which bends the ratio and moves it with the supply, so trim_error, supply_shift and ring_curvature are not met (doc/failures/ring-fixed-delay.md). V(R_P) is 3.0 UT in the kit's models rather than ln 16, so the PTAT ring runs at 0.9 uA and the ratio at 27 C is about 2.05 (doc/ptat_core.md).
+The rows that are not met, and why, are in signoff/pending. Two problems stand out. First, the kit's models stop now and then with "timestep too small" once the rings run, even with a 1 ns step limit, so the whole-circuit conversion gives no count yet and several corner runs give no figure (doc/failures/ring-timestep.md). Second, the first-cut rings carry a fixed stage delay of about 42 ns (delta of 6 to 7%), which bends the ratio and moves it with the supply, so supply_shift and ring_curvature are not met (doc/failures/ring-fixed-delay.md). V(R_P) is 3.0 UT in the kit's models rather than ln 16, so the PTAT ring runs at 0.9 uA and the ratio at 27 C is about 2.05 (doc/ptat_core.md).
 
 The tt operating figures from the block benches at tt (`signoff sim signoff/fentherm.toml BENCH --corner tt`, schematic) are these:
 
@@ -62,7 +78,7 @@ make netlists cosim
 make test
 ```
 
-`make test` is the test command. It runs the measurement scripts' tcltest cases, then `signoff run` on each configuration in signoff/, then prints the open items in signoff/pending. `make typ` runs the whole circuit at 27 °C with the 128-cycle window and prints the count and the frequency ratio. `make corners` runs `signoff run` on each configuration.
+`make test` is the test command. It runs the measurement scripts' tcltest cases, then `signoff run` on each configuration in signoff/, then prints the open items in signoff/pending. `make typ` runs the whole circuit at 27 °C with the 128-cycle window and prints the count and the frequency ratio. At present that run stops with "timestep too small" at 81 us, before data_valid, so it prints no count (signoff/pending). `make corners` runs `signoff run` on each configuration.
 
 ## Tools
 

@@ -13,3 +13,8 @@ With the 1 ns limit a run at 0 C still stopped at 1.3 us, and the whole conversi
 ## Fix
 
 The Schmitt trigger's inner nodes carry wire loads in ring5, every bench that runs the rings sets a 1 ns step limit. The simulations run on KLU, except the conversion, which runs on SPARSE with pivrel=1e-2, and the start-up run with the rings held off, which runs on SPARSE because KLU takes ten times as long there. This is a workaround, not a cure, and a run that still stops fails its row. The cost is run time, about 16 s of CPU for each microsecond of the whole circuit. So the benches that need a settled ratio start from the operating point with en high, kick each ring with an .ic during that operating point, and measure over a few reference periods. The start-up bench holds the rings off, since it needs 150 us.
+
+## Still open
+
+In the first CI run with these settings, three of the nine fref runs (and the operating point of a fourth), nine of the thirty spread samples, some ratio runs of trim and supply at slow_cold and fast_hot, and the conversion at tt (after 81 us), slow_cold (after 30 us) and fast_hot (after 19 us) still stopped. Four of the failing decks (fref at fast_hot 27 and 125 C and slow_cold 27 C, and spread sample 3) went through with a 0.5 ns step limit in dev runs of the same decks, in 77 to 120 s each. That limit is the next step for the short benches. It would double the conversion's run time, so the conversion needs a cure rather than a smaller step.
+
