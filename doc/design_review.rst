@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading it against the specification and the kit's models. The table keeps each finding with its failing case, its severity, what we changed and the bench or run that covers it. DR1 to DR13 come from the first review and DR14 to DR16 from the second. "Not built yet" means the part that the fix belongs to is on the pending list.
+Two readings of the plan against the specification and the kit's models found the cases below. The table keeps each finding with its failing case, its severity, what we changed and the bench or run that covers it. DR1 to DR13 come from the first review and DR14 to DR16 from the second. "Not built yet" means the part that the fix belongs to is on the pending list.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # Ring bias and ring oscillator
 
-ring_bias turns the current a generator hands it into two gate voltages, bn and bp, and ring5 is a five-stage current-starved ring that runs on them. The same pair serves both rings: the reference ring at 0.4 uA and the PTAT ring at twice the PTAT current, about 0.8 uA at 27 C. The schematics are cells/ring_bias.sch and cells/ring5.sch.
+ring_bias turns the current a generator hands it into two gate voltages, bn and bp, and ring5 is a five-stage current-starved ring that runs on them. The same pair serves both rings: the reference ring at 0.4 uA and the PTAT ring at twice the PTAT current, about 0.8 uA at 27 C. The schematics are cells/ring_bias.sch and cells/ring5.sch, written by the device tables cells/ring_bias.tcl and cells/ring5.tcl (`make schematics`).
 
 ## Design
 
@@ -10,7 +10,7 @@ We put the switches at the rails, not next to the node. With the switch beside t
 
 The NMOS devices of this kit have a poor Early voltage. An NMOS copy running at 0.5 V drain voltage against a diode at 0.25 V carried 25% extra current at 0.2 uA and 9% at 1.6 uA in a DC run, and that difference bends f(I). So every NMOS current source, in ring_bias and in the ring, is a self cascode, MNS under a wide cascode MNK with the same gate. All the bottom devices then sit at the same drain voltage of about 0.1 V.
 
-The switches of a stage are driven from the previous stage's node through a sharpener. This is a pair of unstarved inverters: MAP and MAN are long, because they see the slow ramp of the stage node and would otherwise draw a large crowbar current, and MBP and MBN are minimum devices that give the next switches a fast edge (review item DR6). The output is a 6-transistor Schmitt trigger on the last stage node, followed by two inverters that drive one sg13g2_buf_1 input and about 10 fF of wire.
+The switches of a stage are driven from the previous stage's node through a sharpener. This is a pair of unstarved inverters: MAP and MAN are long, because they see the slow ramp of the stage node and would otherwise draw a large crowbar current, and MBP and MBN are minimum devices that give the next switches a fast edge (review item DR6). The output is a 6-transistor Schmitt trigger on the last stage node, followed by two inverters that drive one sg13g2_buf_1 input and about 10 fF of wire. The Schmitt trigger's inner nodes sp and sn carry 0.5 fF of wire load each, because with none its feedback snapped in femtoseconds and stopped ngspice (doc/failures/ring-timestep.md).
 
 With en low, ring_bias's replica switches open, bn is pulled to vss and bp to vdd, and no current flows. In ring5, small long devices hold the odd stage nodes at vdd and the even ones at vss, so out is low. When en rises, stage 1 is the only stage whose input disagrees with its output, so the ring starts at once.
 
