@@ -101,12 +101,15 @@ proc ::sim::ratio {name temperature vdd {cycles 6} {extra ""}} {
     set level [expr {$vdd / 2.0}]
     set reference_edges [measure::rising_edges $times $reference $level]
     set ptat_edges [measure::rising_edges $times $ptat $level]
-    if {[llength $reference_edges] < $cycles + 1} {
+    if {[llength $reference_edges] < $cycles + 2} {
         error "sim: $name: only [llength $reference_edges] reference edges in [expr {$stop * 1e6}] us"
     }
-    set end [lindex $reference_edges end]
+
+    # The window ends one reference edge before the last, so that a PTAT edge
+    # follows its end.
+    set end [lindex $reference_edges end-1]
     set ratio [measure::ratio_over $reference_edges $ptat_edges $cycles $end]
-    set start [lindex $reference_edges end-$cycles]
+    set start [lindex $reference_edges end-[expr {$cycles + 1}]]
     set reference_frequency [measure::frequency $reference_edges $start $end]
     return [list $ratio $reference_frequency]
 }

@@ -18,7 +18,8 @@ lassign $table times reference ptat
 set level [expr {$env(SIGNOFF_VDD) / 2.0}]
 set reference_edges [measure::rising_edges $times $reference $level]
 set ptat_edges [measure::rising_edges $times $ptat $level]
-set ratio [measure::ratio_over $reference_edges $ptat_edges 4 [lindex $reference_edges end]]
+# The window ends one reference edge before the last, so that a PTAT edge follows it
+set ratio [measure::ratio_over $reference_edges $ptat_edges 4 [lindex $reference_edges end-1]]
 
 set boltzmann_over_charge [expr {1.380649e-23 / 1.602176634e-19}]
 set slope [expr {2.0 * $design::units_reference * $boltzmann_over_charge * $design::ptat_voltage_ut / ($design::units_ptat * $vref)}]
