@@ -1,5 +1,5 @@
 // Conversion controller of the temperature sensor. A rise of en powers the
-// analog core up through en_a, and the reference ring then counts 128 settling
+// analog core up through en_a, and the reference ring then counts 64 settling
 // cycles and holds a window open for 128 or 1024 of its cycles, while the PTAT
 // ring counts its own cycles inside that window. The result crosses into the
 // clk domain as held data with data_valid, and a stopped ring reads 4095.
@@ -17,9 +17,9 @@ module fentherm_ctrl (
 );
 
   // Reference cycle numbers, counted from the release of the reference reset
-  localparam logic [10:0] WINDOW_OPEN = 11'd127;
-  localparam logic [10:0] SHORT_CLOSE = 11'd255;
-  localparam logic [10:0] LONG_CLOSE = 11'd1151;
+  localparam logic [10:0] WINDOW_OPEN = 11'd63;
+  localparam logic [10:0] SHORT_CLOSE = 11'd191;
+  localparam logic [10:0] LONG_CLOSE = 11'd1087;
   localparam logic [10:0] TAIL_CYCLES = 11'd8;
 
   localparam logic [11:0] SHORT_FLOOR = 12'd64;

@@ -137,8 +137,8 @@ module fentherm_ctrl_tb;
     check(en_a === 1'b0, "en_a still high with data_valid");
     value = count;
     if (expect_done) begin
-      check(ref_edges_at_done == window + 138,
-            $sformatf("done after %0d reference cycles, expected %0d", ref_edges_at_done, window + 138));
+      check(ref_edges_at_done == window + 74,
+            $sformatf("done after %0d reference cycles, expected %0d", ref_edges_at_done, window + 74));
       check(clk_edges_at_valid - clk_edges_at_done == 4,
             $sformatf("data_valid %0d clk cycles after done, expected 4",
                       clk_edges_at_valid - clk_edges_at_done));
@@ -234,7 +234,7 @@ module fentherm_ctrl_tb;
     wait (data_valid === 1'b1 || clk_edges > start + 2 * done_edge + 100);
     #1;
     check(data_valid === 1'b1, $sformatf("en pulse at done %+0d: no data_valid", offset));
-    check(ref_edges_at_done == SHORT_WINDOW + 138,
+    check(ref_edges_at_done == SHORT_WINDOW + 74,
           $sformatf("en pulse at done %+0d: done after %0d reference cycles", offset, ref_edges_at_done));
     value = count;
     check_count(value, 1'b0, $sformatf("en pulse at done %+0d", offset));

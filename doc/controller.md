@@ -43,14 +43,14 @@ Every register has an asynchronous reset. The clk domain is cleared by rst_n. Th
 
 ## Operation
 
-A conversion starts on the first clk edge at which en is high after being low. The controller raises en_a and stores win_sel. Once the reference ring runs, its domain leaves reset after two cycles and then counts 128 settling cycles, which is at least 51 µs at the fastest reference of 2.5 MHz. It then holds window high for 128 or 1024 reference cycles. The PTAT domain takes window through two flops and counts its own cycles while the synchronised window is high. Both edges of the window see the same synchroniser delay, so the count lies within one of the frequency ratio times the window length. For example, a ratio of 2.037 over 128 cycles gives 260 or 261.
+A conversion starts on the first clk edge at which en is high after being low. The controller raises en_a and stores win_sel. Once the reference ring runs, its domain leaves reset after two cycles and then counts 64 settling cycles. That is about 40 µs at the fastest reference measured so far (1.62 MHz) and 25.6 µs at the specification's upper limit of 2.5 MHz, while the start-up bench measures at most 15 µs from enable to settled currents, so we keep a margin of about two at the measured rings. It then holds window high for 128 or 1024 reference cycles. The PTAT domain takes window through two flops and counts its own cycles while the synchronised window is high. Both edges of the window see the same synchroniser delay, so the count lies within one of the frequency ratio times the window length. For example, a ratio of 2.037 over 128 cycles gives 260 or 261.
 
 Eight reference cycles after the window closes, the reference domain raises done. By then the PTAT counter has been still for several of its own cycles, since its synchroniser needs only two. done crosses into clk through two flops, and on the rise the controller loads ptat_count into count. On the next clk edge it raises data_valid and drops en_a, which powers the analog down and clears both ring domains. From the rise of done, data_valid follows on the fourth clk edge. count and data_valid then hold until en falls, and data_valid drops on the first clk edge that sees en low.
 
 | window | reference cycles from en_a to done | time at 1.4 MHz | time at 0.8 MHz |
 |---|---|---|---|
-| 128 | 266 | 190 µs | 333 µs |
-| 1024 | 1162 | 830 µs | 1.45 ms |
+| 128 | 202 | 144 µs | 253 µs |
+| 1024 | 1098 | 784 µs | 1.37 ms |
 
 We load count one clk cycle before en_a falls. If both happened on the same edge, the load would race the asynchronous reset of ptat_count that the fall of en_a starts.
 
@@ -58,7 +58,7 @@ We load count one clk cycle before en_a falls. If both happened on the same edge
 
 If en falls during a conversion, en_a drops on the next clk edge and no result is given. A new rise of en starts a fresh conversion. The done synchroniser is cleared while en_a is low and the controller only takes a rise of its output, so a done that was still in the synchroniser when en fell cannot end the next conversion early.
 
-A stopped ring gives count 4095, which reads as hot, so firmware derates the regulators. If the reference ring stops, done never comes and the watchdog ends the conversion after 2^17 clk cycles (2.6 ms at 50 MHz, longer than the slowest real conversion of 1.45 ms). If the PTAT ring stops, or runs so slowly that the count falls below half the window (64 or 512), the count is replaced by 4095. The PTAT counter saturates at 4095 instead of wrapping. At a ratio of 3 the long window reaches about 3100, so saturation only marks a fault.
+A stopped ring gives count 4095, which reads as hot, so firmware derates the regulators. If the reference ring stops, done never comes and the watchdog ends the conversion after 2^17 clk cycles (2.6 ms at 50 MHz, longer than the slowest real conversion of 1.37 ms). If the PTAT ring stops, or runs so slowly that the count falls below half the window (64 or 512), the count is replaced by 4095. The PTAT counter saturates at 4095 instead of wrapping. At a ratio of 3 the long window reaches about 3100, so saturation only marks a fault.
 
 ## Clock domain crossings
 
