@@ -135,11 +135,12 @@ module fentherm_ctrl (
 
   // Conversion sequence
   // count is loaded one cycle before en_a falls, so that the reset of the PTAT
-  // domain never races the load.
+  // domain never races the load. en_last leaves reset high, so an en held high
+  // through the release is not taken as a rise and starts nothing.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       state      <= IDLE;
-      en_last    <= 1'b0;
+      en_last    <= 1'b1;
       en_a       <= 1'b0;
       data_valid <= 1'b0;
       win_long   <= 1'b0;

@@ -24,7 +24,7 @@ en and win_sel are sampled on the rising edge of clk, so they must be driven in 
 |---|---|---|---|
 | reset_sync | clk | 2 | reset synchroniser for the clk domain |
 | state | clk | 2 | conversion sequence (idle, convert, finish, valid) |
-| en_last | clk | 1 | previous en, to find its rise |
+| en_last | clk | 1 | previous en, to find its rise (leaves reset high) |
 | en_a | clk | 1 | analog enable, also the asynchronous reset of both ring domains |
 | win_long | clk | 1 | win_sel taken at the start of the conversion |
 | watchdog | clk | 17 | clk cycles since the start of the conversion |
@@ -55,6 +55,8 @@ Eight reference cycles after the window closes, the reference domain raises done
 We load count one clk cycle before en_a falls. If both happened on the same edge, the load would race the asynchronous reset of ptat_count that the fall of en_a starts.
 
 ## Special cases
+
+If rst_n is asserted during a conversion, en_a, data_valid and count clear at once, the rings stop and both ring domains clear. en_last leaves reset high, so an en that is still high when rst_n is released is not a rise and starts nothing. The controller stays idle until en falls and rises again, and that conversion runs its full sequence.
 
 If en falls during a conversion, en_a drops on the next clk edge and no result is given. A new rise of en starts a fresh conversion. The done synchroniser is cleared while en_a is low and the controller only takes a rise of its output, so a done that was still in the synchroniser when en fell cannot end the next conversion early.
 
@@ -111,7 +113,22 @@ acontroller [d_clk d_rst_n d_en d_win_sel d_clk_ref d_clk_ptat]
 
 vlnggen names its library after a .v source and writes `.so` for a .sv file, so the rule renames it. It compiles with -fpic and Verilator's -Os. The rule clears compiler flags from the environment and stops if -march=native shows up in the build log.
 
-The logic bench tb/fentherm_ctrl_tb.sv drives the controller with ring clocks of real-valued period that start when en_a rises and stop when it falls. It checks the count against the window times the ratio for both windows at ratios 1.4, 2.0, 2.037, 2.9 and 3.0, with the reference at 0.8, 1.4 and 2.5 MHz. It times done in reference cycles and data_valid in clk cycles, checks en_a and the hold of count and data_valid until en falls, and covers a count of 3994 at ratio 3.9, saturation at ratio 4.5, the count floor on both sides, each ring stopped, an abort and a one-cycle en pulse at each clk edge from two before to four after done reaches the first synchroniser flop. The reset test tb/fentherm_reset_tb.sv holds rst_n low with the inputs at 0 and then at X, releases it with idle inputs, asserts it again with the clock running, and counts output bits that were ever X or Z.
+The logic bench tb/fentherm_ctrl_tb.sv drives the controller with ring clocks of picosecond-exact period that start when en_a rises and stop when it falls. It records every ring edge of the running conversion and predicts the count exactly. The count must equal the number of PTAT rising edges after the reference edge that raises window (the 66th after en_a rises) up to and including the edge that drops it, with the floor and saturation applied. As a check on the bench itself, that number must lie within one of the ratio times the window. The bench runs both windows at ratios 1.4, 2.0, 2.037, 2.9 and 3.0 with the reference at 0.8, 1.4 and 2.5 MHz. It times done in reference cycles and data_valid in clk cycles, checks en_a and the hold of count and data_valid until en falls, and covers the cases below.
+
+| case | expected |
+|---|---|
+| ratio 3.9, long window | 3994 |
+| ratio 4.5, long window | 4095 (saturated) |
+| 64 and 63 PTAT edges in the short window | 64, then 4095 |
+| 513, 512 and 511 PTAT edges in the long window | 513, 512, then 4095 |
+| win_sel inverted right after the clk edge that starts the conversion, and inside the window, in both directions | the count of the window sampled at the start |
+| each ring stopped | 4095, by the floor or by the watchdog |
+| en dropped in the middle of a conversion | no result, then a full conversion |
+| rst_n asserted inside each window with en held high | outputs and ring domains clear, nothing starts while en stays high, then a full conversion |
+| rst_n released with en held high while idle | nothing starts while en stays high, then a full conversion |
+| a one-cycle en pulse at each clk edge from two before to four after done reaches the first synchroniser flop | a full conversion after the pulse |
+
+The reset test tb/fentherm_reset_tb.sv holds rst_n low with the inputs at 0 and then at X, releases it with idle inputs, asserts it again with the clock running, and counts output bits that were ever X or Z.
 
 | run | result |
 |---|---|
