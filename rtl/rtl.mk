@@ -8,11 +8,22 @@ COSIM_DIR := build/cosim
 .PHONY: lint logic cosim cosim-smoke
 
 # Lint and synthesis check
+# Crossings after synthesis
+# window must reach exactly one flop clocked by clk_ptat and done exactly one
+# clocked by clk, each the first flop of its synchroniser, and that flop must
+# reach only the second. The done synchroniser has a synchronous clear, so
+# only the window synchroniser is checked for flops driven directly.
 lint:
 	verilator --lint-only -Wall $(RTL_CTRL)
 	verilator --lint-only -Wall --top-module fentherm_cosim $(RTL_COSIM) $(RTL_CTRL)
 	@mkdir -p $(LOGIC_DIR)
-	yosys -q -l $(LOGIC_DIR)/yosys.log -p 'read_slang $(RTL_CTRL); synth -top fentherm_ctrl; check -assert; select -assert-none t:$$*latch* t:$$_DLATCH*'
+	rm -f $(LOGIC_DIR)/fentherm_ctrl.blif
+	yosys -q -l $(LOGIC_DIR)/yosys.log -p 'read_slang $(RTL_CTRL); synth -top fentherm_ctrl; check -assert; select -assert-none t:$$*latch* t:$$_DLATCH*; write_blif $(LOGIC_DIR)/fentherm_ctrl.blif'
+	tclsh rtl/crossings.tcl $(LOGIC_DIR)/fentherm_ctrl.blif \
+	    window clk_ptat 'window_sync[0]' direct \
+	    'window_sync[0]' clk_ptat 'window_sync[1]' direct \
+	    done clk 'done_sync[0]' gated \
+	    'done_sync[0]' clk 'done_sync[1]' gated
 
 # Logic benches
 # A nonzero count is a result, not a tool failure, so only a crash or a

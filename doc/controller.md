@@ -74,6 +74,8 @@ A stopped ring gives count 4095, which reads as hot, so firmware derates the reg
 
 For timing, the three clocks belong in separate asynchronous groups.
 
+make lint checks the two synchronisers in the synthesised netlist. Yosys writes the netlist as BLIF, and rtl/crossings.tcl follows each net through combinational logic to the flops that it reaches. window must reach exactly one flop clocked by clk_ptat, window_sync[0], with nothing in between, and that flop must reach only window_sync[1]. done must reach exactly one flop clocked by clk, done_sync[0], and that flop must reach only done_sync[1]. The done synchroniser's clear puts a gate in front of both flops, so those two are not required to be driven directly. A missing net, an unknown cell or an unreadable netlist fails the check. Its own cases are in tests/crossings.test.
+
 ## Co-simulation wrapper
 
 Verilator reorders ports in the header that ngspice's vlnggen script reads, so fentherm_cosim has exactly one input vector and one output vector. d_cosim maps its first listed node to the most significant bit, so the nodes are listed in the order below.
@@ -106,7 +108,7 @@ acontroller [d_clk d_rst_n d_en d_win_sel d_clk_ref d_clk_ptat]
 
 | target | what it does |
 |---|---|
-| make lint | Verilator lint with -Wall on both modules, then Yosys synthesis with a check for latches and combinational loops |
+| make lint | Verilator lint with -Wall on both modules, Yosys synthesis with a check for latches and combinational loops, then the crossing check on the synthesised netlist |
 | make logic | builds and runs both Icarus benches and prints `failures = N` and `reset_unknowns = N` |
 | make cosim | builds build/cosim/fentherm_cosim.so through vlnggen |
 | make cosim-smoke | runs tests/cosim/cosim_smoke.sp from the repository root and prints the count |
