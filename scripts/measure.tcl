@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide fentherm::measure 1.0
 
 namespace eval ::measure {
-    namespace export read_table rising_edges frequency ratio_over trim_error worst settle_time
+    namespace export read_table rising_edges clock_edges frequency ratio_over trim_error worst settle_time
 }
 
 # Table reading
@@ -85,6 +85,17 @@ proc ::measure::rising_edges {times values level} {
     return $edges
 }
 
+# Ring edges of a clocks table
+# The table holds time, the reference ring and the PTAT ring in its first three
+# columns. Any further columns are left to the caller.
+proc ::measure::clock_edges {table level} {
+    if {[llength $table] < 3} {
+        error "measure: a clocks table needs time, reference and PTAT columns, not [llength $table]"
+    }
+    lassign $table times reference ptat
+    return [list [rising_edges $times $reference $level] [rising_edges $times $ptat $level]]
+}
+
 # Frequency
 # Taken from the first and last rising edge inside [from, to], so that it is exact
 # for a whole number of periods and needs no edge count at the window ends.
@@ -140,14 +151,16 @@ proc ::measure::phase {edges time} {
 }
 
 # Worst value
-# The value of largest magnitude, returned with its sign.
+# The value of largest magnitude, returned with its sign. Of two opposite values
+# of equal magnitude we return the positive one, so that the order of the list
+# never changes the answer.
 proc ::measure::worst {values} {
     if {[llength $values] == 0} {
         error "measure: no values"
     }
     set result [lindex $values 0]
     foreach value $values {
-        if {abs($value) > abs($result)} {
+        if {abs($value) > abs($result) || (abs($value) == abs($result) && $value > $result)} {
             set result $value
         }
     }

@@ -98,6 +98,17 @@ test ratio-short-run {a window longer than the run fails} -body {
         [measure::rising_edges $times $ptat 0.6] 32 19e-6
 } -returnCodes error -match glob -result {*cycles needed*}
 
+test clock-edges {a clocks table gives the reference and PTAT edges in that order} -body {
+    lassign [square 1.0e6 20e-6 1e-9] times reference
+    lassign [square 2.0e6 20e-6 1e-9] times ptat
+    lassign [measure::clock_edges [list $times $reference $ptat] 0.6] reference_edges ptat_edges
+    list [llength $reference_edges] [llength $ptat_edges] [near [measure::frequency $ptat_edges] 2.0e6 1e-4]
+} -result {20 40 1}
+
+test clock-edges-short-table {a table without a PTAT column fails} -body {
+    measure::clock_edges {{0 1e-9} {0 1.2}} 0.6
+} -returnCodes error -match glob -result {*needs time, reference and PTAT columns*}
+
 # Table files
 
 test table-truncated {a truncated log fails} -body {
@@ -129,6 +140,10 @@ test worst-both-orders {unequal values in both orders give the same worst} -body
 test worst-positive {the largest magnitude wins when it is positive} -body {
     list [measure::worst {0.5 -0.7 0.9}] [measure::worst {0.9 -0.7 0.5}]
 } -result {0.9 0.9}
+
+test worst-equal-magnitude {opposite values of equal magnitude give the same worst in both orders} -body {
+    list [measure::worst {-2.5 1.0 2.5}] [measure::worst {2.5 1.0 -2.5}]
+} -result {2.5 2.5}
 
 # Two-point trim
 
