@@ -8,49 +8,75 @@
 
 source [file join [file dirname [info script]] measure.tcl]
 
-set folder $env(SIGNOFF_DIR)
-set window 128
-set settled_cycles 32
-set tail_cycles 8
-
-# count from the deck
-set channel [open [file join $folder run.log]]
-set log [read $channel]
-close $channel
-if {![regexp -line {^count = ([0-9.e+]+)$} $log -> count]} {
-    error "conversion: the deck printed no count"
+namespace eval ::conversion {
+    variable window 128
+    variable settled_cycles 32
+    variable tail_cycles 8
 }
 
-# edges
-set table [measure::read_table [file join $folder clocks.txt] 4]
-lassign $table times reference ptat valid
-set level [expr {$env(SIGNOFF_VDD) / 2.0}]
-set reference_edges [measure::rising_edges $times $reference $level]
-set ptat_edges [measure::rising_edges $times $ptat $level]
-set valid_edges [measure::rising_edges $times $valid $level]
-if {[llength $valid_edges] != 1} {
-    error "conversion: data_valid rose [llength $valid_edges] times"
-}
-set t_valid [lindex $valid_edges 0]
-
-# window close edge
-set done_index -1
-foreach edge $reference_edges {
-    if {$edge < $t_valid} { incr done_index }
-}
-set close_index [expr {$done_index - $tail_cycles}]
-if {$close_index < $settled_cycles} {
-    error "conversion: only [expr {$done_index + 1}] reference edges before data_valid"
-}
-set close [lindex $reference_edges $close_index]
-set period [expr {[lindex $reference_edges $done_index] - [lindex $reference_edges [expr {$done_index - 1}]]}]
-if {$t_valid - [lindex $reference_edges $done_index] > $period} {
-    error "conversion: data_valid came more than one reference period after the last edge"
+# Count from the deck's line "count = N" in run.log
+proc ::conversion::read_count {path} {
+    if {![file readable $path]} {
+        error "conversion: cannot read $path"
+    }
+    set channel [open $path]
+    set log [read $channel]
+    close $channel
+    if {![regexp -line {^count = (\S+)$} $log -> count]} {
+        error "conversion: the deck printed no count"
+    }
+    if {![string is double -strict $count] || $count < 0 || $count != round($count)} {
+        error "conversion: the count $count is not a whole number"
+    }
+    return [expr {round($count)}]
 }
 
-set ratio [measure::ratio_over $reference_edges $ptat_edges $settled_cycles $close]
-set f_ref [measure::frequency $reference_edges [lindex $reference_edges [expr {$close_index - $settled_cycles}]] $close]
-puts "ratio = [format %.6f $ratio]"
-puts "expected_count = [format %.3f [expr {$window * $ratio}]]"
-puts "count_error = [format %.3f [expr {abs($count - $window * $ratio)}]]"
-puts "fref_mhz = [format %.4f [expr {$f_ref / 1e6}]]"
+# Figures of one run folder with run.log and clocks.txt (time, clk_ref, clk_ptat,
+# data_valid), edges taken at level
+proc ::conversion::figures {folder level} {
+    variable window
+    variable settled_cycles
+    variable tail_cycles
+
+    set count [read_count [file join $folder run.log]]
+
+    # edges
+    set table [measure::read_table [file join $folder clocks.txt] 4]
+    lassign [measure::clock_edges $table $level] reference_edges ptat_edges
+    set valid_edges [measure::rising_edges [lindex $table 0] [lindex $table 3] $level]
+    if {[llength $valid_edges] != 1} {
+        error "conversion: data_valid rose [llength $valid_edges] times"
+    }
+    set t_valid [lindex $valid_edges 0]
+
+    # window close edge
+    set done_index -1
+    foreach edge $reference_edges {
+        if {$edge < $t_valid} { incr done_index }
+    }
+    set close_index [expr {$done_index - $tail_cycles}]
+    if {$close_index < $settled_cycles} {
+        error "conversion: only [expr {$done_index + 1}] reference edges before data_valid"
+    }
+    set close [lindex $reference_edges $close_index]
+    set period [expr {[lindex $reference_edges $done_index] - [lindex $reference_edges [expr {$done_index - 1}]]}]
+    if {$t_valid - [lindex $reference_edges $done_index] > $period} {
+        error "conversion: data_valid came more than one reference period after the last edge"
+    }
+
+    set ratio [measure::ratio_over $reference_edges $ptat_edges $settled_cycles $close]
+    set f_ref [measure::frequency $reference_edges [lindex $reference_edges [expr {$close_index - $settled_cycles}]] $close]
+    return [dict create count $count ratio $ratio expected_count [expr {$window * $ratio}] \
+        count_error [expr {abs($count - $window * $ratio)}] fref_mhz [expr {$f_ref / 1e6}]]
+}
+
+proc ::conversion::report {figures} {
+    puts "ratio = [format %.6f [dict get $figures ratio]]"
+    puts "expected_count = [format %.3f [dict get $figures expected_count]]"
+    puts "count_error = [format %.3f [dict get $figures count_error]]"
+    puts "fref_mhz = [format %.4f [dict get $figures fref_mhz]]"
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    conversion::report [conversion::figures $env(SIGNOFF_DIR) [expr {$env(SIGNOFF_VDD) / 2.0}]]
+}

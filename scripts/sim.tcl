@@ -96,17 +96,19 @@ proc ::sim::ratio {name temperature vdd {cycles 6} {extra ""}} {
     set table_file [file join [environment SIGNOFF_DIR] clocks_$name.txt]
     set control [list "save clk_ref clk_ptat" "tran 10n $stop 0 1n" "set wr_singlescale" "wrdata $table_file clk_ref clk_ptat"]
     run $name [core_deck $temperature $vdd $control $extra]
+    return [table_ratio $table_file [expr {$vdd / 2.0}] $cycles]
+}
+
+# Ratio and reference frequency of a clocks table (time, clk_ref, clk_ptat)
+# The window ends one reference edge before the last, so that a PTAT edge
+# follows its end.
+proc ::sim::table_ratio {table_file level cycles} {
     set table [measure::read_table $table_file 3]
-    lassign $table times reference ptat
-    set level [expr {$vdd / 2.0}]
-    set reference_edges [measure::rising_edges $times $reference $level]
-    set ptat_edges [measure::rising_edges $times $ptat $level]
+    lassign [measure::clock_edges $table $level] reference_edges ptat_edges
     if {[llength $reference_edges] < $cycles + 2} {
-        error "sim: $name: only [llength $reference_edges] reference edges in [expr {$stop * 1e6}] us"
+        error "sim: only [llength $reference_edges] reference edges in $table_file, [expr {$cycles + 2}] needed"
     }
 
-    # The window ends one reference edge before the last, so that a PTAT edge
-    # follows its end.
     set end [lindex $reference_edges end-1]
     set ratio [measure::ratio_over $reference_edges $ptat_edges $cycles $end]
     set start [lindex $reference_edges end-[expr {$cycles + 1}]]

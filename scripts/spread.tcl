@@ -9,22 +9,41 @@
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] design.tcl]
 
-set folder $env(SIGNOFF_DIR)
-set vref $env(SIGNOFF_VREF)
-set temperature $env(SIGNOFF_TEMP)
+namespace eval ::spread {
+    variable cycles 4
+}
 
-set table [measure::read_table [file join $folder clocks.txt] 3]
-lassign $table times reference ptat
-set level [expr {$env(SIGNOFF_VDD) / 2.0}]
-set reference_edges [measure::rising_edges $times $reference $level]
-set ptat_edges [measure::rising_edges $times $ptat $level]
-# The window ends one reference edge before the last, so that a PTAT edge follows it
-set ratio [measure::ratio_over $reference_edges $ptat_edges 4 [lindex $reference_edges end-1]]
+# Ratio of the last reference cycles of a clocks table (time, clk_ref, clk_ptat)
+# The window ends one reference edge before the last, so that a PTAT edge follows it.
+proc ::spread::ratio {clocks_path level} {
+    variable cycles
+    set table [measure::read_table $clocks_path 3]
+    lassign [measure::clock_edges $table $level] reference_edges ptat_edges
+    if {[llength $reference_edges] < $cycles + 2} {
+        error "spread: only [llength $reference_edges] reference edges in $clocks_path"
+    }
+    return [measure::ratio_over $reference_edges $ptat_edges $cycles [lindex $reference_edges end-1]]
+}
 
-set boltzmann_over_charge [expr {1.380649e-23 / 1.602176634e-19}]
-set slope [expr {2.0 * $design::units_reference * $boltzmann_over_charge * $design::ptat_voltage_ut / ($design::units_ptat * $vref)}]
-set reading [expr {$ratio / $slope - 273.15}]
+# Design line: ratio per kelvin
+proc ::spread::slope {vref} {
+    set boltzmann_over_charge [expr {1.380649e-23 / 1.602176634e-19}]
+    return [expr {2.0 * $design::units_reference * $boltzmann_over_charge * $design::ptat_voltage_ut / ($design::units_ptat * $vref)}]
+}
 
-puts "ratio = [format %.6f $ratio]"
-puts "reading_degc = [format %.3f $reading]"
-puts "error_degc = [format %.3f [expr {$reading - $temperature}]]"
+proc ::spread::figures {clocks_path level vref temperature} {
+    set ratio [ratio $clocks_path $level]
+    set reading [expr {$ratio / [slope $vref] - 273.15}]
+    return [dict create ratio $ratio reading_degc $reading error_degc [expr {$reading - $temperature}]]
+}
+
+proc ::spread::report {figures} {
+    puts "ratio = [format %.6f [dict get $figures ratio]]"
+    puts "reading_degc = [format %.3f [dict get $figures reading_degc]]"
+    puts "error_degc = [format %.3f [dict get $figures error_degc]]"
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    spread::report [spread::figures [file join $env(SIGNOFF_DIR) clocks.txt] \
+        [expr {$env(SIGNOFF_VDD) / 2.0}] $env(SIGNOFF_VREF) $env(SIGNOFF_TEMP)]
+}
