@@ -93,7 +93,7 @@ test conversion-truncated-clocks {a truncated clocks table fails} -body {
 test conversion-three-columns {a table without data_valid fails} -body {
     set folder [signals::folder conversion/three_columns]
     signals::write_table [file join $folder clocks.txt] 51e-6 \
-        [list [signals::square 1e6 0.5e-6] [signals::square 2.037e6 0.2e-6]]
+        [list [signals::square 1e6 0.5e-6 51e-6] [signals::square 2.037e6 0.2e-6 51e-6]]
     signals::write_text [file join $folder run.log] "count = 261\n"
     conversion::figures $folder 0.6
 } -returnCodes error -match glob -result {*has 3 columns, not 4*}

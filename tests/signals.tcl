@@ -8,14 +8,17 @@ namespace eval ::signals {
 
 # Corners of a square wave with 5 ns edges that first rises at delay and
 # rises for the last time at or before until
-proc ::signals::square {frequency delay {until Inf}} {
+proc ::signals::square {frequency delay until} {
     variable high
     variable edge
+    if {$frequency <= 0} {
+        error "signals: frequency $frequency"
+    }
     set period [expr {1.0 / $frequency}]
     set corners {{0.0 0.0}}
     for {set k 0} {1} {incr k} {
         set rise [expr {$delay + $k * $period}]
-        if {$rise > $until || $k > 1000000} break
+        if {$rise > $until} break
         set fall [expr {$rise + $period / 2}]
         lappend corners [list $rise 0.0] [list [expr {$rise + $edge}] $high] \
             [list $fall $high] [list [expr {$fall + $edge}] 0.0]

@@ -17,8 +17,8 @@ proc design_slope {vref} {
 # 1 MHz reference that last rises at 7.5 us and a table that ends at stop
 proc spread_clocks {name reading {stop 8e-6} {swap 0}} {
     set ratio [expr {[design_slope 0.3] * ($reading + 273.15)}]
-    set reference [signals::square 1e6 0.5e-6]
-    set ptat [signals::square [expr {1e6 * $ratio}] 0.1e-6]
+    set reference [signals::square 1e6 0.5e-6 $stop]
+    set ptat [signals::square [expr {1e6 * $ratio}] 0.1e-6 $stop]
     if {$swap} {
         lassign [list $ptat $reference] reference ptat
     }

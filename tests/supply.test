@@ -53,7 +53,7 @@ test supply-zero-ratio {a zero ratio from a stopped ring fails} -body {
 
 proc ratio_table {name stop {ptat 2.037e6}} {
     set path [file join [signals::folder supply/$name] clocks_$name.txt]
-    signals::write_table $path $stop [list [signals::square 1e6 0.5e-6] [signals::square $ptat 0.1e-6]]
+    signals::write_table $path $stop [list [signals::square 1e6 0.5e-6 $stop] [signals::square $ptat 0.1e-6 $stop]]
 }
 
 test supply-table-ratio {rings at 1 and 2.037 MHz give a ratio of 2.037 at 1 MHz} -body {
