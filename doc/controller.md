@@ -43,7 +43,7 @@ Every register has an asynchronous reset. The clk domain is cleared by rst_n. Th
 
 ## Operation
 
-A conversion starts on the first clk edge at which en is high after being low. The controller raises en_a and stores win_sel. Once the reference ring runs, its domain leaves reset after two cycles and then counts 64 settling cycles. That is about 40 µs at the fastest reference measured so far (1.62 MHz) and 25.6 µs at the specification's upper limit of 2.5 MHz, while the start-up bench measures at most 15 µs from enable to settled currents, so we keep a margin of about two at the measured rings. It then holds window high for 128 or 1024 reference cycles. The PTAT domain takes window through two flops and counts its own cycles while the synchronised window is high. Both edges of the window see the same synchroniser delay, so the count lies within one of the frequency ratio times the window length. For example, a ratio of 2.037 over 128 cycles gives 260 or 261.
+A conversion starts on the first clk edge at which en is high after being low. The controller raises en_a and stores win_sel. Once the reference ring runs, its domain leaves reset after two cycles and then counts 64 settling cycles. That is about 40 µs at the fastest reference ring measured so far (1.62 MHz) and 25.6 µs at the specification's upper limit of 2.5 MHz. The start-up bench measures at most 15 µs from enable to settled currents, so the window opens after more than twice the start-up time on every measured ring, and after 1.7 times it at the 2.5 MHz limit. It then holds window high for 128 or 1024 reference cycles. The PTAT domain takes window through two flops and counts its own cycles while the synchronised window is high. Both edges of the window see the same synchroniser delay, so the count lies within one of the frequency ratio times the window length. For example, a ratio of 2.037 over 128 cycles gives 260 or 261.
 
 Eight reference cycles after the window closes, the reference domain raises done. By then the PTAT counter has been still for several of its own cycles, since its synchroniser needs only two. done crosses into clk through two flops, and on the rise the controller loads ptat_count into count. On the next clk edge it raises data_valid and drops en_a, which powers the analog down and clears both ring domains. From the rise of done, data_valid follows on the fourth clk edge. count and data_valid then hold until en falls, and data_valid drops on the first clk edge that sees en low.
 
@@ -134,9 +134,9 @@ The reset test tb/fentherm_reset_tb.sv holds rst_n low with the inputs at 0 and 
 
 | run | result |
 |---|---|
-| make logic | failures = 0, reset_unknowns = 0, 5 s |
-| make lint | clean, 0.6 s |
-| make cosim | 6.5 s |
-| make cosim-smoke | count = 261, expected 260.736, 1.4 s |
+| make logic | failures = 0, reset_unknowns = 0, 7.4 s |
+| make lint | clean, both crossings found with one flop each, 0.6 s |
+| make cosim | 6.9 s |
+| make cosim-smoke | count = 261, expected 260.736, 1.5 s |
 
-We also ran the logic bench against copies of the RTL with one fault each. It failed on each of these: no clear of the done synchroniser, a wrapping PTAT counter, no watchdog, no count floor, a window one cycle long, no tail cycles, data_valid not cleared by en, and count without reset (which the reset test also flags).
+We also ran the logic bench against copies of the RTL with one fault each. It failed on each of these: no clear of the done synchroniser, a wrapping PTAT counter, no watchdog, no count floor, a window one cycle long, no tail cycles, data_valid not cleared by en, count without reset (which the reset test also flags), win_sel used in place of the value sampled at the start, a long-window floor of 511 or of 64, ring domains cleared from en instead of en_a, en_last leaving reset low, and the earlier settling count of 128. The crossing check in make lint failed on a PTAT counter fed by window without its synchroniser, on a one-flop window synchroniser, on a gate between window and its first flop, and on a done rise taken from done itself or from the first flop of its synchroniser. A missing window synchroniser gives the same count as a present one in a bench with ideal clocks, so only the crossing check can catch it.
