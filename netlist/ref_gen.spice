@@ -1,12 +1,15 @@
 * Fentherm reference current generator
 
+* ref_gen joins the feedback input fb to the top of R_R. The loop bench keeps them
+* apart and places its probe between them.
 .subckt ref_gen vdd vss en vref bp bpc iout
+xcore vdd vss en vref bp bpc iout vr vr ref_gen_loop
+.ends ref_gen
+
+.subckt ref_gen_loop vdd vss en vref bp bpc iout fb vr
 
 * error amplifier, inputs swapped for the non-inverting gate drive
 xamp vdd vss vref fb g bp bpc ota5t
-* Zero-volt probe in the feedback wire, where the loop bench injects its test signals.
-* It carries no current at DC and stands for a wire.
-vloop fb vr dc 0 ac 0
 
 * dominant pole on the amplifier output, to vss like the gate it drives
 xcc g vss cap_cmim w=58u l=58u m=1
@@ -122,4 +125,4 @@ xw3 vr vss cparasitic C=3f
 xw4 bcas vss cparasitic C=3f
 xw5 iout vss cparasitic C=5f
 
-.ends ref_gen
+.ends ref_gen_loop

@@ -7,11 +7,11 @@
 source [file join [file dirname [info script]] sim.tcl]
 
 set probes {
-    "let out_low = v(xref.g)"
-    "let out_high = v(xref.xamp.cs) - v(xref.g)"
+    "let out_low = v(xref.xcore.g)"
+    "let out_high = v(xref.xcore.xamp.cs) - v(xref.xcore.g)"
     "echo out_low = $&out_low"
     "echo out_high = $&out_high"
-    "echo vr = $&v(xref.vr)"
+    "echo vr = $&v(xref.xcore.vr)"
 }
 set extra {
     "xptat vdd 0 en bp bpc iptat ptat_core"
