@@ -5,9 +5,11 @@ export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD := build
 CELLS := ptat_core ota5t ring_bias ring5
+# Bench copies of a cell, netlisted beside it but never listed as a cell
+BENCH_CELLS := ptat_core_loop
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice) $(BENCH_CELLS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists schematics typ test unit corners pending
 all: netlists cosim

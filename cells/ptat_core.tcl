@@ -16,128 +16,150 @@ set unit_w 20u
 set unit_l 1u
 set unit_note "W/L 20 at 0.45 uA, inversion coefficient under 0.1"
 
-schematic::begin "Subthreshold PTAT core, bulk-referenced pair M4 and M5" ptat_core.tcl
-schematic::ports $ports
+# The product cell, and a bench copy with the gates of MA and MU on ports of their own
+# so that the loop bench can open both loops without a probe inside the product
+proc draw {title cell ports ma_gate mu_gate} {
+    global here unit_w unit_l unit_note
+    schematic::begin $title ptat_core.tcl
+    schematic::ports $ports
 
-# R_P branch mirror, wide-swing PMOS diode on bp
-schematic::mos "R_P branch mirror" {
-    {MP5A pmos p5a bp vdd vdd 2u 16u 1 "PTAT mirror unit"}
-    {MP5AC pmos bp bpc p5a vdd 2u 2u 1 "unit cascode, bp on its drain"}
-    {MP5B pmos p5b bp vdd vdd 2u 16u 1 "PTAT mirror unit"}
-    {MP5BC pmos bp bpc p5b vdd 2u 2u 1 "unit cascode, bp on its drain"}
-    {MP4A pmos p4a bp vdd vdd 2u 16u 1 "PTAT mirror unit"}
-    {MP4AC pmos y4 bpc p4a vdd 2u 2u 1 "unit cascode"}
-    {MP4B pmos p4b bp vdd vdd 2u 16u 1 "PTAT mirror unit"}
-    {MP4BC pmos y4 bpc p4b vdd 2u 2u 1 "unit cascode"}
+    # R_P branch mirror, wide-swing PMOS diode on bp
+    schematic::mos "R_P branch mirror" {
+        {MP5A pmos p5a bp vdd vdd 2u 16u 1 "PTAT mirror unit"}
+        {MP5AC pmos bp bpc p5a vdd 2u 2u 1 "unit cascode, bp on its drain"}
+        {MP5B pmos p5b bp vdd vdd 2u 16u 1 "PTAT mirror unit"}
+        {MP5BC pmos bp bpc p5b vdd 2u 2u 1 "unit cascode, bp on its drain"}
+        {MP4A pmos p4a bp vdd vdd 2u 16u 1 "PTAT mirror unit"}
+        {MP4AC pmos y4 bpc p4a vdd 2u 2u 1 "unit cascode"}
+        {MP4B pmos p4b bp vdd vdd 2u 16u 1 "PTAT mirror unit"}
+        {MP4BC pmos y4 bpc p4b vdd 2u 2u 1 "unit cascode"}
+    }
+
+    # M5 and its cascode, sixteen units each
+    set pair {}
+    set cascodes {}
+    for {set i 0} {$i < 16} {incr i} {
+        set suffix [expr {$i == 0 ? "" : "_$i"}]
+        lappend pair [list M5$suffix nmos d5 n4 s5 vss $unit_w $unit_l 1 "unit $i of K = 16, identical to M4"]
+        lappend cascodes [list MN5C$suffix nmos bp bnc d5 vss $unit_w $unit_l 1 "unit $i of 16, identical to MN4C"]
+    }
+    schematic::mos "M5, sixteen units" $pair
+    schematic::mos "M5 cascode, sixteen units" $cascodes
+
+    schematic::mos "M4 branch" [list \
+        [list M4 nmos x4 n4 q vss $unit_w $unit_l 1 $unit_note] \
+        [list MN4C nmos y4 bnc x4 vss $unit_w $unit_l 1 "one unit, its source sits UT ln 16 below d5"] \
+    ]
+
+    # The loop amplifier senses y4 and drives n4, so y4 can sit one cascode above x4
+    schematic::mos "M4 loop amplifier" [list \
+        [list MA pmos a $ma_gate vdd vdd 0.15u 8u 1 "strong inversion, holds y4 about 0.6 V below vdd"] \
+        {MDA nmos a a vss vss 4u 1u 1 "mirror input, wide so that a sits near n4"} \
+        {MD nmos n4 a vss vss 4u 1u 1 "pulls n4 down, may sit in triode"} \
+    ]
+
+    # MU pulls n4 up with six copies of MBP and MUA feeds five of them into MDA, so MA
+    # keeps one copy and a change of bpc reaches n4 through one copy only. That holds
+    # the positive loop from n4 through bp and bpc back to n4 under a gain of 1.
+    set pullup {}
+    for {set i 0} {$i < 6} {incr i} {
+        set suffix [expr {$i == 0 ? "" : "_$i"}]
+        lappend pullup [list MU$suffix pmos n4 $mu_gate vdd vdd 0.35u 64u 1 "copy $i of 6 of MBP, pull-up on n4"]
+    }
+    for {set i 0} {$i < 5} {incr i} {
+        set suffix [expr {$i == 0 ? "" : "_$i"}]
+        lappend pullup [list MUA$suffix pmos a $mu_gate vdd vdd 0.35u 64u 1 "copy $i of 5 of MBP, into MDA"]
+    }
+    schematic::mos "n4 pull-up" $pullup
+
+    # Cascode biases
+    schematic::mos "Cascode biases" {
+        {MBU pmos pb bp vdd vdd 2u 16u 1 "PTAT mirror unit, 0.2 uA for bnc"}
+        {MBUC pmos bnc bpc pb vdd 2u 2u 1 "unit cascode"}
+        {MBN nmos bnc bnc rb vss 2u 1u 1 "weak diode on R_B, sets x4 and d5"}
+        {MBS nmos bpc bnc rb vss 0.5u 1u 1 "quarter of MBN, about 50 nA into MBP"}
+        {MBP pmos bpc bpc vdd vdd 0.35u 64u 1 "long diode, puts the units at about 10 UT"}
+    }
+
+    # Output, four units into iout
+    set outputs {}
+    foreach i {1 2 3 4} {
+        lappend outputs [list MO$i pmos po$i bp vdd vdd 2u 16u 1 "PTAT mirror unit"]
+        lappend outputs [list MO${i}C pmos iout bpc po$i vdd 2u 2u 1 "unit cascode"]
+    }
+    schematic::mos "Output, four units" $outputs
+
+    # Start-up: st rises while bnc is low and en is high, MSI and MSI2 then pull bp and bpc down
+    schematic::mos "Start-up" {
+        {MSWE pmos sw6 enb vdd vdd 0.15u 0.13u 1 "enable switch"}
+        {MSW_5 pmos sw5 vss sw6 vdd 0.15u 100u 1 "weak pull-up"}
+        {MSW_4 pmos sw4 vss sw5 vdd 0.15u 100u 1 "weak pull-up"}
+        {MSW_3 pmos sw3 vss sw4 vdd 0.15u 100u 1 "weak pull-up"}
+        {MSW_2 pmos sw2 vss sw3 vdd 0.15u 100u 1 "weak pull-up"}
+        {MSW_1 pmos sw1 vss sw2 vdd 0.15u 100u 1 "weak pull-up"}
+        {MSW pmos st vss sw1 vdd 0.15u 100u 1 "six in series, about 10 nA, gates on vss to keep enb off st"}
+        {MSS nmos st bnc vss vss 0.3u 1u 1 "clears st once bnc is up"}
+        {MSI nmos bp st si vss 0.15u 8u 1 "injector on bp, long for its leakage at ff 125 C"}
+        {MSI2 nmos bpc st si vss 0.3u 2u 1 "injector on bpc"}
+        {MSIC nmos si en vss vss 0.3u 0.13u 1 "enable switch under both injectors"}
+        {MS4 nmos st enb vss vss 0.3u 0.13u 1 "clears st while en is low"}
+    }
+
+    schematic::mos "Enable" {
+        {MIENP pmos enb en vdd vdd 0.3u 0.13u 1 "inverter"}
+        {MIENN nmos enb en vss vss 0.15u 0.13u 1 "inverter"}
+        {MOFFBP pmos bp en vdd vdd 0.3u 0.13u 1 "bp to vdd while off"}
+        {MOFFBPC pmos bpc en vdd vdd 0.3u 0.13u 1 "bpc to vdd while off"}
+        {MOFFY4 pmos y4 en vdd vdd 0.3u 0.13u 1 "y4 to vdd, so MA is off"}
+        {MOFFN4 nmos n4 enb vss vss 0.3u 0.13u 1 "n4 to vss while off"}
+        {MOFFBNC nmos bnc enb vss vss 0.3u 0.13u 1 "bnc to vss while off"}
+        {MQS nmos qs en vss vss 4u 0.13u 1 "opens the return of all core branches while off, about 0.3 kOhm on"}
+    }
+
+    # Resistors, all rppd units
+    set unit {0.5e-6 68e-6}
+    set resistors {}
+    set nodes {s5 rp1 rp2 rp3 rp4 q}
+    for {set i 1} {$i <= 5} {incr i} {
+        lappend resistors [list RP$i rppd [lindex $nodes [expr {$i - 1}]] [lindex $nodes $i] $unit]
+    }
+    schematic::passives 0 "R_P, five units" "R_P returns to q, the common source of M4 and R_P" $resistors
+
+    schematic::passives 1 "R_Q, two units" "lifts q so that n4 stays above vss at ff 125 C, where M4 needs a gate below its source" \
+        [list [list RQ1 rppd q rq1 $unit] [list RQ2 rppd rq1 qs $unit]]
+
+    set resistors {}
+    for {set i 1} {$i <= 16} {incr i} {
+        set top [expr {$i == 1 ? "rb" : "rb[expr {$i - 1}]"}]
+        set bottom [expr {$i == 16 ? "q" : "rb$i"}]
+        lappend resistors [list RB$i rppd $top $bottom $unit]
+    }
+    schematic::passives 2 "R_B, sixteen units" "MBN and MBS currents make about 8 UT across R_B, so Vds of M4 and M5 is about 9.5 UT" $resistors
+
+    schematic::passives 3 "Capacitors" "CC splits the poles of the M4 loop, CK lifts st at the rise of en" {
+        {CC cap_cmim n4 y4 {10e-6 10e-6}}
+        {CK cap_cmim en st {8e-6 8e-6}}
+    }
+
+    schematic::passives 4 "Wire loads" "" {
+        {C1 cap_cpara bp vss {3f}}
+        {C2 cap_cpara bpc vss {3f}}
+        {C3 cap_cpara y4 vss {2f}}
+        {C4 cap_cpara x4 vss {2f}}
+        {C5 cap_cpara n4 vss {4f}}
+        {C6 cap_cpara d5 vss {3f}}
+        {C7 cap_cpara s5 vss {3f}}
+        {C8 cap_cpara q vss {2f}}
+        {C9 cap_cpara bnc vss {3f}}
+        {C10 cap_cpara iout vss {3f}}
+        {C11 cap_cpara st vss {1f}}
+        {C12 cap_cpara a vss {1f}}
+    }
+
+    schematic::save [file join $here $cell.sch]
+    schematic::symbol [file join $here $cell.sym] $ports
 }
 
-# M5 and its cascode, sixteen units each
-set pair {}
-set cascodes {}
-for {set i 0} {$i < 16} {incr i} {
-    set suffix [expr {$i == 0 ? "" : "_$i"}]
-    lappend pair [list M5$suffix nmos d5 n4 s5 vss $unit_w $unit_l 1 "unit $i of K = 16, identical to M4"]
-    lappend cascodes [list MN5C$suffix nmos bp bnc d5 vss $unit_w $unit_l 1 "unit $i of 16, identical to MN4C"]
-}
-schematic::mos "M5, sixteen units" $pair
-schematic::mos "M5 cascode, sixteen units" $cascodes
-
-schematic::mos "M4 branch" [list \
-    [list M4 nmos x4 n4 q vss $unit_w $unit_l 1 $unit_note] \
-    [list MN4C nmos y4 bnc x4 vss $unit_w $unit_l 1 "one unit, its source sits UT ln 16 below d5"] \
-]
-
-# The loop amplifier senses y4 and drives n4, so y4 can sit one cascode above x4
-schematic::mos "M4 loop amplifier" {
-    {MA pmos a y4 vdd vdd 0.15u 8u 1 "strong inversion, holds y4 about 0.6 V below vdd"}
-    {MDA nmos a a vss vss 1u 1u 1 "mirror input"}
-    {MD nmos n4 a vss vss 1u 1u 1 "pulls n4 down, may sit in triode"}
-    {MU pmos n4 bpc vdd vdd 0.35u 64u 1 "copy of MBP, about 50 nA pull-up on n4"}
-}
-
-# Cascode biases
-schematic::mos "Cascode biases" {
-    {MBU pmos pb bp vdd vdd 2u 16u 1 "PTAT mirror unit, 0.2 uA for bnc"}
-    {MBUC pmos bnc bpc pb vdd 2u 2u 1 "unit cascode"}
-    {MBN nmos bnc bnc rb vss 2u 1u 1 "weak diode on R_B, sets x4 and d5"}
-    {MBS nmos bpc bnc rb vss 0.5u 1u 1 "quarter of MBN, about 50 nA into MBP"}
-    {MBP pmos bpc bpc vdd vdd 0.35u 64u 1 "long diode, puts the units at about 10 UT"}
-}
-
-# Output, four units into iout
-set outputs {}
-foreach i {1 2 3 4} {
-    lappend outputs [list MO$i pmos po$i bp vdd vdd 2u 16u 1 "PTAT mirror unit"]
-    lappend outputs [list MO${i}C pmos iout bpc po$i vdd 2u 2u 1 "unit cascode"]
-}
-schematic::mos "Output, four units" $outputs
-
-# Start-up: st rises while bnc is low and en is high, MSI and MSI2 then pull bp and bpc down
-schematic::mos "Start-up" {
-    {MSWE pmos sw6 enb vdd vdd 0.15u 0.13u 1 "enable switch"}
-    {MSW_5 pmos sw5 vss sw6 vdd 0.15u 100u 1 "weak pull-up"}
-    {MSW_4 pmos sw4 vss sw5 vdd 0.15u 100u 1 "weak pull-up"}
-    {MSW_3 pmos sw3 vss sw4 vdd 0.15u 100u 1 "weak pull-up"}
-    {MSW_2 pmos sw2 vss sw3 vdd 0.15u 100u 1 "weak pull-up"}
-    {MSW_1 pmos sw1 vss sw2 vdd 0.15u 100u 1 "weak pull-up"}
-    {MSW pmos st vss sw1 vdd 0.15u 100u 1 "six in series, about 10 nA, gates on vss to keep enb off st"}
-    {MSS nmos st bnc vss vss 0.3u 1u 1 "clears st once bnc is up"}
-    {MSI nmos bp st si vss 0.15u 8u 1 "injector on bp, long for its leakage at ff 125 C"}
-    {MSI2 nmos bpc st si vss 0.3u 2u 1 "injector on bpc"}
-    {MSIC nmos si en vss vss 0.3u 0.13u 1 "enable switch under both injectors"}
-    {MS4 nmos st enb vss vss 0.3u 0.13u 1 "clears st while en is low"}
-}
-
-schematic::mos "Enable" {
-    {MIENP pmos enb en vdd vdd 0.3u 0.13u 1 "inverter"}
-    {MIENN nmos enb en vss vss 0.15u 0.13u 1 "inverter"}
-    {MOFFBP pmos bp en vdd vdd 0.3u 0.13u 1 "bp to vdd while off"}
-    {MOFFBPC pmos bpc en vdd vdd 0.3u 0.13u 1 "bpc to vdd while off"}
-    {MOFFY4 pmos y4 en vdd vdd 0.3u 0.13u 1 "y4 to vdd, so MA is off"}
-    {MOFFN4 nmos n4 enb vss vss 0.3u 0.13u 1 "n4 to vss while off"}
-    {MOFFBNC nmos bnc enb vss vss 0.3u 0.13u 1 "bnc to vss while off"}
-    {MQS nmos qs en vss vss 4u 0.13u 1 "opens the return of all core branches while off, about 0.3 kOhm on"}
-}
-
-# Resistors, all rppd units
-set unit {0.5e-6 68e-6}
-set resistors {}
-set nodes {s5 rp1 rp2 rp3 rp4 q}
-for {set i 1} {$i <= 5} {incr i} {
-    lappend resistors [list RP$i rppd [lindex $nodes [expr {$i - 1}]] [lindex $nodes $i] $unit]
-}
-schematic::passives 0 "R_P, five units" "R_P returns to q, the common source of M4 and R_P" $resistors
-
-schematic::passives 1 "R_Q, two units" "lifts q so that n4 stays above vss at ff 125 C, where M4 needs a gate below its source" \
-    [list [list RQ1 rppd q rq1 $unit] [list RQ2 rppd rq1 qs $unit]]
-
-set resistors {}
-for {set i 1} {$i <= 16} {incr i} {
-    set top [expr {$i == 1 ? "rb" : "rb[expr {$i - 1}]"}]
-    set bottom [expr {$i == 16 ? "q" : "rb$i"}]
-    lappend resistors [list RB$i rppd $top $bottom $unit]
-}
-schematic::passives 2 "R_B, sixteen units" "MBN and MBS currents make about 8 UT across R_B, so Vds of M4 and M5 is about 9.5 UT" $resistors
-
-schematic::passives 3 "Capacitors" "CC splits the poles of the M4 loop, CK lifts st at the rise of en" {
-    {CC cap_cmim n4 y4 {10e-6 10e-6}}
-    {CK cap_cmim en st {8e-6 8e-6}}
-}
-
-schematic::passives 4 "Wire loads" "" {
-    {C1 cap_cpara bp vss {3f}}
-    {C2 cap_cpara bpc vss {3f}}
-    {C3 cap_cpara y4 vss {2f}}
-    {C4 cap_cpara x4 vss {2f}}
-    {C5 cap_cpara n4 vss {4f}}
-    {C6 cap_cpara d5 vss {3f}}
-    {C7 cap_cpara s5 vss {3f}}
-    {C8 cap_cpara q vss {2f}}
-    {C9 cap_cpara bnc vss {3f}}
-    {C10 cap_cpara iout vss {3f}}
-    {C11 cap_cpara st vss {1f}}
-    {C12 cap_cpara a vss {1f}}
-}
-
-schematic::save [file join $here ptat_core.sch]
-schematic::symbol [file join $here ptat_core.sym] $ports
+draw "Subthreshold PTAT core, bulk-referenced pair M4 and M5" ptat_core $ports y4 bpc
+draw "Bench copy of ptat_core, gates of MA, MU and MUA on ports, not a product cell" ptat_core_loop \
+    [concat $ports {{inout y4} {in ma} {in mu}}] ma mu
