@@ -23,11 +23,11 @@ iinjection 0 fb dc 0 ac 0
 .control
 * Operating point
 * Newton, gmin and source stepping are skipped. Every operating point below, the AC
-* runs' included, is the end of a 200 us transient from zero with the supply and en
+* runs' included, is the end of a 100 us transient from zero with the supply and en
 * up, which is a start-up of the circuit. A plain op may land on the core's zero
 * state or fail at slow_cold, and ngspice then quietly falls back to a 10 us
 * transient that has not settled.
-optran 0 0 0 100n 200u 0
+optran 0 0 0 50n 100u 0
 op
 let vr_op = v(vr)
 let g_op = v(xref.g)
