@@ -42,7 +42,8 @@ xmo po pg vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=1
 xmoc iout bcas po vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 
 * cascode bias, a weak PMOS diode fed at half the pass current
-* W/L of 1/40 puts bcas about 0.35 V below MP's gate, enough for MP's Vdsat at every corner.
+* W/L of 1/40 puts bcas 0.10 to 0.15 V below MP's gate (0.125 V at tt). With the
+* cascode's own Vsg that leaves MP 70 to 100 mV above its Vdsat at every corner.
 xmb bcas bcas vdd vdd sg13_lv_pmos w=1u l=40u ng=1 m=1
 xmn2a bcas g sn vss sg13_lv_nmos w=1u l=20u ng=1 m=1
 xmn2b bcas g sn vss sg13_lv_nmos w=1u l=20u ng=1 m=1
