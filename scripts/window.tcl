@@ -11,7 +11,7 @@ set probes {
     "let out_high = v(xref.xcore.xamp.cs) - v(xref.xcore.g)"
     "echo out_low = $&out_low"
     "echo out_high = $&out_high"
-    "echo vr = $&v(xref.xcore.vr)"
+    "echo vr = $&v(xref.vr)"
 }
 set extra {
     "xptat vdd 0 en bp bpc iptat ptat_core"
@@ -20,6 +20,8 @@ set extra {
     "xbias_ref vdd 0 en iref bpr bnr ring_bias"
 }
 
+# Each operating point is the end of a 100 us transient from zero, as in the loop
+# benches, because a plain op can fail here and quietly fall back to a short transient.
 set margins {}
 foreach temperature {-40 125} {
     foreach vdd {1.08 1.32} {
@@ -30,7 +32,7 @@ foreach temperature {-40 125} {
             ".include [file join $sim::root netlist ref_gen.spice]" \
             "vsupply vdd 0 $vdd" "ven en 0 $vdd" \
             "vreference reference 0 {vref}" "rreference reference vref_in 10k" \
-            {*}$extra ".control" "op" {*}$probes ".endc" ".end"] \n]
+            {*}$extra ".control" "optran 0 0 0 50n 100u 0" "op" {*}$probes ".endc" ".end"] \n]
         set output [sim::run $name $deck]
         foreach key {out_low out_high vr} {
             if {![regexp -line "^$key = (\\S+)$" $output -> value($key)]} {
