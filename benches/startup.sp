@@ -13,28 +13,33 @@ ven en_drive 0 pwl(0 0 12u 0 12.001u {vdd})
 ren en_drive en 2k
 
 * The analog core as in fentherm_analog, with a probe in each generator output.
-* The rings are held off, because running rings need a 1 ns step limit and 150 us
-* of them would take most of an hour. Their bias inputs still load ring_bias, but
-* their switching kickback on bp and bn is not in this run.
+* The rings run from en, because their kickback on bp and bn is part of the settling.
 xptat vdd 0 en bp bpc iptat ptat_core
 xref vdd 0 en vref_in bp bpc iref ref_gen
 vprobe_ptat iptat iptat_bias 0
 vprobe_ref iref iref_bias 0
 xbias_ptat vdd 0 en iptat_bias bpp bnp ring_bias
-xring_ptat vdd 0 0 bpp bnp clk_ptat ring5
+xring_ptat vdd 0 en bpp bnp clk_ptat ring5
 xbias_ref vdd 0 en iref_bias bpr bnr ring_bias
-xring_ref vdd 0 0 bpr bnr clk_ref ring5
+xring_ref vdd 0 en bpr bnr clk_ref ring5
 xbuf_ref clk_ref_buf clk_ref vdd 0 sg13g2_buf_1
 xbuf_ptat clk_ptat_buf clk_ptat vdd 0 sg13g2_buf_1
 
-* With the rings held off SPARSE solves this run in a tenth of KLU's time.
-.options sparse
-
 .control
-save i(vprobe_ptat) i(vprobe_ref)
+save i(vprobe_ptat) i(vprobe_ref) xptat.st clk_ref clk_ptat
 tran 5n 150u
+
+* Both rings must be running at the end
+meas tran ref_period trig v(clk_ref) val=0.5 td=140u rise=1 targ v(clk_ref) val=0.5 td=140u rise=2
+meas tran ptat_period trig v(clk_ptat) val=0.5 td=140u rise=1 targ v(clk_ptat) val=0.5 td=140u rise=2
+let ref_ring_mhz = 1e-6 / ref_period
+let ptat_ring_mhz = 1e-6 / ptat_period
+echo ref_ring_mhz = $&ref_ring_mhz
+echo ptat_ring_mhz = $&ptat_ring_mhz
+
 set wr_singlescale
-wrdata currents.txt i(vprobe_ptat) i(vprobe_ref)
+wrdata currents.txt i(vprobe_ptat) i(vprobe_ref) v(xptat.st)
+rusage time
 .endc
 
 .end

@@ -3,8 +3,9 @@
 namespace eval ::design {
     variable units_ptat 5
     variable units_reference 21
-    # V(R_P) is about 3.0 UT in the kit's models rather than ln 16 (doc/ptat_core.md)
-    variable ptat_voltage_ut 3.0
+    # V(R_P) in UT at 27 C and its first and second temperature coefficients. The kit's
+    # models give the bare pair about 3.0 UT rather than ln 16, falling as it warms.
+    variable ptat_voltage_ut {3.006 -6.68e-4 2.41e-6}
 }
 
 # One rppd unit (w 0.5 um, l 68 um) at a temperature, for a passive corner
@@ -16,12 +17,20 @@ proc ::design::unit_resistance {temperature corner} {
     return [expr {$body + $heads}]
 }
 
+# V(R_P) over UT at a temperature
+proc ::design::ptat_ratio {temperature} {
+    variable ptat_voltage_ut
+    lassign $ptat_voltage_ut value slope curvature
+    set delta [expr {$temperature - 27.0}]
+    return [expr {$value + $slope * $delta + $curvature * $delta * $delta}]
+}
+
 # Output of the PTAT core, twice the R_P branch current
 proc ::design::ptat_current {temperature corner} {
     variable units_ptat
-    variable ptat_voltage_ut
+    set ratio [ptat_ratio $temperature]
     set thermal_voltage [expr {1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
-    return [expr {2 * $thermal_voltage * $ptat_voltage_ut / ($units_ptat * [unit_resistance $temperature $corner])}]
+    return [expr {2 * $thermal_voltage * $ratio / ($units_ptat * [unit_resistance $temperature $corner])}]
 }
 
 proc ::design::reference_current {temperature corner vref} {

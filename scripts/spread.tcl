@@ -22,7 +22,7 @@ set ptat_edges [measure::rising_edges $times $ptat $level]
 set ratio [measure::ratio_over $reference_edges $ptat_edges 4 [lindex $reference_edges end-1]]
 
 set boltzmann_over_charge [expr {1.380649e-23 / 1.602176634e-19}]
-set slope [expr {2.0 * $design::units_reference * $boltzmann_over_charge * $design::ptat_voltage_ut / ($design::units_ptat * $vref)}]
+set slope [expr {2.0 * $design::units_reference * $boltzmann_over_charge * [design::ptat_ratio 27] / ($design::units_ptat * $vref)}]
 set reading [expr {$ratio / $slope - 273.15}]
 
 puts "ratio = [format %.6f $ratio]"

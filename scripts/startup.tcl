@@ -1,38 +1,144 @@
-# Start-up figures: time from enable until both currents stay within 1% of final
+# Start-up figures: time from enable until both currents stay within 1% of their settled value
 
 source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] design.tcl]
 
-set enable 12e-6
-set temperature $env(SIGNOFF_TEMP)
-set corner $env(SIGNOFF_RES)
-set vref $env(SIGNOFF_VREF)
-
-set table [measure::read_table [file join $env(SIGNOFF_DIR) currents.txt] 3]
-lassign $table times ptat reference
-
-set ptat_design [design::ptat_current $temperature $corner]
-set reference_design [design::reference_current $temperature $corner $vref]
-# A current that ends away from its design value has not started, so it gets no
-# settling time. It is charged the whole run after enable instead, which fails the
-# row, rather than giving no figure, which would read as a broken bench.
-proc settle_or_run {times values design} {
-    global enable
-    if {[catch {measure::settle_time $times $values $enable 0.01 $design} settle]} {
-        if {![string match "*not within 10%*" $settle]} {
-            error $settle
-        }
-        puts "not_started = 1"
-        return [expr {[lindex $times end] - $enable}]
-    }
-    return $settle
+namespace eval ::startup {
+    variable window 10e-6
+    variable band 0.01
+    variable design_tolerance 0.03
+    # st counts as low below this fraction of vdd, well under the injectors' threshold
+    variable st_low 0.1
 }
 
-set ptat_settle [settle_or_run $times $ptat $ptat_design]
-set reference_settle [settle_or_run $times $reference $reference_design]
+# Mean and drift over the last window
+# The mean is taken by the trapezoid rule, since the simulator's steps are uneven.
+# The drift is the change from the start of the window to its end, relative to the mean.
+proc ::startup::window_mean {times values} {
+    variable window
+    set end [lindex $times end]
+    set start [expr {$end - $window}]
+    if {[lindex $times 0] > $start} {
+        error "startup: the run is shorter than the [expr {$window * 1e6}] us window"
+    }
+    set area 0.0
+    set first {}
+    set last_time {}
+    set last_value {}
+    foreach time $times value $values {
+        if {$time < $start} {
+            set last_time $time
+            set last_value $value
+            continue
+        }
+        if {$first eq {}} {
+            if {$last_time eq {}} {
+                set first $value
+            } else {
+                set first [expr {$last_value + ($value - $last_value) * ($start - $last_time) / ($time - $last_time)}]
+            }
+            set last_time $start
+            set last_value $first
+        }
+        set area [expr {$area + 0.5 * ($value + $last_value) * ($time - $last_time)}]
+        set last_time $time
+        set last_value $value
+    }
+    set mean [expr {$area / $window}]
+    if {$mean == 0} {
+        return [list $mean 0.0]
+    }
+    return [list $mean [expr {([lindex $values end] - $first) / $mean}]]
+}
 
-puts "ptat_final_ua = [format %.4f [expr {[lindex $ptat end] * 1e6}]]"
-puts "reference_final_ua = [format %.4f [expr {[lindex $reference end] * 1e6}]]"
-puts "ptat_settle_us = [format %.2f [expr {$ptat_settle * 1e6}]]"
-puts "reference_settle_us = [format %.2f [expr {$reference_settle * 1e6}]]"
-puts "settle_us = [format %.2f [expr {max($ptat_settle, $reference_settle) * 1e6}]]"
+# Settling time of one current
+# The time from enable until the trace last leaves the band around its window mean,
+# interpolated between samples. A trace that leaves the band in its last step never
+# settled and is charged the whole run.
+proc ::startup::settle_time {times values enable mean} {
+    variable band
+    set limit [expr {abs($band * $mean)}]
+    set outside -1
+    set index 0
+    foreach time $times value $values {
+        if {$time >= $enable && abs($value - $mean) > $limit} {
+            set outside $index
+        }
+        incr index
+    }
+    if {$outside < 0} {
+        return 0.0
+    }
+    if {$outside == [llength $times] - 1} {
+        return [expr {[lindex $times end] - $enable}]
+    }
+    set time_out [lindex $times $outside]
+    set time_in [lindex $times [expr {$outside + 1}]]
+    set excess_out [expr {abs([lindex $values $outside] - $mean) - $limit}]
+    set excess_in [expr {abs([lindex $values [expr {$outside + 1}]] - $mean) - $limit}]
+    set crossing [expr {$time_out + ($time_in - $time_out) * $excess_out / ($excess_out - $excess_in)}]
+    return [expr {max($crossing, $enable) - $enable}]
+}
+
+# Figures of one run
+# path holds time, PTAT current, reference current and st. A current whose window mean
+# lies more than 3% from its design value has not started, and a run that ends with st
+# high still has its start-up injecting. Either is charged the whole run after enable,
+# which fails the row with a figure rather than leaving a hole.
+proc ::startup::figures {path enable ptat_design reference_design vdd} {
+    variable design_tolerance
+    variable st_low
+    lassign [measure::read_table $path 4] times ptat reference st
+    set run [expr {[lindex $times end] - $enable}]
+    if {$run <= 0} {
+        error "startup: $path ends before enable"
+    }
+
+    set st_end [lindex $st end]
+    set st_high [expr {$st_end > $st_low * $vdd}]
+
+    set result [dict create st_end_v $st_end st_high $st_high]
+    set worst 0.0
+    foreach name {ptat reference} values [list $ptat $reference] design [list $ptat_design $reference_design] {
+        lassign [window_mean $times $values] mean drift
+        set started [expr {$design != 0 && abs($mean - $design) <= $design_tolerance * abs($design)}]
+        if {$started && !$st_high} {
+            set settle [settle_time $times $values $enable $mean]
+        } else {
+            set settle $run
+        }
+        set worst [expr {max($worst, $settle)}]
+        dict set result ${name}_mean $mean
+        dict set result ${name}_design $design
+        dict set result ${name}_drift $drift
+        dict set result ${name}_started $started
+        dict set result ${name}_settle $settle
+    }
+    dict set result settle $worst
+    return $result
+}
+
+proc ::startup::report {figures} {
+    foreach name {ptat reference} {
+        puts "${name}_final_ua = [format %.4f [expr {[dict get $figures ${name}_mean] * 1e6}]]"
+        puts "${name}_design_ua = [format %.4f [expr {[dict get $figures ${name}_design] * 1e6}]]"
+        puts "${name}_drift_pct = [format %.3g [expr {[dict get $figures ${name}_drift] * 100}]]"
+        if {![dict get $figures ${name}_started]} {
+            puts "${name}_not_started = 1"
+        }
+        puts "${name}_settle_us = [format %.2f [expr {[dict get $figures ${name}_settle] * 1e6}]]"
+    }
+    puts "st_end_v = [format %.4f [dict get $figures st_end_v]]"
+    puts "settle_us = [format %.2f [expr {[dict get $figures settle] * 1e6}]]"
+}
+
+# Bench use: tclsh scripts/startup.tcl after the startup deck, in its run folder
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    set enable 12e-6
+    set temperature $env(SIGNOFF_TEMP)
+    set corner $env(SIGNOFF_RES)
+    set figures [startup::figures [file join $env(SIGNOFF_DIR) currents.txt] $enable \
+        [design::ptat_current $temperature $corner] \
+        [design::reference_current $temperature $corner $env(SIGNOFF_VREF)] $env(SIGNOFF_VDD)]
+    startup::report $figures
+}
