@@ -21,7 +21,9 @@ The cascodes are unit devices of the same size, one on M4 (MN4C) and sixteen on 
 
 M4 and R_P return to q, which R_Q (two rppd units) lifts by about 80 mV at tt. We did this because at ff 125 C M4 needs a gate voltage slightly below its source at its own current, and n4 cannot go below vss. The pair's relation depends only on the difference between the two sources, so R_Q does not change V(R_P).
 
-The M4 branch's high-impedance node is y4, on top of MN4C. A source follower from y4 to n4 cannot close the loop here. y4 must sit 8 UT above x4, so about 17 UT above q, while n4 is a gate voltage that falls with temperature, and the shift between them grows by about 0.25 V from ss -40 C to ff 125 C. We close the loop through a small amplifier instead. MA, a PMOS in strong inversion with its gate on y4, feeds the mirror MDA and MD, and MD pulls n4 down against MU, a copy of MBP of about 50 nA. y4 then sits one MA Vsg below vdd, which stays within the window at ss -40 C and ff 125 C. CC splits the two poles of this loop. MD may sit in triode at ff 125 C, which only lowers the loop gain, since its current never enters either branch.
+The M4 branch's high-impedance node is y4, on top of MN4C. A source follower from y4 to n4 cannot close the loop here. y4 must sit 8 UT above x4, so about 17 UT above q, while n4 is a gate voltage that falls with temperature, and the shift between them grows by about 0.25 V from ss -40 C to ff 125 C. We close the loop through a small amplifier instead. MA, a PMOS in strong inversion with its gate on y4, feeds the mirror MDA and MD, and MD pulls n4 down against MU, six copies of MBP of about 50 nA each at tt. MUA, five more copies, feeds its current into MDA beside MA, so MA carries about one copy and y4 sits one MA Vsg below vdd, which stays within the window at ss -40 C and ff 125 C. CC splits the two poles of this loop. MD may sit in triode at ff 125 C, which only lowers the loop gain, since its current never enters either branch.
+
+The pull-up on n4 closes a second, positive loop inside the first. When n4 rises, M5 draws more, bp and then bnc fall and rise, MBS draws more, bpc falls and MU pulls n4 up harder. With MA's gate held, n4 sees only the output conductance of MD, so with one MU this loop had a gain of 2.2 at tt and 3.3 at slow_cold. The outer loop then had a pole in the right half plane and was stable only conditionally (DR19). With MUA beside MA, a change of bpc moves MU's six copies and MUA's five together, so n4 sees the difference of one copy, while MD's conductance is that of all six. MD and MDA are 4 um wide so that a sits near n4 and the two halves of the mirror carry the same current.
 
 bpc comes from MBP, a long PMOS diode fed by MBS, a quarter copy of MBN.
 
@@ -30,6 +32,49 @@ bpc comes from MBP, a long PMOS diode fed by MBS, a quarter copy of MBN.
 With en high, st is pulled up weakly by MSW, six long PMOS devices in series (about 8 nA), and pulled down by MSS as soon as bnc is up. While the core is at zero, bnc is low, st rises, and MSI and MSI2 pull bp and bpc down until the core runs. Both injectors have their sources on si, which goes to vss through MSIC. CK lifts st at the rise of en, so the first start does not wait for MSW. The loop re-arms by itself if the core collapses while en stays high.
 
 Cutting the source of MSIC from vss removes the whole start-up. This is the planted fault for the startup bench (DR4). With it cut, the core stays at zero after the supply ramp at tt and at ss -40 C, but not at ff 125 C or ss 125 C (see open problems).
+
+### Start-up bench
+
+The startup bench ramps the supply over 10 us, raises en at 12 us and runs to 150 us with both generators, both ring biases and both rings running from en, since the rings' kickback on bp and bn is part of the settling. It writes the two generator currents and st into currents.txt, and scripts/startup.tcl turns them into figures by these rules (DR21).
+
+- The settled value of each current is its mean over the last 10 us, and the drift over those 10 us is printed as a share of it.
+- A current whose settled value lies more than 3% from its design value has not started. The design value comes from the core's equation, 2 UT V(R_P)/UT over five rppd units, with V(R_P)/UT taken as 3.006 at 27 C falling to 2.963 at 125 C as the bare pair gives it, and the reference current is vref over 21 units.
+- st must end below a tenth of vdd, or the start-up is still injecting.
+- A current that has not started, or a run that ends with st high, is charged the whole run after enable, so the row fails with a figure. Otherwise the settling time is the last time the current leaves a band of 1% around its settled value, interpolated between samples.
+
+tests/startup.test checks these rules on written logs: a settled pair of currents with known settling times (7.47 and 12.44 us), a flat zero trace, a current that drifts 2% over the run (66.75 us, 0.151% drift), a run with st high at the end, design values 4% away on either side, and garbled, short and missing logs, which must fail.
+
+With the present ring5 cells the bench stops with 'timestep too small' at node vdd 2.7 us after enable at tt -40 C and 7.0 us at tt 125 C, at default step control. KLU, SPARSE with pivrel 1e-2, a 5 ns step limit, trapezoidal integration and tighter gmin and abstol all stopped within 3.4 us of enable in dev runs of the same deck at tt -40 C. The row therefore gives no figure until the rings for default step control arrive, and signoff/pending says so. The ring cells are not changed here.
+
+With the rings held off, which is the bench as it was before, the same script gives the figures below (`signoff sim signoff/fentherm.toml startup --corner CORNER` on that variant, schematic). Every current lies within 1.5% of its design value and st ends below 1 mV.
+
+| corner, temperature | PTAT settled, design | reference settled, design | settling PTAT, reference | CPU time |
+|---|---|---|---|---|
+| tt, -40 C | 0.7156, 0.7095 uA | 0.4148, 0.4119 uA | 11.7, 9.7 us | 246 s |
+| tt, 125 C | 1.1490, 1.1387 uA | 0.4036, 0.3999 uA | 8.7, 10.0 us | 240 s |
+| slow_cold, -40 C | 0.6422, 0.6451 uA | 0.3773, 0.3746 uA | 15.3, 13.2 us | 234 s |
+| slow_cold, 125 C | 1.0286, 1.0353 uA | 0.3672, 0.3636 uA | 11.2, 12.5 us | 236 s |
+| fast_hot, -40 C | 0.7979, 0.7881 uA | 0.4605, 0.4576 uA | 9.2, 5.1 us | 238 s |
+| fast_hot, 125 C | 1.2838, 1.2649 uA | 0.4473, 0.4443 uA | 7.3, 6.7 us | 225 s |
+
+The design values in that table are the corrected ones. The constant 3.0 UT used before put the PTAT design value 3.3% under the settled current at fast_hot -40 C, so that run read as not started.
+
+## Loop stability
+
+The ptat_loop bench measures the loop around M4 by Middlebrook's double injection at MA's gate. It cannot place a probe inside the product cell, so cells/ptat_core.tcl also writes ptat_core_loop, a bench copy from the same device table in which the gates of MA and of MU and MUA are ports of their own (ma and mu). Every device and node is otherwise the same as in ptat_core, which keeps only wires there. The bench joins ma to y4 and mu to bpc through zero-volt probes and loads bp, bpc and iout with ref_gen and the two ring biases, as in fentherm_analog. Its operating point is the end of a 100 us transient from zero, checked by a 20 us transient that must not move n4, y4 or bp by 1 mV, as in the reference loop bench.
+
+The inner loop is found from two voltage injections, one at each probe. The gates draw no current at low frequency, so the two runs give the transfer from (ma, mu) to (y4, bpc) with both loops open, and its term from mu to bpc is the inner loop with MA's gate held. The bench prints it at 1 Hz as inner_loop_gain, and prints phase_margin_deg only when it is under 1, the operating point has settled and the DC loop gain is at least 20 dB. That gain limit is lower than the reference loop's because MD sits in triode at fast_hot, and the loop only holds y4, while M4's current is held by KCL at y4 whatever the gain.
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| phase margin | 71.7 deg | 74.9 deg | 78.1 deg |
+| DC loop gain | 56.5 dB | 65.2 dB | 32.0 dB |
+| unity gain | 344 kHz | 243 kHz | 267 kHz |
+| inner loop gain at DC | 0.38 | 0.56 | -0.03 |
+| R_P branch current | 0.4483 uA | 0.3213 uA | 0.6416 uA |
+| CPU time of the run | 48 s | 51 s | 46 s |
+
+All figures are from `signoff sim signoff/fentherm.toml ptat_loop --corner CORNER`, schematic. Before the change, with one MU and MDA and MD at 1/1 um, the same bench gave margins of 68.5 deg at tt and 64.3 deg at fast_hot with inner loop gains of 2.16, 3.30 (slow_cold) and 0.06, and R_P branch currents of 0.4484, 0.3213 and 0.6420 uA. The change moves the PTAT current by less than 0.1%. At fast_hot it lifts y4 from 0.78 to 0.82 V, and MP4AC, which was in triode there already, now sits 0.14 V below its Vdsat (see Open problems).
 
 ## Enable
 
@@ -50,8 +95,9 @@ With en low, bp, bpc and y4 go to vdd, n4 and bnc go to vss, and st is cleared. 
 | MP4A/B, MP5A/B, MO1 to MO4, MBU | 2/16 | PTAT mirror unit |
 | cascodes of the above | 2/2 | unit cascode on bpc |
 | MA | 0.15/8 | strong inversion, holds y4 about 0.6 V below vdd |
-| MDA, MD | 1/1 | loop mirror, MD may sit in triode |
-| MU | 0.35/64 | copy of MBP, pull-up on n4 |
+| MDA, MD | 4/1 | loop mirror, wide so that a sits near n4; MD may sit in triode |
+| MU to MU_5 | 0.35/64 each | six copies of MBP, pull-up on n4 |
+| MUA to MUA_4 | 0.35/64 each | five copies of MBP into MDA, so bpc reaches n4 through one copy only |
 | CC | cap_cmim 10/10 | splits the poles of the M4 loop |
 | MSW to MSW_5, MSWE | 0.15/100, 0.15/0.13 | weak pull-up on st, about 8 nA, and its enable |
 | MSS | 0.3/1 | clears st once bnc is up |
@@ -108,6 +154,6 @@ Margins of the devices that must stay saturated, as Vds less PSP's vdss and Vds 
 - V(R_P)/UT is 3.006 at 27 C, 8.4% above ln 16, so each branch carries 0.448 uA and iout 0.896 uA instead of 0.41 and 0.82 uA. The bare pair in this kit's PSP model gives the same value with equal Vds and deep weak inversion, so the excess is the model's, not the circuit's. Going to R_P of 5.5 units, or a branch ratio of 4 to 5, would bring the current back. The change over temperature, from 3.063 to 2.963, is also the bare pair's, and the trimmed residual stays within 0.3 C.
 - At ff 125 C the unit's Vsg of 0.50 V cannot hold 8 UT on both a unit and its cascode. MBP's Vsg grows with temperature, so the units take 0.46 V there and the diode cascodes MP5AC and MP4AC fall into triode. A bpc bias that tracks the unit's saturation voltage is the next step.
 - At ss 125 C and 1.08 V, MN5C and MN4C are in triode and M5 sits at 7.8 UT. V(s5), Vds of M5 and the unit's Vsg leave no room for the cascode there.
-- With the start-up cut, the core starts by itself at ff 125 C and ss 125 C, because M4, M5 and MBS conduct with their gates on vss there. The startup bench's 10% check then catches the planted fault only at tt and ss -40 C. After a forced collapse with the start-up cut, the core also returns at tt within 80 us.
+- With the start-up cut, the core starts by itself at ff 125 C and ss 125 C, because M4, M5 and MBS conduct with their gates on vss there. After a forced collapse with the start-up cut, the core also returns at tt within 80 us. With the planted fault no_startup and the rings held off, the startup script charges the whole run at -40 C (both currents at zero, st at 1.14 V at tt and 1.19 V at fast_hot), while at 125 C the core starts by leakage and settles in 33.7 us at tt and 29.2 us at fast_hot, inside the row. The fault is therefore caught cold only.
 - MSI leaks 4.8 nA into bp at ff 125 C, which lifts the M4 branch current by 0.7% there.
 - Supply current with en low is 66 nA at ff 125 C.
