@@ -27,6 +27,7 @@ iinjection 0 fb dc 0 ac 0
 * up, which is a start-up of the circuit. A plain op may land on the core's zero
 * state or fail at slow_cold, and ngspice then quietly falls back to a 10 us
 * transient that has not settled.
+* At a 100 ns step the transient stopped on 'timestep too small' at slow_cold.
 optran 0 0 0 50n 100u 0
 op
 let vr_op = v(vr)

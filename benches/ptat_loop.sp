@@ -11,8 +11,8 @@ vreference reference 0 {vref}
 rreference reference vref_in 10k
 ven en 0 {vdd}
 
-* ptat_core_loop is ptat_core from the same device table with the gates of MA and MU
-* on ports, so the probes below sit in the bench and the product cell keeps its wires.
+* ptat_core_loop is ptat_core from the same device table with the gates of MA, MU and
+* MUA on ports, so the probes below sit in the bench and the product cell keeps its wires.
 xptat vdd 0 en bp bpc iptat y4 ma mu ptat_core_loop
 vprobe_a ma y4 dc 0 ac 0
 iinjection_a 0 ma dc 0 ac 0
