@@ -70,4 +70,4 @@ The figures below come from the loop bench's operating point at each corner, pri
 
 ## Open problems
 
-The OTA's tail cascode MTC sits at the edge of triode at tt and slow_cold and in triode at fast_hot (table above). Its source is one MTC Vsg above bpc, the core's cascode bias, and its drain is the input pair's common source, vref plus the input Vsg. At slow_cold the stack of vref, the input pair, MTC and the tail unit MT leaves only 34 mV above the two Vdsat of MT and MTC at 1.08 V, so no size of MTC gives both devices margin there. At fast_hot bpc sits low because MBP's Vsg grows when hot, so MT gets 0.23 V to spare and MTC none. We tried sizes on the operating point at the three corners. MTC at 1/4 um gives it +29, +32 and -24 mV at tt, slow_cold and fast_hot, but puts MT 23 mV into triode at slow_cold. A wider input pair (8/4 um) lowers the common source by 40 to 70 mV, and with MTC at 2/3 um both devices are saturated at all three corners, by 14 mV at worst. It also lowers the OTA output window at fast_hot, 125 C and 1.08 V to 0.975 times 8 UT, which fails the ota_window row, so we kept the first sizes. The cure lies in the cascode bias. A bpc that tracks the unit's saturation voltage would help MTC as it would the core's own diode cascodes, which are in triode at ff 125 C for the same reason (see the PTAT core notes, Open problems). Until then MTC in triode lowers only the tail's output resistance, and the supply row measures what that costs. The other way out is to drop MTC. Both OTA inputs sit at 0.3 V and the tail current only sets the OTA's gm, so the cascode buys little here, and MT alone would keep about 0.13, 0.24 and 0.35 V above its Vdsat at slow_cold, tt and fast_hot (estimated from the operating points above, not simulated).
+The OTA's tail cascode MTC sits at the edge of triode at tt and slow_cold and in triode at fast_hot (table above). Its source is one MTC Vsg above bpc, the core's cascode bias, and its drain is the input pair's common source, vref plus the input Vsg. At slow_cold the stack of vref, the input pair, MTC and the tail unit MT leaves only 34 mV above the two Vdsat of MT and MTC at 1.08 V, so no size of MTC gives both devices margin there. At fast_hot bpc sits low because MBP's Vsg grows when hot, so MT gets 0.23 V to spare and MTC none. We tried sizes on the operating point at the three corners. MTC at 1/4 um gives it +29, +32 and -24 mV at tt, slow_cold and fast_hot, but puts MT 23 mV into triode at slow_cold. A wider input pair (8/4 um) lowers the common source by 40 to 70 mV, and with MTC at 2/3 um both devices are saturated at all three corners, by 14 mV at worst. It also lowers the OTA output window at fast_hot, 125 C and 1.08 V to 0.975 times 8 UT, which fails the ota_window row, so we kept the first sizes. The cure lies in the cascode bias. A bpc that tracks the unit's saturation voltage would help MTC as it would the core's own diode cascodes, which are in triode at ff 125 C for the same reason (see the PTAT core notes, Open problems). Until then MTC in triode lowers only the tail's output resistance, and the supply row measures what that costs. The other way out is to drop MTC. Both OTA inputs sit at 0.3 V and the tail current only sets the OTA's gm, so the cascode buys little here, and MT alone keeps 0.13, 0.24 and 0.35 V above its Vdsat at slow_cold, tt and fast_hot. That is from the loop bench's operating point with MTC taken out of a copy of the netlist, schematic. Its effect on the supply row has not been run.
