@@ -23,7 +23,7 @@ M4 and R_P return to q, which R_Q (two rppd units) lifts by about 80 mV at tt. W
 
 The M4 branch's high-impedance node is y4, on top of MN4C. A source follower from y4 to n4 cannot close the loop here. y4 must sit 8 UT above x4, so about 17 UT above q, while n4 is a gate voltage that falls with temperature, and the shift between them grows by about 0.25 V from ss -40 C to ff 125 C. We close the loop through a small amplifier instead. MA, a PMOS in strong inversion with its gate on y4, feeds the mirror MDA and MD, and MD pulls n4 down against MU, six copies of MBP of about 50 nA each at tt. MUA, five more copies, feeds its current into MDA beside MA, so MA carries about one copy and y4 sits one MA Vsg below vdd, which stays within the window at ss -40 C and ff 125 C. CC splits the two poles of this loop. MD may sit in triode at ff 125 C, which only lowers the loop gain, since its current never enters either branch.
 
-The pull-up on n4 closes a second, positive loop inside the first. When n4 rises, M5 draws more, bp and then bnc fall and rise, MBS draws more, bpc falls and MU pulls n4 up harder. With MA's gate held, n4 sees only the output conductance of MD, so with one MU this loop had a gain of 2.2 at tt and 3.3 at slow_cold. The outer loop then had a pole in the right half plane and was stable only conditionally (DR19). With MUA beside MA, a change of bpc moves MU's six copies and MUA's five together, so n4 sees the difference of one copy, while MD's conductance is that of all six. MD and MDA are 4 um wide so that a sits near n4 and the two halves of the mirror carry the same current.
+The pull-up on n4 closes a second, positive loop inside the first. When n4 rises, M5 draws more, bp falls, bnc rises, MBS draws more, bpc falls and MU pulls n4 up harder. With MA's gate held, n4 sees only the output conductance of MD, so with one MU this loop had a gain of 2.2 at tt and 3.3 at slow_cold. The outer loop then had a pole in the right half plane and was stable only conditionally (DR19). With MUA beside MA, a change of bpc moves MU's six copies and MUA's five together, so n4 sees the difference of one copy, while MD's conductance is that of all six. MD and MDA are 4 um wide so that a sits near n4 and the two halves of the mirror carry the same current.
 
 bpc comes from MBP, a long PMOS diode fed by MBS, a quarter copy of MBN.
 
@@ -108,6 +108,8 @@ With en low, bp, bpc and y4 go to vdd, n4 and bnc go to vss, and st is cleared. 
 | enable switches | 0.3/0.13 | pull bp, bpc, y4 up and n4, bnc, st down while off |
 
 ## Results
+
+The figures in this section predate the change of MU, MD and MDA under Loop stability, which moves the PTAT current by less than 0.1%.
 
 All figures come from the schematic netlist (build/xschem/ptat_core.spice) with iout into an NMOS diode of 1/4 um, and bp and bpc loaded by one OTA tail unit and three precharge units, each into a diode-connected NMOS. The decks are in the dev run folder runs/ptat2. bench_op.sp takes its nodeset from the end of a bench_start.sp run at the same corner. Where bench_start.sp or bench_restart.sp stopped on 'timestep too small' at ff 125 C, we reran them with a 20 ns maximum step (bench_start_ff.sp, bench_restart_ff.sp). bench_start_edge.sp is bench_start.sp with a 100 ns edge on en. ss 125 C uses the slow_cold header with the temperature set to 125 C.
 
