@@ -44,7 +44,7 @@ The startup bench ramps the supply over 10 us, raises en at 12 us and runs to 15
 
 tests/startup.test checks these rules on written logs: a settled pair of currents with known settling times (7.47 and 12.44 us), a flat zero trace, a current that drifts 2% over the run (66.75 us, 0.151% drift), a run with st high at the end, design values 4% away on either side, and garbled, short and missing logs, which must fail.
 
-With the present ring5 cells the bench stops with 'timestep too small' at node vdd 2.7 us after enable at tt -40 C and 7.0 us at tt 125 C, at default step control. KLU, SPARSE with pivrel 1e-2, a 5 ns step limit, trapezoidal integration and tighter gmin and abstol all stopped within 3.4 us of enable in dev runs of the same deck at tt -40 C. The row therefore gives no figure until the rings for default step control arrive, and signoff/pending says so. The ring cells are not changed here.
+With the present ring5 cells the bench stops with 'timestep too small' at node vdd at default step control, 2.7 and 7.0 us after enable at tt (-40 and 125 C), 5.0 and 6.5 us at slow_cold and 3.2 and 2.1 us at fast_hot, after 46 to 166 s of CPU. KLU, SPARSE with pivrel 1e-2, a 5 ns step limit, trapezoidal integration and tighter gmin and abstol all stopped within 3.4 us of enable in dev runs of the same deck at tt -40 C. The row therefore gives no figure until the rings for default step control arrive, and signoff/pending says so. The ring cells are not changed here.
 
 With the rings held off, which is the bench as it was before, the same script gives the figures below (`signoff sim signoff/fentherm.toml startup --corner CORNER` on that variant, schematic). Every current lies within 1.5% of its design value and st ends below 1 mV.
 
