@@ -111,31 +111,31 @@ With en low, bp, bpc and y4 go to vdd, n4 and bnc go to vss, and st is cleared. 
 
 The figures in this section predate the change of MU, MD and MDA under Loop stability, which moves the PTAT current by less than 0.1%.
 
-All figures come from the schematic netlist (build/xschem/ptat_core.spice) with iout into an NMOS diode of 1/4 um, and bp and bpc loaded by one OTA tail unit and three precharge units, each into a diode-connected NMOS. The decks are in the dev run folder runs/ptat2. bench_op.sp takes its nodeset from the end of a bench_start.sp run at the same corner. Where bench_start.sp or bench_restart.sp stopped on 'timestep too small' at ff 125 C, we reran them with a 20 ns maximum step (bench_start_ff.sp, bench_restart_ff.sp). bench_start_edge.sp is bench_start.sp with a 100 ns edge on en. ss 125 C uses the slow_cold header with the temperature set to 125 C.
+All figures come from the schematic netlist (build/xschem/ptat_core.spice) with iout into an NMOS diode of 1/4 um, and bp and bpc loaded by one OTA tail unit and three precharge units, each into a diode-connected NMOS. The decks were dev runs that are not part of the project: an operating point whose nodeset comes from the end of a start-up run at the same corner, a start-up run after a supply ramp, a restart run that collapses the core and releases it with en high, an off run with en low, and a sweep of the bare pair. Where the start-up or restart run stopped on 'timestep too small' at ff 125 C, we reran it with a 20 ns maximum step. ss 125 C uses the slow_cold header with the temperature set to 125 C.
 
-| figure | value | deck and corner |
+| figure | value | run and corner |
 |---|---|---|
-| M4 and M5 currents | 0.448 uA each | bench_op.sp, tt 27 C 1.2 V |
-| iout | 0.896 uA | bench_op.sp, tt 27 C 1.2 V |
-| bp, bpc, bnc | 0.661, 0.438, 0.474 V | bench_op.sp, tt 27 C 1.2 V |
-| y4, x4, n4, q | 0.645, 0.328, 0.202, 0.081 V | bench_op.sp and bench_start.sp, tt 27 C 1.2 V |
-| V(R_P)/UT | 3.006 | bench_start.sp, tt 27 C 1.2 V |
-| Vds of M5 and M4 | 0.245 and 0.247 V, 9.5 UT | bench_op.sp, tt 27 C 1.2 V |
-| cell supply current, iout included | 2.17 uA | bench_op.sp, tt 27 C 1.2 V |
-| V(R_P)/UT | 3.063, 3.042, 3.025, 3.006, 2.992, 2.981, 2.971, 2.963 at -40, -20, 0, 27, 50, 75, 100, 125 C | bench_start.sp, tt 1.2 V |
-| bare pair V(R_P)/UT, equal Vds of 0.3 V | 3.061, 3.006, 2.964 at -40, 27, 125 C | pair2.py, tt |
-| trimmed residual at 0 and 100 C | +0.29, +0.13, -0.12, -0.16, -0.12, +0.24 C at -40, -20, 27, 50, 75, 125 C | trim.py on bench_start.sp, tt 1.2 V |
-| iout at 1.08, 1.2, 1.32 V | 0.89559, 0.89585, 0.89607 uA, +0.053% | bench_start.sp, tt 27 C |
-| start-up, en to iout within 1% | 7.5, 8.5, 3.7, 7.9 us | bench_start.sp, tt, ss -40 C, ss 125 C; bench_start_ff.sp, ff 125 C |
-| start-up cut, iout at 60 us | 18 pA, 4.7 pA | bench_start_edge.sp, tt; ss -40 C |
-| start-up cut, iout at 60 us | 1.27 uA and 1.03 uA, the core starts without it | bench_start_ff.sp, ff 125 C; bench_start_edge.sp, ss 125 C 1.08 V |
-| restart with en high, within 1% after the collapse is released | 12.5, 17.4, 9.8 us | bench_restart.sp, tt, ss -40 C; bench_restart_ff.sp, ff 125 C |
-| restart with the start-up cut, iout at 80 us | 0.83 uA (still rising), 3.5 pA, 1.27 uA | bench_restart.sp, tt, ss -40 C; bench_restart_ff.sp, ff 125 C |
-| start-up sense current (MSW) | 8.6, 7.3, 7.9 nA | bench_op.sp, tt, ss -40 C, ff 125 C |
-| injector leakage (MSI) | 0.03 nA, 0.00 nA, 4.8 nA | bench_op.sp, tt, ss -40 C, ff 125 C |
-| supply current with en low | 0.79 nA, 0.04 nA, 66 nA | bench_off.sp, tt, ss -40 C, ff 125 C |
+| M4 and M5 currents | 0.448 uA each | operating point, tt 27 C 1.2 V |
+| iout | 0.896 uA | operating point, tt 27 C 1.2 V |
+| bp, bpc, bnc | 0.661, 0.438, 0.474 V | operating point, tt 27 C 1.2 V |
+| y4, x4, n4, q | 0.645, 0.328, 0.202, 0.081 V | operating point and start-up run, tt 27 C 1.2 V |
+| V(R_P)/UT | 3.006 | start-up run, tt 27 C 1.2 V |
+| Vds of M5 and M4 | 0.245 and 0.247 V, 9.5 UT | operating point, tt 27 C 1.2 V |
+| cell supply current, iout included | 2.17 uA | operating point, tt 27 C 1.2 V |
+| V(R_P)/UT | 3.063, 3.042, 3.025, 3.006, 2.992, 2.981, 2.971, 2.963 at -40, -20, 0, 27, 50, 75, 100, 125 C | start-up run, tt 1.2 V |
+| bare pair V(R_P)/UT, equal Vds of 0.3 V | 3.061, 3.006, 2.964 at -40, 27, 125 C | bare pair sweep, tt |
+| trimmed residual at 0 and 100 C | +0.29, +0.13, -0.12, -0.16, -0.12, +0.24 C at -40, -20, 27, 50, 75, 125 C | two-point fit on the start-up runs, tt 1.2 V |
+| iout at 1.08, 1.2, 1.32 V | 0.89559, 0.89585, 0.89607 uA, +0.053% | start-up run, tt 27 C |
+| start-up, en to iout within 1% | 7.5, 8.5, 3.7, 7.9 us | start-up run, tt, ss -40 C, ss 125 C; start-up run with a 20 ns step, ff 125 C |
+| start-up cut, iout at 60 us | 18 pA, 4.7 pA | start-up run with a 100 ns edge on en, tt; ss -40 C |
+| start-up cut, iout at 60 us | 1.27 uA and 1.03 uA, the core starts without it | start-up run with a 20 ns step, ff 125 C; start-up run with a 100 ns edge on en, ss 125 C 1.08 V |
+| restart with en high, within 1% after the collapse is released | 12.5, 17.4, 9.8 us | restart run, tt, ss -40 C; restart run with a 20 ns step, ff 125 C |
+| restart with the start-up cut, iout at 80 us | 0.83 uA (still rising), 3.5 pA, 1.27 uA | restart run, tt, ss -40 C; restart run with a 20 ns step, ff 125 C |
+| start-up sense current (MSW) | 8.6, 7.3, 7.9 nA | operating point, tt, ss -40 C, ff 125 C |
+| injector leakage (MSI) | 0.03 nA, 0.00 nA, 4.8 nA | operating point, tt, ss -40 C, ff 125 C |
+| supply current with en low | 0.79 nA, 0.04 nA, 66 nA | off run, tt, ss -40 C, ff 125 C |
 
-Margins of the devices that must stay saturated, as Vds less PSP's vdss and Vds less 8 UT, in volts, from bench_op.sp.
+Margins of the devices that must stay saturated, as Vds less PSP's vdss and Vds less 8 UT, in volts, from the operating point runs.
 
 | device | ss -40 C 1.08 V | ff 125 C 1.32 V | tt 27 C 1.2 V | ss 125 C 1.08 V |
 |---|---|---|---|---|
