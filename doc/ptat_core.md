@@ -74,7 +74,7 @@ The inner loop is found from two voltage injections, one at each probe. The gate
 | R_P branch current | 0.4483 uA | 0.3213 uA | 0.6416 uA |
 | CPU time of the run | 48 s | 51 s | 46 s |
 
-All figures are from `signoff sim signoff/fentherm.toml ptat_loop --corner CORNER`, schematic. Before the change, with one MU and MDA and MD at 1/1 um, the same bench gave margins of 68.5 deg at tt and 64.3 deg at fast_hot with inner loop gains of 2.16, 3.30 (slow_cold) and 0.06, and R_P branch currents of 0.4484, 0.3213 and 0.6420 uA. The change moves the PTAT current by less than 0.1%. At fast_hot it lifts y4 from 0.78 to 0.82 V, and MP4AC, which was in triode there already, now sits 0.14 V below its Vdsat (see Open problems).
+All figures are from `signoff sim signoff/fentherm.toml ptat_loop --corner CORNER`, schematic. Before the change, with one MU and MDA and MD at 1/1 um, the same bench gave margins of 68.5 deg at tt and 64.3 deg at fast_hot with inner loop gains of 2.16, 3.30 (slow_cold) and 0.06, and R_P branch currents of 0.4484, 0.3213 and 0.6420 uA. The change moves the PTAT current by less than 0.1% and adds ten copies of MBP to the supply current, about 0.48 uA at tt (0.58 uW at 1.2 V), against the 20 uW row. At fast_hot it lifts y4 from 0.78 to 0.82 V, and MP4AC, which was in triode there already, now sits 0.14 V below its Vdsat (see Open problems).
 
 ## Enable
 
