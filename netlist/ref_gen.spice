@@ -1,12 +1,15 @@
 * Fentherm reference current generator
 
+* ref_gen joins the feedback input fb to the top of R_R. The loop bench keeps them
+* apart and places its probe between them.
 .subckt ref_gen vdd vss en vref bp bpc iout
+xcore vdd vss en vref bp bpc iout vr vr ref_gen_loop
+.ends ref_gen
+
+.subckt ref_gen_loop vdd vss en vref bp bpc iout fb vr
 
 * error amplifier, inputs swapped for the non-inverting gate drive
 xamp vdd vss vref fb g bp bpc ota5t
-* Zero-volt probe in the feedback wire, where the loop bench injects its test signals.
-* It carries no current at DC and stands for a wire.
-vloop fb vr dc 0 ac 0
 
 * dominant pole on the amplifier output, to vss like the gate it drives
 xcc g vss cap_cmim w=58u l=58u m=1
@@ -39,7 +42,8 @@ xmo po pg vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=1
 xmoc iout bcas po vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 
 * cascode bias, a weak PMOS diode fed at half the pass current
-* W/L of 1/40 puts bcas about 0.35 V below MP's gate, enough for MP's Vdsat at every corner.
+* W/L of 1/40 puts bcas 0.10 to 0.15 V below MP's gate (0.125 V at tt). With the
+* cascode's own Vsg that leaves MP 70 to 100 mV above its Vdsat at every corner.
 xmb bcas bcas vdd vdd sg13_lv_pmos w=1u l=40u ng=1 m=1
 xmn2a bcas g sn vss sg13_lv_nmos w=1u l=20u ng=1 m=1
 xmn2b bcas g sn vss sg13_lv_nmos w=1u l=20u ng=1 m=1
@@ -122,4 +126,4 @@ xw3 vr vss cparasitic C=3f
 xw4 bcas vss cparasitic C=3f
 xw5 iout vss cparasitic C=5f
 
-.ends ref_gen
+.ends ref_gen_loop

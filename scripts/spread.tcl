@@ -28,7 +28,7 @@ proc ::spread::ratio {clocks_path level} {
 # Design line: ratio per kelvin
 proc ::spread::slope {vref} {
     set boltzmann_over_charge [expr {1.380649e-23 / 1.602176634e-19}]
-    return [expr {2.0 * $design::units_reference * $boltzmann_over_charge * $design::ptat_voltage_ut / ($design::units_ptat * $vref)}]
+    return [expr {2.0 * $design::units_reference * $boltzmann_over_charge * [design::ptat_ratio 27] / ($design::units_ptat * $vref)}]
 }
 
 proc ::spread::figures {clocks_path level vref temperature} {

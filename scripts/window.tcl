@@ -44,8 +44,8 @@ proc ::window::worst {margins} {
 
 proc ::window::main {} {
     set probes {
-        "let out_low = v(xref.g)"
-        "let out_high = v(xref.xamp.cs) - v(xref.g)"
+        "let out_low = v(xref.xcore.g)"
+        "let out_high = v(xref.xcore.xamp.cs) - v(xref.xcore.g)"
         "echo out_low = $&out_low"
         "echo out_high = $&out_high"
         "echo vr = $&v(xref.vr)"
@@ -57,6 +57,8 @@ proc ::window::main {} {
         "xbias_ref vdd 0 en iref bpr bnr ring_bias"
     }
 
+    # Each operating point is the end of a 100 us transient from zero, as in the loop
+    # benches, because a plain op can fail here and quietly fall back to a short transient.
     set margins {}
     foreach temperature {-40 125} {
         foreach vdd {1.08 1.32} {
@@ -67,7 +69,7 @@ proc ::window::main {} {
                 ".include [file join $sim::root netlist ref_gen.spice]" \
                 "vsupply vdd 0 $vdd" "ven en 0 $vdd" \
                 "vreference reference 0 {vref}" "rreference reference vref_in 10k" \
-                {*}$extra ".control" "op" {*}$probes ".endc" ".end"] \n]
+                {*}$extra ".control" "optran 0 0 0 50n 100u 0" "op" {*}$probes ".endc" ".end"] \n]
             set values [read_values $name [sim::run $name $deck]]
             set margin [margin $temperature [dict get $values out_low] [dict get $values out_high]]
             lappend margins $margin
