@@ -36,15 +36,13 @@ proc draw {title cell ports ma_gate mu_gate} {
     }
 
     # M5 and its cascode, sixteen units each
-    set pair {}
-    set cascodes {}
-    for {set i 0} {$i < 16} {incr i} {
-        set suffix [expr {$i == 0 ? "" : "_$i"}]
-        lappend pair [list M5$suffix nmos d5 n4 s5 vss $unit_w $unit_l 1 "unit $i of K = 16, identical to M4"]
-        lappend cascodes [list MN5C$suffix nmos bp bnc d5 vss $unit_w $unit_l 1 "unit $i of 16, identical to MN4C"]
-    }
-    schematic::mos "M5, sixteen units" $pair
-    schematic::mos "M5 cascode, sixteen units" $cascodes
+    # Each is one kit device with m=16. The kit scales mismatch with m, and the
+    # sixteen drawn units of the common centroid merge into it in LVS, while the
+    # simulation evaluates one device in place of sixteen.
+    schematic::mos "M5 and its cascode, sixteen units each" [list \
+        [list M5 nmos d5 n4 s5 vss $unit_w $unit_l 1 "K = 16 units, each identical to M4" 16] \
+        [list MN5C nmos bp bnc d5 vss $unit_w $unit_l 1 "16 units, each identical to MN4C" 16] \
+    ]
 
     schematic::mos "M4 branch" [list \
         [list M4 nmos x4 n4 q vss $unit_w $unit_l 1 $unit_note] \
@@ -61,15 +59,10 @@ proc draw {title cell ports ma_gate mu_gate} {
     # MU pulls n4 up with six copies of MBP and MUA feeds five of them into MDA, so MA
     # keeps one copy and a change of bpc reaches n4 through one copy only. That holds
     # the positive loop from n4 through bp and bpc back to n4 under a gain of 1.
-    set pullup {}
-    for {set i 0} {$i < 6} {incr i} {
-        set suffix [expr {$i == 0 ? "" : "_$i"}]
-        lappend pullup [list MU$suffix pmos n4 $mu_gate vdd vdd 0.35u 64u 1 "copy $i of 6 of MBP, pull-up on n4"]
-    }
-    for {set i 0} {$i < 5} {incr i} {
-        set suffix [expr {$i == 0 ? "" : "_$i"}]
-        lappend pullup [list MUA$suffix pmos a $mu_gate vdd vdd 0.35u 64u 1 "copy $i of 5 of MBP, into MDA"]
-    }
+    set pullup [list \
+        [list MU pmos n4 $mu_gate vdd vdd 0.35u 64u 1 "six copies of MBP, pull-up on n4" 6] \
+        [list MUA pmos a $mu_gate vdd vdd 0.35u 64u 1 "five copies of MBP, into MDA" 5] \
+    ]
     schematic::mos "n4 pull-up" $pullup
 
     # Cascode biases

@@ -44,7 +44,8 @@ proc ::schematic::ports {ports} {
     }
 }
 
-# One column of MOS devices, each {name type drain gate source bulk w l ng note}
+# One column of MOS devices, each {name type drain gate source bulk w l ng note ?m?}
+# m is for the kit's devices only, never for a subcircuit of our own.
 proc ::schematic::mos {title devices} {
     variable lines
     variable column
@@ -56,10 +57,13 @@ proc ::schematic::mos {title devices} {
     lappend lines "T {$title} $x [expr {$y0 - 80}] 0 0 0.3 0.3 {}"
     set i 0
     foreach device $devices {
-        lassign $device name type drain gate source bulk w l ng note
+        lassign $device name type drain gate source bulk w l ng note m
+        if {$m eq ""} {
+            set m 1
+        }
         set y [expr {$y0 + $i * 120}]
         incr i
-        lappend lines "C {sg13g2_pr/sg13_lv_$type.sym} $x $y 0 0 {name=$name l=$l w=$w ng=$ng m=1 model=sg13_lv_$type spiceprefix=X}"
+        lappend lines "C {sg13g2_pr/sg13_lv_$type.sym} $x $y 0 0 {name=$name l=$l w=$w ng=$ng m=$m model=sg13_lv_$type spiceprefix=X}"
         if {$type eq "nmos"} {
             set top $drain
             set bottom $source
