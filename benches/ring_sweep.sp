@@ -1,6 +1,4 @@
-* Fentherm ring frequency against current and temperature, one ring_bias and ring5
-
-.csparam half = {vdd / 2}
+* Fentherm ring frequency against current, temperature and supply, one ring_bias and ring5
 
 vsupply vdd 0 {vdd}
 vcurrent vdd_current 0 {vdd}
@@ -15,19 +13,21 @@ xring vdd 0 en bp bn out ring5
 * one sg13g2_buf_1 input and 10 fF of wire
 cload out 0 12f
 
+.csparam nominal = {vdd}
+
 .control
 set temperatures = ( -40 0 27 100 125 )
 set names = ( m40 0 27 100 125 )
-set currents = ( 0.2 0.283 0.4 0.566 0.8 1.131 1.6 )
-set labels = ( i0p2 i0p283 i0p4 i0p566 i0p8 i1p131 i1p6 )
-let ncurrent = 7
-let ntemp = 5
-let freq = vector(35)
+set currents = ( 0.2 0.4 0.8 1.6 )
+set labels = ( i0p2 i0p4 i0p8 i1p6 )
+let ncurrent = 4
+let freq = vector(20)
 let fref = vector(5)
 let fptat = vector(5)
-let current = vector(7)
+let current = vector(4)
 
-* sweep
+* six periods after the first three
+* The 5 ns step limit keeps the stage ramps accurate.
 let it = 0
 foreach t $temperatures
   option temp = $t
@@ -42,8 +42,9 @@ foreach t $temperatures
       let current[ic] = amps
     end
     alter ibias dc = $&amps
-    let tstop = 3.5e-6 + 9 / (2.4e12 * amps)
-    tran 1n $&tstop
+    let tstop = 1.5e-6 + 11 / (2.5e12 * amps)
+    let half = nominal / 2
+    tran 1n $&tstop 0 5n
     meas tran first when v(out) = $&half rise = 4
     meas tran last when v(out) = $&half rise = 10
     let f = 6 / (last - first)
@@ -55,11 +56,11 @@ foreach t $temperatures
     end
     destroy all
   end
-  let fref[it] = freq[it * ncurrent + 2]
+  let fref[it] = freq[it * ncurrent + 1]
   let it = it + 1
 end
 
-* frequency, slope and fixed delay at each temperature
+* frequency and fixed delay at each temperature
 let it = 0
 foreach name $names
   let ic = 0
@@ -69,10 +70,6 @@ foreach name $names
     let ic = ic + 1
   end
   let base = it * ncurrent
-  let slope04 = ln(freq[base + 3] / freq[base + 1]) / ln(current[3] / current[1])
-  let slope08 = ln(freq[base + 5] / freq[base + 3]) / ln(current[5] / current[3])
-  echo "dlnf_dlni_{$name}_i0p4 = $&slope04"
-  echo "dlnf_dlni_{$name}_i0p8 = $&slope08"
 
   * least squares 1/f = a/I + d
   let sx = 0
@@ -102,20 +99,14 @@ end
 let ratio = fptat / fref
 let worst = 0
 let it = 0
+let celsius_list = vector(5)
+let celsius_list[0] = -40
+let celsius_list[1] = 0
+let celsius_list[2] = 27
+let celsius_list[3] = 100
+let celsius_list[4] = 125
 foreach name $names
-  let celsius = 0
-  if it eq 0
-    let celsius = -40
-  end
-  if it eq 2
-    let celsius = 27
-  end
-  if it eq 3
-    let celsius = 100
-  end
-  if it eq 4
-    let celsius = 125
-  end
+  let celsius = celsius_list[it]
   let r = ratio[it]
   let estimate = 100 * (ratio[it] - ratio[1]) / (ratio[3] - ratio[1])
   let error = estimate - celsius
@@ -129,6 +120,37 @@ end
 let worst_magnitude = abs(worst)
 echo "trim_error_signed_c = $&worst"
 echo "trim_error_worst_c = $&worst_magnitude"
+
+* supply: both rings at 27 C, 1.08 and 1.32 V
+option temp = 27
+let supply_ratio = vector(2)
+let is = 0
+foreach volts 1.08 1.32
+  alter vsupply dc = $volts
+  alter vcurrent dc = $volts
+  alter @ven[pwl] = [ 0 0 0.5u 0 0.51u $volts ]
+  let half = $volts / 2
+  let pair = vector(2)
+  let ip = 0
+  foreach amps 0.4e-6 0.8e-6
+    alter ibias dc = $amps
+    let tstop = 1.5e-6 + 11 / (2.5e12 * $amps)
+    tran 1n $&tstop 0 5n
+    meas tran first when v(out) = $&half rise = 4
+    meas tran last when v(out) = $&half rise = 10
+    let pair[ip] = 6 / (last - first)
+    destroy all
+    let ip = ip + 1
+  end
+  let supply_ratio[is] = pair[1] / pair[0]
+  let is = is + 1
+end
+let ratio_low = supply_ratio[0]
+let ratio_high = supply_ratio[1]
+let supply_shift_pct = 100 * abs(ratio_high - ratio_low) / ratio_low
+echo "ratio_1v08 = $&ratio_low"
+echo "ratio_1v32 = $&ratio_high"
+echo "supply_shift_pct = $&supply_shift_pct"
 .endc
 
 .end

@@ -27,11 +27,11 @@ xbuf_ptat clk_ptat_buf clk_ptat vdd 0 sg13g2_buf_1
 
 .control
 save i(vprobe_ptat) i(vprobe_ref) xptat.st clk_ref clk_ptat
-tran 5n 150u
+tran 5n 80u
 
 * Both rings must be running at the end
-meas tran ref_period trig v(clk_ref) val=0.5 td=140u rise=1 targ v(clk_ref) val=0.5 td=140u rise=2
-meas tran ptat_period trig v(clk_ptat) val=0.5 td=140u rise=1 targ v(clk_ptat) val=0.5 td=140u rise=2
+meas tran ref_period trig v(clk_ref) val=0.5 td=70u rise=1 targ v(clk_ref) val=0.5 td=70u rise=2
+meas tran ptat_period trig v(clk_ptat) val=0.5 td=70u rise=1 targ v(clk_ptat) val=0.5 td=70u rise=2
 let ref_ring_mhz = 1e-6 / ref_period
 let ptat_ring_mhz = 1e-6 / ptat_period
 echo ref_ring_mhz = $&ref_ring_mhz

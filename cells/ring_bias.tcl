@@ -1,7 +1,8 @@
 # Device table of ring_bias, writes cells/ring_bias.sch and cells/ring_bias.sym
 #
-# The diode branches hold replicas of the ring's rail switches, so the switch drop
-# cancels, and those replicas are the enable as well.
+# Each diode is a replica of the ring's current path: switch, self cascode and
+# source, so a stage carries iin at the same drain voltages. The replica switches
+# are the enable, and no off device sits on iin.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts schematic.tcl]
@@ -10,37 +11,42 @@ set ports {
     {inout vdd} {inout vss} {in en} {in iin} {out bp} {out bn}
 }
 
-schematic::begin "Ring bias: NMOS diode for iin and a PMOS copy" ring_bias.tcl
+schematic::begin "Ring bias: replica NMOS diode for iin and a replica PMOS diode" ring_bias.tcl
 schematic::ports $ports
 
 # NMOS diode and its copy
-schematic::mos "diode and copy" {
-    {MNDK nmos iin bn md vss 8u 0.25u 1 "self cascode, W/L 16 times MND, so MND and every copy sit at one Vds"}
-    {MND nmos md bn rd vss 2u 1u 1 "as the ring's NMOS sources, short for a small channel charge, iin under 0.45 V at ss cold"}
-    {MNDW nmos rd en vss vss 0.5u 0.13u 1 "replica of the ring's NMOS switch, also the enable"}
-    {MNCK nmos bp bn mc vss 8u 0.25u 1 "self cascode of the copy"}
-    {MNC nmos mc bn rc vss 2u 1u 1 "cascoded copy of MND for the PMOS diode"}
-    {MNCW nmos rc en vss vss 0.5u 0.13u 1 "replica switch"}
+schematic::mos "NMOS diode and copy" {
+    {MNDW nmos iin en nd vss 0.5u 0.13u 1 "replica of the ring's NMOS switch, also the enable"}
+    {MNDK nmos nd nd md vss 8u 0.5u 1 "self cascode as in ring5, the gates tie below the switch"}
+    {MND nmos md nd vss vss 2u 2u 1 "as the ring's MNS"}
+    {MNCW nmos bpd en nc vss 0.5u 0.13u 1 "replica switch"}
+    {MNCK nmos nc nd mc vss 8u 0.5u 1 "copy for the PMOS diode"}
+    {MNC nmos mc nd vss vss 2u 2u 1 ""}
 }
 
 # PMOS diode
 schematic::mos "PMOS diode" {
-    {MPDW pmos qd enb vdd vdd 1u 0.13u 1 "replica of the ring's PMOS switch, also the enable"}
-    {MPD pmos bp bp qd vdd 2u 0.5u 1 "as the ring's PMOS sources, short for a small channel charge"}
+    {MPD pmos pd bpd vdd vdd 2u 1u 1 "as the ring's MPS"}
+    {MPDK pmos qd bpd pd vdd 8u 0.5u 1 "self cascode as in ring5"}
+    {MPDW pmos bpd enb qd vdd 1u 0.13u 1 "replica of the ring's PMOS switch, also the enable"}
 }
 
-# Enable
+# Filters and enable
+# The diodes reach the rings through resistors, so the stages' switching kicks
+# settle on the decoupling caps and never reach the diode nodes.
 schematic::mos "enable" {
-    {MTIE nmos iin en bn vss 0.3u 0.13u 1 "diode tie, carries only gate current"}
-    {MOFFI nmos iin enb vss vss 0.15u 0.5u 1 "holds iin low when off"}
-    {MOFFN nmos bn enb vss vss 0.15u 0.5u 1 "bn to vss when off"}
-    {MOFFP pmos bp en vdd vdd 0.15u 0.5u 1 "bp to vdd when off"}
+    {MOFFN1 nmos bn enb offn vss 0.15u 2u 1 "bn to vss when off, two long devices in series, so their leakage hot is a few pA"}
+    {MOFFN2 nmos offn enb vss vss 0.15u 2u 1 ""}
+    {MOFFP1 pmos bp en offp vdd 0.15u 2u 1 "bp to vdd when off, stacked as MOFFN"}
+    {MOFFP2 pmos offp en vdd vdd 0.15u 2u 1 ""}
     {MENP pmos enb en vdd vdd 0.3u 0.13u 1 "minimum inverter"}
-    {MENN nmos enb en vss vss 0.15u 0.13u 1 "minimum inverter"}
+    {MENN nmos enb en vss vss 0.15u 0.13u 1 ""}
 }
 
-# Decoupling and wire loads
-schematic::passives 0 "decoupling" "0.86 pF each. bn holds against the stages' switching kicks, bp goes to vdd so it follows the supply." {
+# Filters, decoupling and wire loads
+schematic::passives 0 "filters and decoupling" "RFN and RFP are 100 kOhm each. CBN holds bn against the stages' kicks, CBP goes to vdd so that bp follows the supply." {
+    {RFN rppd nd bn {0.5e-6 200e-6}}
+    {RFP rppd bpd bp {0.5e-6 200e-6}}
     {CBN cap_cmim bn vss {24e-6 24e-6}}
     {CBP cap_cmim bp vdd {24e-6 24e-6}}
 }
@@ -49,9 +55,13 @@ schematic::passives 1 "wire loads" "" {
     {CW2 cap_cpara bn vss 3f}
     {CW3 cap_cpara bp vss 3f}
     {CW4 cap_cpara enb vss 1f}
-    {CW5 cap_cpara md vss 1f}
-    {CW6 cap_cpara mc vss 1f}
-    {CW7 cap_cpara qd vss 1f}
+    {CW5 cap_cpara nd vss 2f}
+    {CW6 cap_cpara bpd vss 2f}
+    {CW7 cap_cpara md vss 1f}
+    {CW8 cap_cpara mc vss 1f}
+    {CW9 cap_cpara qd vss 1f}
+    {CW10 cap_cpara pd vss 1f}
+    {CW11 cap_cpara nc vss 1f}
 }
 
 schematic::save [file join $here ring_bias.sch]

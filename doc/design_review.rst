@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two readings of the plan against the specification and the kit's models found the cases below. The table keeps each finding with its failing case, its severity, what we changed and the bench or run that covers it. DR1 to DR13 come from the first review and DR14 to DR16 from the second. "Not built yet" means the part that the fix belongs to is on the pending list.
+Two readings of the plan against the specification and the kit's models found the cases below. The table keeps each finding with its failing case, its severity, what we changed and the bench or run that covers it. DR1 to DR13 come from the first review, DR14 to DR16 from the second and DR17 to DR25 from the review of the first circuit. DR26 onwards come from the reading of the ring stage that replaced the first cut. "Not built yet" means the part that the fix belongs to is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ Two readings of the plan against the specification and the kit's models found th
    * - DR6
      - A starved stage's switch takes over at a gate voltage that moves with ln(I).
      - high
-     - Sharpened switch drive in every stage, and a ring current sweep at -40 and 125 C.
-     - trim_error; doc/ring.md
+     - The first cut drove every switch through a sharpener. The present ring drops it, because a sharpened ring stopped ngspice with a timestep too small at fast_hot and cost three times the Newton iterations (doc/failures/ring-fixed-delay.md). The ln(I) term is therefore in the ring again and is what ring_curvature and ring_supply measure.
+     - own rows ring_curvature and ring_supply (ring_sweep bench); doc/ring.md
    * - DR7
      - The PTAT voltage is UT ln K, not n UT ln K, with bulks on vss.
      - medium
@@ -80,7 +80,7 @@ Two readings of the plan against the specification and the kit's models found th
    * - DR14
      - A fixed sharpener delay d bends the ratio as r(1+delta)/(1+delta r), about -1.75 C at -40 C for delta of 5%.
      - high
-     - The claim that the delay is harmless was dropped, and the sharpener is sized for a lag under 1 ns. The ring current sweep shows the case holds with a different cause. The fixed delay of the first-cut ring is about 42 ns, delta 6 to 7%, and it comes from the source devices' channel and internal-node charge, not from the sharpener. Still open.
+     - The claim that the delay is harmless was dropped. The first-cut ring's delay of about 42 ns came mostly from the copy error of its current sources, whose drain voltage followed the stage node. The present ring holds every source under a self cascode and the bias diodes are replicas of the stage's current path. The ring sweep fits delta at each temperature and the own rows hold the result.
      - own row ring_curvature (ring_sweep bench), trim_error; doc/ring.md
    * - DR15
      - The conversion bench compares the count with the ratio over the same window, so a window that opens before the rings settle goes unseen.
@@ -92,3 +92,48 @@ Two readings of the plan against the specification and the kit's models found th
      - high
      - The NMOS common-source drive of DR1 replaces it.
      - window bench
+   * - DR17
+     - ring_bias's NMOS copy carries 14 to 18% more than its diode, because the self-cascode drains sit at different voltages with a short cascode.
+     - high
+     - Each diode in ring_bias is a replica of the stage's current path (switch, self cascode, source), and the PMOS sources are self-cascoded too.
+     - ring_sweep own rows
+   * - DR18
+     - The loop bench at slow_cold took its AC from a failed operating point.
+     - high
+     - The loop bench takes its operating point from a 100 us transient, checks that it has settled and prints no margin under 30 dB of DC loop gain.
+     - phase_margin at every corner; doc/failures/loop-operating-point.md
+   * - DR19
+     - The PTAT core's own loop had no stability bench, and the inner loop through MU had a gain above 1.
+     - high
+     - ptat_loop cuts the loop at MA's gate in a bench copy of the core written by the same device table. MU's share was reduced so the inner gain stays under 1.
+     - own row ptat_margin at every corner; doc/failures/ptat-inner-loop.md
+   * - DR20
+     - Off devices on ring_bias's iin leaked 5.4% of the reference current at ff 125 C.
+     - high
+     - No off device sits on iin. The replica switches open the diode branches, and bn and bp are pulled off through two long devices in series.
+     - trim_error at fast_hot; ring_sweep at fast_hot
+   * - DR21
+     - The start-up rule accepted a drifting current and a fitted design value, and the planted fault was only caught cold.
+     - medium
+     - The design value comes from the core's equations within 3%, the band is around the mean of the last 10 us with the drift printed, st must be low at the end, and the rings run during start-up. The fault is still caught cold only, because the core starts by leakage hot.
+     - startup at every corner; fault no_startup
+   * - DR22
+     - vloop, an ideal source, sat inside ref_gen.
+     - medium
+     - ref_gen instantiates ref_gen_loop with fb and vr joined. Only the loop bench separates them.
+     - loop bench
+   * - DR23
+     - The logic bench never changed win_sel in a conversion nor reset inside the window, and a missing synchroniser passed.
+     - medium
+     - Bench cases for both, for en held through reset and for the long-window floor, and a check after synthesis that window and done each reach one flop of their new domain.
+     - logic_bench; make lint
+   * - DR24
+     - Only measure.tcl had tests.
+     - medium
+     - Every measurement script has tcltest cases on small written logs, with garbled and truncated inputs that must fail.
+     - make unit in CI
+   * - DR25
+     - The whole conversion cost 18 to 40 s of CPU a simulated microsecond and still stopped with a timestep too small.
+     - high
+     - Lean plain stages, a 5 ns step limit instead of 1 ns, 64 settling cycles and a run that stops at data_valid. The cost is printed by the conversion bench and recorded in doc/simulation.md.
+     - conversion at every corner

@@ -14,31 +14,57 @@ namespace eval ::conversion {
     variable tail_cycles 8
 }
 
-# Count from the deck's line "count = N" in run.log
+# Count from the table that ngspice's eprint wrote of the controller's count bits
+# The table lists d_count11 to d_count0 and one row a change, so the last row holds
+# the count. A bit that is unknown or missing fails.
 proc ::conversion::read_count {path} {
     if {![file readable $path]} {
         error "conversion: cannot read $path"
     }
     set channel [open $path]
-    set log [read $channel]
+    set lines [split [read $channel] \n]
     close $channel
-    if {![regexp -line {^count = (\S+)$} $log -> count]} {
-        error "conversion: the deck printed no count"
+
+    set bits {}
+    set rows {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {[regexp {^d_count([0-9]+)$} $line -> bit]} {
+            lappend bits $bit
+        } elseif {[regexp {^[-+0-9.eE]+(\s+\S+)+$} $line]} {
+            lappend rows $line
+        }
     }
-    if {![string is double -strict $count] || $count < 0 || $count != round($count)} {
-        error "conversion: the count $count is not a whole number"
+    if {[lsort -integer $bits] ne {0 1 2 3 4 5 6 7 8 9 10 11}} {
+        error "conversion: $path does not list the twelve count bits"
     }
-    return [expr {round($count)}]
+    if {[llength $rows] == 0} {
+        error "conversion: $path has no rows"
+    }
+
+    set levels [lrange [lindex $rows end] 1 end]
+    if {[llength $levels] != 12} {
+        error "conversion: the last row of $path has [llength $levels] levels, not 12"
+    }
+    set count 0
+    foreach bit $bits level $levels {
+        switch -glob -- $level {
+            0? { }
+            1? { incr count [expr {1 << $bit}] }
+            default { error "conversion: count bit $bit is $level in $path" }
+        }
+    }
+    return $count
 }
 
-# Figures of one run folder with run.log and clocks.txt (time, clk_ref, clk_ptat,
+# Figures of one run folder with count.txt and clocks.txt (time, clk_ref, clk_ptat,
 # data_valid), edges taken at level
 proc ::conversion::figures {folder level} {
     variable window
     variable settled_cycles
     variable tail_cycles
 
-    set count [read_count [file join $folder run.log]]
+    set count [read_count [file join $folder count.txt]]
 
     # edges
     set table [measure::read_table [file join $folder clocks.txt] 4]
@@ -70,6 +96,28 @@ proc ::conversion::figures {folder level} {
         count_error [expr {abs($count - $window * $ratio)}] fref_mhz [expr {$f_ref / 1e6}]]
 }
 
+# Run cost from ngspice's rusage lines in run.log
+proc ::conversion::cost {path} {
+    if {![file readable $path]} {
+        error "conversion: cannot read $path"
+    }
+    set channel [open $path]
+    set log [read $channel]
+    close $channel
+    set cost {}
+    foreach {key pattern} {
+        cpu_s {Total analysis time \(seconds\) = (\S+)}
+        accepted_points {Accepted timepoints = (\S+)}
+        iterations {Transient iterations = (\S+)}
+    } {
+        if {![regexp -line "^$pattern\$" $log -> value] || ![string is double -strict $value]} {
+            error "conversion: $path has no rusage line for $key"
+        }
+        dict set cost $key $value
+    }
+    return $cost
+}
+
 proc ::conversion::report {figures} {
     puts "ratio = [format %.6f [dict get $figures ratio]]"
     puts "expected_count = [format %.3f [dict get $figures expected_count]]"
@@ -79,4 +127,7 @@ proc ::conversion::report {figures} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     conversion::report [conversion::figures $env(SIGNOFF_DIR) [expr {$env(SIGNOFF_VDD) / 2.0}]]
+    dict for {key value} [conversion::cost [file join $env(SIGNOFF_DIR) run.log]] {
+        puts "$key = $value"
+    }
 }

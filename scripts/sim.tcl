@@ -59,24 +59,13 @@ proc ::sim::run {name text} {
 # that operating point, so both rings leave their balanced DC state at once.
 proc ::sim::core_deck {temperature vdd control {extra ""}} {
     variable root
-    set netlist [environment SIGNOFF_NETLIST]
-    set stdcells [file join [environment PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     return [join [list \
         "* Fentherm analog core at $temperature C and $vdd V" \
         [header $temperature $vdd] \
-        ".include $netlist" \
-        ".include $stdcells" \
-        ".include [file join $root netlist ref_gen.spice]" \
-        ".include [file join $root netlist fentherm_analog.spice]" \
-        "vsupply supply 0 $vdd" \
-        "rsupply supply vdd 2" \
-        "vreference reference 0 {vref}" \
-        "rreference reference vref_in 10k" \
+        ".include [environment SIGNOFF_NETLIST]" \
+        ".include [file join $root benches analog_core.inc]" \
         "ven en_drive 0 $vdd" \
-        "ren en_drive en 2k" \
-        "xdut vdd 0 vref_in en clk_ref clk_ptat fentherm_analog" \
-        "xbuf_ref clk_ref_buf clk_ref vdd 0 sg13g2_buf_1" \
-        "xbuf_ptat clk_ptat_buf clk_ptat vdd 0 sg13g2_buf_1" \
+        "vbuffers vdd_buffers 0 $vdd" \
         ".ic v(xdut.xring_ref.x1)=0 v(xdut.xring_ptat.x1)=0" \
         $extra \
         ".control" \
@@ -87,14 +76,13 @@ proc ::sim::core_deck {temperature vdd control {extra ""}} {
 
 # Frequency ratio of the rings, started from the settled operating point
 # The ratio is taken over the last `cycles` reference periods. The run is long
-# enough for a reference ring above about 1 MHz, and a slower ring fails the run
-# with too few edges rather than giving a ratio. The 1 ns step limit is needed
-# because the kit's models stop with a timestep too small on the rings' edges with
-# longer steps (doc/failures/ring-timestep.md).
+# enough for a reference ring at 0.8 MHz, the slowest that the specification
+# accepts, and a slower ring fails the run with too few edges. The 5 ns step
+# limit keeps the stage ramps accurate.
 proc ::sim::ratio {name temperature vdd {cycles 6} {extra ""}} {
-    set stop [expr {($cycles + 1.5) * 1e-6}]
+    set stop [expr {0.5e-6 + ($cycles + 2) / 0.8e6}]
     set table_file [file join [environment SIGNOFF_DIR] clocks_$name.txt]
-    set control [list "save clk_ref clk_ptat" "tran 10n $stop 0 1n" "set wr_singlescale" "wrdata $table_file clk_ref clk_ptat"]
+    set control [list "save clk_ref clk_ptat" "tran 10n $stop 0 5n" "set wr_singlescale" "wrdata $table_file clk_ref clk_ptat"]
     run $name [core_deck $temperature $vdd $control $extra]
     return [table_ratio $table_file [expr {$vdd / 2.0}] $cycles]
 }
@@ -121,7 +109,7 @@ proc ::sim::table_ratio {table_file level cycles} {
 # operating point of a short transient has the rings kicked by the .ic lines and
 # converges, so the probes read the first point of a 10 ns run.
 proc ::sim::op_values {name temperature vdd control} {
-    set output [run $name [core_deck $temperature $vdd [list "tran 1n 10n 0 1n" {*}$control]]]
+    set output [run $name [core_deck $temperature $vdd [list "tran 1n 10n" {*}$control]]]
     set values {}
     foreach {line key value} [regexp -all -line -inline {^(\w+) = (\S+)$} $output] {
         dict set values $key $value

@@ -40,7 +40,12 @@ proc ::spread::figures {clocks_path level vref temperature} {
 proc ::spread::report {figures} {
     puts "ratio = [format %.6f [dict get $figures ratio]]"
     puts "reading_degc = [format %.3f [dict get $figures reading_degc]]"
-    puts "error_degc = [format %.3f [dict get $figures error_degc]]"
+    # Print no negative zero for an error under half the last digit
+    set error [dict get $figures error_degc]
+    if {abs($error) < 5e-4} {
+        set error 0.0
+    }
+    puts "error_degc = [format %.3f $error]"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

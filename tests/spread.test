@@ -7,10 +7,10 @@ source [file join $here .. scripts spread.tcl]
 set cases [file join $here cases]
 
 # Design line typed out again from the current ratio 2 * 21 V(R_P) / (5 vref),
-# with V(R_P) a number of UT, in ratio per kelvin
+# with V(R_P) a number of UT at 27 C, in ratio per kelvin
 proc design_slope {vref} {
-    expr {2.0 * $design::units_reference * $design::ptat_voltage_ut * 1.380649e-23
-          / (1.602176634e-19 * $design::units_ptat * $vref)}
+    expr {2.0 * $design::units_reference * (1.380649e-23 / 1.602176634e-19) * [design::ptat_ratio 27]
+          / ($design::units_ptat * $vref)}
 }
 
 # Clocks of a sample that reads a given temperature on the design line, with a
@@ -36,8 +36,8 @@ test spread-slope {the design line is 2 * 21 UT ln-units / (5 vref) per kelvin, 
 test spread-known {a sample on the design line at 27 C reads 27 C with no error} -body {
     set figures [spread::figures [spread_clocks known 27.0] 0.6 0.3 27]
     list [near [dict get $figures ratio] [expr {[design_slope 0.3] * 300.15}] 1e-6] \
-        [format %.3f [dict get $figures reading_degc]] [format %.3f [dict get $figures error_degc]]
-} -result {1 27.000 0.000}
+        [format %.3f [dict get $figures reading_degc]] [expr {abs([dict get $figures error_degc]) < 1e-6}]
+} -result {1 27.000 1}
 
 test spread-error-sign {a sample reading 3 C high gives +3, one reading 3 C low gives -3} -body {
     set high [spread::figures [spread_clocks high 30.0] 0.6 0.3 27]
