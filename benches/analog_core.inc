@@ -1,5 +1,9 @@
 * Fentherm analog core on the bench: supply and reference through their source
-* resistances, enable through a driver's resistance, ring outputs into standard cells
+* resistances, enable through a driver's resistance, each ring output into a
+* standard-cell inverter as the controller's input
+*
+* The inverter stands for the controller's input pin. sg13g2_buf_1 served before,
+* but its inner node has no wire load and stopped ngspice with a timestep too small.
 
 .include ../netlist/ref_gen.spice
 .include ../netlist/fentherm_analog.spice
@@ -12,5 +16,7 @@ rreference reference vref_in 10k
 ren en_drive en 2k
 
 xdut vdd 0 vref_in en clk_ref clk_ptat fentherm_analog
-xbuf_ref clk_ref_buf clk_ref vdd_buffers 0 sg13g2_buf_1
-xbuf_ptat clk_ptat_buf clk_ptat vdd_buffers 0 sg13g2_buf_1
+xload_ref clk_ref_in clk_ref vdd_buffers 0 sg13g2_inv_1
+xload_ptat clk_ptat_in clk_ptat vdd_buffers 0 sg13g2_inv_1
+cload_ref clk_ref_in 0 5f
+cload_ptat clk_ptat_in 0 5f

@@ -3,16 +3,24 @@
 .include analog_core.inc
 .param vref = 0.3
 
-* interface clock and pins, 20 MHz with 1 ns edges
 vbuffers vdd_buffers 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+
+* interface clock, 20 MHz
+* It is a digital oscillator, so its edges set no analog breakpoints, which a
+* pulse source would set at every clk edge.
+vclock_control clock_control 0 0.5
+aclock clock_control d_clk clock
+.model clock d_osc(cntl_array = [0 1] freq_array = [20e6 20e6] duty_cycle = 0.5
++ init_phase = 0 rise_delay = 100p fall_delay = 100p)
+
+* pins
 vrst rst_n 0 pwl(0 0 0.5u 0 0.501u {vdd})
 ven en_pin 0 pwl(0 0 1u 0 1.001u {vdd})
 vwin win_sel 0 0
 
 * controller
-abridge_in [clk rst_n en_pin win_sel clk_ref_buf clk_ptat_buf]
-+ [d_clk d_rst_n d_en d_win_sel d_clk_ref d_clk_ptat] bridge_in
+abridge_in [rst_n en_pin win_sel clk_ref_in clk_ptat_in]
++ [d_rst_n d_en d_win_sel d_clk_ref d_clk_ptat] bridge_in
 acontroller [d_clk d_rst_n d_en d_win_sel d_clk_ref d_clk_ptat]
 + [d_en_a d_data_valid d_count11 d_count10 d_count9 d_count8 d_count7 d_count6
 + d_count5 d_count4 d_count3 d_count2 d_count1 d_count0] controller
@@ -28,13 +36,14 @@ abridge_out [d_en_a d_data_valid] [en_drive data_valid] bridge_out
 .options noinit
 
 .control
-save clk_ref clk_ptat data_valid
+save clk_ref_in clk_ptat_in data_valid
 
-* The run stops once data_valid is up. Its length allows for a reference ring at
-* 0.8 MHz, the slowest that the specification accepts, through 64 settling, 128
-* window and 8 tail cycles, so a slower ring fails here with no count.
-stop when v(data_valid) > 0.9 * vdd
-tran 10n 270u 0 5n
+* The run stops once data_valid is up, at 0.9 V, which lies below every corner's
+* supply. Its length allows for a reference ring at 0.8 MHz, the slowest that the
+* specification accepts, through 64 settling, 128 window and 8 tail cycles, so a
+* slower ring fails here with no count.
+stop when v(data_valid) > 0.9
+tran 10n 270u
 rusage all
 
 * The count stays in the digital domain and is read from the controller's last
@@ -46,7 +55,8 @@ eprint d_count11 d_count10 d_count9 d_count8 d_count7 d_count6 d_count5 d_count4
 + d_count2 d_count1 d_count0 > count.txt
 
 set wr_singlescale
-wrdata clocks.txt clk_ref clk_ptat data_valid
+* The clocks are taken where the controller sees them, after the load inverters.
+wrdata clocks.txt clk_ref_in clk_ptat_in data_valid
 .endc
 
 .end

@@ -22,12 +22,15 @@ xbias_ptat vdd 0 en iptat_bias bpp bnp ring_bias
 xring_ptat vdd 0 en bpp bnp clk_ptat ring5
 xbias_ref vdd 0 en iref_bias bpr bnr ring_bias
 xring_ref vdd 0 en bpr bnr clk_ref ring5
-xbuf_ref clk_ref_buf clk_ref vdd 0 sg13g2_buf_1
-xbuf_ptat clk_ptat_buf clk_ptat vdd 0 sg13g2_buf_1
+* each ring output into a standard-cell inverter as the controller's input
+xload_ref clk_ref_in clk_ref vdd 0 sg13g2_inv_1
+xload_ptat clk_ptat_in clk_ptat vdd 0 sg13g2_inv_1
+cload_ref clk_ref_in 0 5f
+cload_ptat clk_ptat_in 0 5f
 
 .control
 save i(vprobe_ptat) i(vprobe_ref) xptat.st clk_ref clk_ptat
-tran 5n 80u
+tran 10n 80u
 
 * Both rings must be running at the end
 meas tran ref_period trig v(clk_ref) val=0.5 td=70u rise=1 targ v(clk_ref) val=0.5 td=70u rise=2

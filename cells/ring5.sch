@@ -49,7 +49,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l22 lab=bn}
 C {lab_pin.sym} 20 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l24 lab=vss}
 T {NMOS source, copy of ring_bias's MND} 80 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MH1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MH1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l25 lab=x1}
 C {lab_pin.sym} -20 120 0 0 {name=l26 lab=enb}
 C {lab_pin.sym} 20 150 0 1 {name=l27 lab=vss}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 680 0 0 0 {name=l50 lab=bn}
 C {lab_pin.sym} 720 30 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 720 0 0 1 {name=l52 lab=vss}
 T {} 780 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 120 0 0 {name=MH2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 120 0 0 {name=MH2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 90 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 680 120 0 0 {name=l54 lab=en}
 C {lab_pin.sym} 720 150 0 1 {name=l55 lab=x2}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 1380 0 0 0 {name=l78 lab=bn}
 C {lab_pin.sym} 1420 30 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1420 0 0 1 {name=l80 lab=vss}
 T {} 1480 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=MH3 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=MH3 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 90 0 1 {name=l81 lab=x3}
 C {lab_pin.sym} 1380 120 0 0 {name=l82 lab=enb}
 C {lab_pin.sym} 1420 150 0 1 {name=l83 lab=vss}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 2080 0 0 0 {name=l106 lab=bn}
 C {lab_pin.sym} 2120 30 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 2120 0 0 1 {name=l108 lab=vss}
 T {} 2180 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 120 0 0 {name=MH4 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 120 0 0 {name=MH4 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 90 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 2080 120 0 0 {name=l110 lab=en}
 C {lab_pin.sym} 2120 150 0 1 {name=l111 lab=x4}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 2780 0 0 0 {name=l134 lab=bn}
 C {lab_pin.sym} 2820 30 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 2820 0 0 1 {name=l136 lab=vss}
 T {} 2880 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 120 0 0 {name=MH5 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 120 0 0 {name=MH5 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 90 0 1 {name=l137 lab=x5}
 C {lab_pin.sym} 2780 120 0 0 {name=l138 lab=enb}
 C {lab_pin.sym} 2820 150 0 1 {name=l139 lab=vss}
@@ -245,7 +245,7 @@ C {lab_pin.sym} 3520 -390 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 3480 -360 0 0 {name=l150 lab=ob}
 C {lab_pin.sym} 3520 -330 0 1 {name=l151 lab=out}
 C {lab_pin.sym} 3520 -360 0 1 {name=l152 lab=vdd}
-T {drives one buf_1 input and 10 fF of wire} 3580 -380 0 0 0.2 0.2 {}
+T {drives one inv_1 input and 10 fF of wire} 3580 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -240 0 0 {name=MON2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -270 0 1 {name=l153 lab=out}
 C {lab_pin.sym} 3480 -240 0 0 {name=l154 lab=ob}

@@ -32,9 +32,9 @@ for {set k 1} {$k <= 5} {incr k} {
         }
     }
     if {$k % 2} {
-        set hold [list MH$k nmos x$k enb vss vss 0.15u 1u 1 [lindex $notes 6]]
+        set hold [list MH$k nmos x$k enb vss vss 0.15u 4u 1 [lindex $notes 6]]
     } else {
-        set hold [list MH$k pmos x$k en vdd vdd 0.15u 1u 1 [lindex $notes 6]]
+        set hold [list MH$k pmos x$k en vdd vdd 0.15u 4u 1 [lindex $notes 6]]
     }
     schematic::mos "stage $k" [list \
         [list MPS$k pmos p$k bp vdd vdd 2u 1u 1 [lindex $notes 0]] \
@@ -51,7 +51,7 @@ for {set k 1} {$k <= 5} {incr k} {
 schematic::mos "output and enable" {
     {MOP1 pmos ob x5 vdd vdd 0.3u 0.5u 1 "sees the slow ramp of x5, long for a small crowbar current"}
     {MON1 nmos ob x5 vss vss 0.15u 0.5u 1 ""}
-    {MOP2 pmos out ob vdd vdd 0.6u 0.13u 1 "drives one buf_1 input and 10 fF of wire"}
+    {MOP2 pmos out ob vdd vdd 0.6u 0.13u 1 "drives one inv_1 input and 10 fF of wire"}
     {MON2 nmos out ob vss vss 0.3u 0.13u 1 ""}
     {MENP pmos enb en vdd vdd 0.3u 0.13u 1 "minimum inverter"}
     {MENN nmos enb en vss vss 0.15u 0.13u 1 ""}

@@ -69,25 +69,25 @@ C {lab_pin.sym} 720 -330 0 1 {name=l35 lab=bpd}
 C {lab_pin.sym} 720 -360 0 1 {name=l36 lab=vdd}
 T {replica of the ring's PMOS switch, also the enable} 780 -380 0 0 0.2 0.2 {}
 T {enable} 1400 -680 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -600 0 0 {name=MOFFN1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -600 0 0 {name=MOFFN1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -630 0 1 {name=l37 lab=bn}
 C {lab_pin.sym} 1380 -600 0 0 {name=l38 lab=enb}
 C {lab_pin.sym} 1420 -570 0 1 {name=l39 lab=offn}
 C {lab_pin.sym} 1420 -600 0 1 {name=l40 lab=vss}
-T {bn to vss when off, two long devices in series, so their leakage hot is a few pA} 1480 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -480 0 0 {name=MOFFN2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bn to vss when off, two long devices in series for a small leakage hot} 1480 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -480 0 0 {name=MOFFN2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -510 0 1 {name=l41 lab=offn}
 C {lab_pin.sym} 1380 -480 0 0 {name=l42 lab=enb}
 C {lab_pin.sym} 1420 -450 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1420 -480 0 1 {name=l44 lab=vss}
 T {} 1480 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -360 0 0 {name=MOFFP1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -360 0 0 {name=MOFFP1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -390 0 1 {name=l45 lab=offp}
 C {lab_pin.sym} 1380 -360 0 0 {name=l46 lab=en}
 C {lab_pin.sym} 1420 -330 0 1 {name=l47 lab=bp}
 C {lab_pin.sym} 1420 -360 0 1 {name=l48 lab=vdd}
 T {bp to vdd when off, stacked as MOFFN} 1480 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -240 0 0 {name=MOFFP2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -240 0 0 {name=MOFFP2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -270 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1380 -240 0 0 {name=l50 lab=en}
 C {lab_pin.sym} 1420 -210 0 1 {name=l51 lab=offp}

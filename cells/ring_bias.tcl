@@ -35,10 +35,10 @@ schematic::mos "PMOS diode" {
 # The diodes reach the rings through resistors, so the stages' switching kicks
 # settle on the decoupling caps and never reach the diode nodes.
 schematic::mos "enable" {
-    {MOFFN1 nmos bn enb offn vss 0.15u 2u 1 "bn to vss when off, two long devices in series, so their leakage hot is a few pA"}
-    {MOFFN2 nmos offn enb vss vss 0.15u 2u 1 ""}
-    {MOFFP1 pmos bp en offp vdd 0.15u 2u 1 "bp to vdd when off, stacked as MOFFN"}
-    {MOFFP2 pmos offp en vdd vdd 0.15u 2u 1 ""}
+    {MOFFN1 nmos bn enb offn vss 0.15u 4u 1 "bn to vss when off, two long devices in series for a small leakage hot"}
+    {MOFFN2 nmos offn enb vss vss 0.15u 4u 1 ""}
+    {MOFFP1 pmos bp en offp vdd 0.15u 4u 1 "bp to vdd when off, stacked as MOFFN"}
+    {MOFFP2 pmos offp en vdd vdd 0.15u 4u 1 ""}
     {MENP pmos enb en vdd vdd 0.3u 0.13u 1 "minimum inverter"}
     {MENN nmos enb en vss vss 0.15u 0.13u 1 ""}
 }

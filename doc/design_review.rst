@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two readings of the plan against the specification and the kit's models found the cases below. The table keeps each finding with its failing case, its severity, what we changed and the bench or run that covers it. DR1 to DR13 come from the first review, DR14 to DR16 from the second and DR17 to DR25 from the review of the first circuit. DR26 onwards come from the reading of the ring stage that replaced the first cut. "Not built yet" means the part that the fix belongs to is on the pending list.
+Two readings of the plan against the specification and the kit's models found the cases below. The table keeps each finding with its failing case, its severity, what we changed and the bench or run that covers it. DR1 to DR13 come from the first review, DR14 to DR16 from the second and DR17 to DR25 from the review of the first circuit. DR26 to DR31 come from a reading of the proposed self-cascoded, sharpened ring stage before it was built, by a reviewer who had only the specification, the plan and the proposal. The built stage later dropped the sharpeners, and each row says how it applies. "Not built yet" means the part that the fix belongs to is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,33 @@ Two readings of the plan against the specification and the kit's models found th
      - high
      - Lean plain stages, a 5 ns step limit instead of 1 ns, 64 settling cycles and a run that stops at data_valid. The cost is printed by the conversion bench and recorded in doc/simulation.md.
      - conversion at every corner
+   * - DR26
+     - When hot, bn falls so low that the replica diode's self cascode has about 50 mV across it while the stage's cascodes are saturated, so the copy gain drifts from 1.064 to 1.093 over temperature at ff and the rings alone leave -1.35 C at tt 125 C.
+     - high
+     - Long sources and replica diodes (NMOS 0.5/8 under a 2/1 cascode, PMOS 0.5/4 under 2/1) were tried and made the rings worse at every corner, because their gate drive eats the stack's headroom at 1.08 V. The ring went back to the shorter sizes and the finding stays open (doc/failures/ring-fixed-delay.md, attempt 5).
+     - ring_curvature at every corner (open)
+   * - DR27
+     - The reference ring can exceed 2.5 MHz at 1.08 V, -40 C with bcs passives, which no CI corner covers.
+     - high
+     - Not fixed yet. The crossings of the corners are run outside CI in the next step of the work, where this case is kept as a row or the load capacitance is raised.
+     - crossings (not run yet)
+   * - DR28
+     - At a relative tolerance of 1e-4 a ring's period carries a few tenths of a percent of numerical error, which is about 1 C after trim.
+     - high
+     - ring_sweep runs at reltol 1e-5 with a 5 ns step limit. trim and supply still run at 1e-4 for their cost, so their figures carry this error, and the pending list says so. The conversion compares the count with the ratio of the same run, so its tolerance does not enter its row.
+     - ring_sweep; trim and supply (open)
+   * - DR29
+     - The ratio's shift over the supply is not monotonic, so the two end points alone understate it.
+     - medium
+     - Not fixed yet. ring_sweep and supply still take 1.08 and 1.32 V only.
+     - ring_supply, supply_shift (open)
+   * - DR30
+     - The sharpeners draw about 0.2 uA each, 20 times the plan's 10 nA.
+     - medium
+     - The sharpeners were dropped with the plain stage (DR6). The output inverter on x5 is long for the same reason.
+     - analog_power
+   * - DR31
+     - The hold and pull-off devices leak 6 to 18 nA each at ff 125 C, not under 1 nA.
+     - low
+     - The hold devices and the stacked pull-offs are 4 um long.
+     - ring_sweep and trim at fast_hot

@@ -5,6 +5,8 @@ source [file join [file dirname [info script]] design.tcl]
 
 namespace eval ::startup {
     variable window 10e-6
+    variable smoothing 2e-6
+    variable grid 10e-9
     variable band 0.01
     variable design_tolerance 0.03
     # st counts as low below this fraction of vdd, well under the injectors' threshold
@@ -49,6 +51,56 @@ proc ::startup::window_mean {times values} {
         return [list $mean 0.0]
     }
     return [list $mean [expr {([lindex $values end] - $first) / $mean}]]
+}
+
+# Moving average over the smoothing time, on a uniform grid
+# The rings' switching puts a ripple at their frequency on each generator current.
+# The average spans more than one period of a reference ring at 0.8 MHz, the
+# slowest that the specification accepts, so the band judges the current's level
+# and not its ripple. The trace is taken as linear between samples and resampled
+# every grid step, and the average starts one smoothing time into the run.
+proc ::startup::moving_average {times values} {
+    variable smoothing
+    variable grid
+    set origin [lindex $times 0]
+    set end [lindex $times end]
+    if {$end - $origin < 2 * $smoothing} {
+        error "startup: the run is shorter than twice the [expr {$smoothing * 1e6}] us smoothing time"
+    }
+
+    # resample
+    set uniform {}
+    set j 0
+    set last [expr {[llength $times] - 1}]
+    set steps [expr {int(floor(($end - $origin) / $grid))}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        set time [expr {$origin + $k * $grid}]
+        while {$j < $last - 1 && [lindex $times $j+1] < $time} {
+            incr j
+        }
+        set t0 [lindex $times $j]
+        set t1 [lindex $times $j+1]
+        set v0 [lindex $values $j]
+        set v1 [lindex $values $j+1]
+        lappend uniform [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+    }
+
+    # running trapezoid sum over the window
+    set width [expr {int(round($smoothing / $grid))}]
+    set sum 0.0
+    for {set k 1} {$k <= $width} {incr k} {
+        set sum [expr {$sum + 0.5 * ([lindex $uniform $k] + [lindex $uniform $k-1])}]
+    }
+    set averaged_times [list [expr {$origin + $width * $grid}]]
+    set averaged [list [expr {$sum / $width}]]
+    for {set k [expr {$width + 1}]} {$k <= $steps} {incr k} {
+        set back [expr {$k - $width}]
+        set sum [expr {$sum + 0.5 * ([lindex $uniform $k] + [lindex $uniform $k-1])
+                       - 0.5 * ([lindex $uniform $back] + [lindex $uniform $back-1])}]
+        lappend averaged_times [expr {$origin + $k * $grid}]
+        lappend averaged [expr {$sum / $width}]
+    }
+    return [list $averaged_times $averaged]
 }
 
 # Settling time of one current
@@ -103,7 +155,8 @@ proc ::startup::figures {path enable ptat_design reference_design vdd} {
         lassign [window_mean $times $values] mean drift
         set started [expr {$design != 0 && abs($mean - $design) <= $design_tolerance * abs($design)}]
         if {$started && !$st_high} {
-            set settle [settle_time $times $values $enable $mean]
+            lassign [moving_average $times $values] averaged_times averaged
+            set settle [settle_time $averaged_times $averaged $enable $mean]
         } else {
             set settle $run
         }

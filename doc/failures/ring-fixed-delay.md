@@ -1,22 +1,33 @@
-# Fixed stage delay in the first-cut ring
+# Ring curvature and supply shift
 
 ## What we saw
 
-The ring current sweep (benches/ring_sweep.sp) fits 1/f = a/I + d with d of 41 to 47 ns at tt, so delta = d I_ref / a is 6 to 7%, 7% at slow_cold and 4.2% at fast_hot. Fed with ideal currents in the design ratio, the two rings alone leave -2.1 C at -40 C and -1.6 C at 125 C after the two-point trim, against a budget of 0.4 C. The frequency ratio also moves 0.86% from 1.08 to 1.32 V.
+The ring current sweep (benches/ring_sweep.sp) feeds one ring_bias and ring5 with an ideal current, fits 1/f = a/I + d at each temperature and forms the ratio of two ideal rings, one at 0.4 uA and one at 0.8 uA T/300.15 K. After a two-point trim at 0 and 100 C the rings alone must add at most 0.4 C (own row ring_curvature), and their ratio may move at most 0.3% from 1.08 to 1.32 V at 27 C (own row ring_supply). No cut has met either row at every corner.
 
-## Cause
+## Causes
 
-The sharpener is not the delay: its lag is under 1 ns. Dev runs point to the charge of the source devices' channels and of the internal nodes between the rail switches and the source devices. That node floats while its switch is off and is recharged from the stage node's side at every edge, and the charge grows with the inversion level, so it acts as a fixed delay. Shorter source devices shrink it but bring back the Early-voltage error of the copies.
+Three effects bend the ratio, and each cut below traded one against another.
+
+- A fixed delay d makes the ratio r(1+delta)/(1+delta r) with delta = d I_ref / a. A delta of 5% leaves about 1.75 C after trim.
+- A current source whose drain follows the stage node copies iin with an error set by the kit's poor output resistance, and that error changes with the current. It shows as a positive d. In the first cut it was most of the 42 ns.
+- A switch driven by the slow ramp of the previous stage takes over at a gate voltage that moves with n UT ln(I), so the two rings trip at different points. This shows as a negative d, and since the trip point is measured from vdd, it also moves the ratio with the supply.
 
 ## Attempts
 
-| attempt | what changed | delta (tt, slow_cold, fast_hot) | rings alone after trim | run |
-|---|---|---|---|---|
-| 1 | first cut, switches at the rails, two-inverter sharpener | 6.1 to 6.9%, 7.0%, 4.2% | -2.13 C at -40 C | ring sweep at tt, schematic, ideal current into iin |
-| 2 | switches next to the stage node, sources at the rails, first sharpener inverter an NMOS against a copy of the PMOS source so its lag scales with 1/I | 1.74%, 2.88%, -0.32% | +0.20 C tt, -0.40 C slow_cold, +3.90 C at 125 C fast_hot | dev sweep of the second-cut tables at three corners, schematic, ideal current into iin |
+| attempt | what changed | delta (tt) | ring_curvature (tt, slow_cold, fast_hot) | ring_supply (tt, slow_cold, fast_hot) | run |
+|---|---|---|---|---|---|
+| 1 | first cut, switches at the rails, two-inverter sharpener | 6.1 to 6.9% | 2.13 C at tt | 0.86% at tt | ring sweep at tt, schematic, in the first circuit's commit |
+| 2 | switches next to the node, first sharpener inverter starved | 1.74% | 0.20, 0.40, 3.90 C | 0.55% at tt | sweep of a device table not kept in the project |
+| 3 | every source self-cascoded, bias diodes as replicas of the stage path, one long inverter as sharpener, one loop inverter | -0.3 to +0.7% | 1.29 C, no figure, stopped | 0.44% at tt | ring_sweep at tt and slow_cold on that device table, not kept in the project; fast_hot stopped with a timestep too small at iin |
+| 4 | attempt 3 without the sharpeners (plain self-cascoded stages), hold devices 4 um long | -4.9% at 27 C | 2.08, 5.17, 2.60 C | 0.55, 3.06, 1.98% | `signoff sim signoff/fentherm.toml ring_sweep --corner tt,slow_cold,fast_hot`, schematic, reltol 1e-5, this commit |
+| 5 | attempt 4 with long sources and replica diodes (NMOS 0.5/8 under 2/1, PMOS 0.5/4 under 2/1), so the self cascodes stay saturated when hot | -6.8% at 27 C | 4.95, 6.31, 4.60 C | 1.59, 6.06, 1.73% | the same run on that device table, not kept in the project |
 
-The second cut is not in the project yet. It halves the supply shift of the ratio (0.55% against 0.86%) but leaves fast_hot worse, where the reference ring's frequency falls 11% from -40 to 125 C, probably from leakage in the hold devices and off switches. Steering the always-on source currents into the opposite rail gave 3 to 5.5% in the same dev runs, and long self-cascoded sources made it worse, because their channel charge is dumped into the node.
+Attempt 3 was the best of the five in curvature and supply, but its sharp edges stopped ngspice with a timestep too small at fast_hot in the ring sweep and at tt in the whole core, and it took about three times the Newton iterations of the plain stage. The whole conversion has to run at every corner inside CI, so the project carries attempt 4 and the two rows stay on the pending list.
 
-## Fix
+Attempt 5 made matters worse. The long sources need more gate drive, which eats the headroom of the six-device stack at 1.08 V, so we went back to attempt 4's sizes.
 
-Not fixed yet. The own row ring_curvature holds the figure and stays on the pending list until a cut meets it at every corner.
+The figures of attempts 1 and 2, and the first figures of attempt 3 and 4, came from runs at a relative tolerance of 1e-4, which leaves a few tenths of a percent of numerical error in each period (design review DR28). The ring sweep now runs at 1e-5, and attempts 4 and 5 above come from such runs.
+
+## Still open
+
+Attempt 4's negative delta is the ln(I) term of the plain stage. It grows where vdd less the switch threshold is small, so slow_cold at 1.08 V is the worst case. The next cut should keep the plain stage's cheap, smooth edges and take the trip point off the starving current, for example by running both rings at the same current and counting both PTAT edges, which keeps the count's resolution.

@@ -2,19 +2,16 @@
 
 ## What we saw
 
-The first whole-circuit runs stopped with "timestep too small, trouble with node vdd" after 2 to 12 us, as soon as both rings ran. The ring alone with its bias stopped the same way when the supply came through 2 ohm. The failure moved in time with every small change (tolerances, a decoupling capacitor on vdd, integration method), which is the mark of a numerical problem rather than a circuit one.
+The first whole-circuit runs stopped with "timestep too small" at node vdd after 2 to 12 us, as soon as both rings ran. A 1 ns step limit, KLU or SPARSE with a higher pivot threshold carried some runs and not others, and the whole conversion never finished. A ring with sharpened switch drive stopped the same way later, at iin in the ring sweep at fast_hot and at vdd in the whole core, with a 5 ns step limit and with a 1 ns one.
 
 ## Cause
 
-Two things added up. The Schmitt trigger's inner nodes sp and sn had no capacitance, so its feedback snapped in femtoseconds. Once they had their 0.5 fF wire load, the ring alone ran, but the whole circuit still stopped. The rest comes from long time steps. Between edges the stage nodes ramp slowly and ngspice grows the step to 3 or 4 ns, and a step of that length that lands on a sharpener edge cannot be recovered at any smaller step with the kit's PSP models. With a 1 ns step limit every run went through, and the ring frequency changed by 0.13% between a 1 ns and a 0.5 ns limit, while runs with the default step were up to 1.6% off.
-
-With the 1 ns limit a run at 0 C still stopped at 1.3 us, and the whole conversion stopped at 6.4 us. The first went through with ngspice's KLU solver and the second with SPARSE at a relative pivot threshold (pivrel) of 1e-2 instead of the default 1e-3, but each stopped again with the other setting (the 6-cycle ratio runs at -40 C with pivrel=1e-2, the conversion with KLU). So the rest is pivoting in a matrix whose conductances span from the MIM caps' 55 mOhm series resistors to nanoamp branches, and no one setting has carried every run yet.
+Two things added up. First, nodes with femtosecond time constants. The first cut's Schmitt trigger had inner nodes with no capacitance, and the sg13g2_buf_1 that stood for the controller's input has an inner node with no wire load, which the kit's netlist cannot carry. Runs of the start-up deck at tt -40 C stopped at 19.5 us with the buffer and went through with an sg13g2_inv_1 in its place, or with no cell at all. Second, sharp edges inside the rings. A sharpener turns each stage's slow ramp into an edge of a few hundred picoseconds, and a step of several nanoseconds that lands on one could not be recovered at any smaller step with the kit's PSP models.
 
 ## Fix
 
-The Schmitt trigger's inner nodes carry wire loads in ring5, every bench that runs the rings sets a 1 ns step limit. The simulations run on KLU, except the conversion, which runs on SPARSE with pivrel=1e-2, and the start-up run with the rings held off, which runs on SPARSE because KLU takes ten times as long there. This is a workaround, not a cure, and a run that still stops fails its row. The cost is run time, about 16 s of CPU for each microsecond of the whole circuit. So the benches that need a settled ratio start from the operating point with en high, kick each ring with an .ic during that operating point, and measure over a few reference periods. The start-up bench holds the rings off, since it needs 150 us.
+- The ring is the plain self-cascoded stage, whose nodes all ramp at the bias current (doc/ring.md). No node inside it has less than 1 fF.
+- The controller's input is modelled by sg13g2_inv_1 with 5 fF of wire on its output, in benches/analog_core.inc and the start-up deck.
+- Benches that run the rings use a 5 ns step limit where they measure a frequency or a ratio, and ngspice's own step control in the conversion. The options are the project's defaults (method=gear, reltol=1e-4, KLU).
 
-## Still open
-
-In the first CI run with these settings, three of the nine fref runs (and the operating point of a fourth), nine of the thirty spread samples, some ratio runs of trim and supply at slow_cold and fast_hot, and the conversion at tt (after 81 us), slow_cold (after 30 us) and fast_hot (after 19 us) still stopped. Four of the failing decks (fref at fast_hot 27 and 125 C and slow_cold 27 C, and spread sample 3) went through with a 0.5 ns step limit in dev runs of the same decks, in 77 to 120 s each. That limit is the next step for the short benches. It would double the conversion's run time, so the conversion needs a cure rather than a smaller step.
-
+A run that still stops fails its row.
