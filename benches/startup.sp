@@ -9,7 +9,9 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 2
 vreference reference 0 {vref}
 rreference reference vref_in 10k
-ven en_drive 0 pwl(0 0 12u 0 12.001u {vdd})
+* en rises in 10 ns, a slow controller output. A 1 ns edge into every enable gate
+* at once stopped ngspice with a timestep too small at fast_hot 125 C.
+ven en_drive 0 pwl(0 0 12u 0 12.01u {vdd})
 ren en_drive en 2k
 
 * The analog core as in fentherm_analog, with a probe in each generator output.
