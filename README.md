@@ -18,41 +18,34 @@ Fentherm is a digital-output temperature sensor IP for IHP SG13G2. A subthreshol
                                         └───────────┘       └────────┘
 ```
 
+The reference generator departs from the plan's drive of the pass device. The OTA drives an NMOS common-source stage MN1 into a cascoded PMOS diode that the pass device MP mirrors, with the OTA's inputs swapped, because an OTA driving MP's gate directly cannot hold its output devices in saturation at both ss 1.08 V and ff 1.32 V (design review DR1 and DR16, doc/ref_gen.md). The rings are plain self-cascoded current-starved stages without the plan's sharpeners (DR6, doc/ring.md).
+
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads, none from an extracted layout or the model, which are not built yet. The figures come from `make test` in .ci/run on a clean clone of the commit "KLU for the ratio runs, SPARSE with pivrel 1e-2 for the conversion". Later commits change only documents, the pending list and the start-up script's handling of a current that never starts. Each figure is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and the row's temperatures, unless the table names a corner.
+Every figure below comes from the schematic netlists with estimated wire loads. None comes from an extracted layout or from the model, which are not built yet. Unless the table names another run, the figures come from `make test` in .ci/run on a clean clone of the commit "Ring sweep at reltol 1e-5, hold and pull-off devices 4 um long, conversion clock as a digital oscillator, start-up settling on a 2 us average, review rows DR17 to DR31". Each figure is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and the row's temperatures.
 
-| row | limit | figure | status | bench |
+| row | limit | figure (tt, slow_cold, fast_hot) | status | bench |
 |---|---|---|---|---|
-| trim_error | within 3 C | 1.99 C at tt (worst at -40 C); no figure at slow_cold and fast_hot | met at tt, not measured at the other corners | trim |
-| supply_shift | at most 1.5 C | 3.82 C at tt (ratio 2.0332 at 1.08 V, 2.0548 at 1.32 V); no figure at slow_cold and fast_hot | not met | supply |
-| analog_power | at most 20 uW | 10.8 uW at tt, 27 C, 1.2 V | met | power |
-| ref_frequency | 0.8 to 2.5 MHz | 1.25 to 1.62 MHz in the five runs that finish; four of nine give no figure | not measured at slow_cold -40 and 27 C, fast_hot 27 and 125 C | fref |
-| startup | at most 50 us | 6.9 to 15.0 us, worst at slow_cold -40 C | met at every corner | startup |
-| phase_margin | at least 55 deg | 82.5 to 117.9 deg, worst at fast_hot | met at every corner | loop |
-| conversion_typ | within 1 count | no figure; the run stops at 81 us | not measured | conversion |
-| conversion | within 1 count | no figure; the runs stop at 81, 30 and 19 us | not measured | conversion |
-| spread (stretch) | within 8 C, three sigma | 16 of 30 samples finish, with errors from -70 to +12 C about the design line | not measured | spread |
-| ota_window (own) | at least 1 | 1.20 to 1.30 times 8 UT, worst at fast_hot | met at every corner | window |
-| ring_curvature (own) | at most 0.4 C | 2.13 C at tt, 2.07 C at slow_cold; no figure at fast_hot | not met | ring_sweep |
-| logic_bench | 0 failures | 0 | met | logic |
-| logic_reset | 0 unknown outputs | 0 | met | logic |
+| trim_error | within 3 C | 2.42, 4.59, 2.39 C | met at tt and fast_hot, not at slow_cold | trim |
+| supply_shift | at most 1.5 C | 0.87, 7.54, 5.31 C | met at tt only | supply |
+| analog_power | at most 20 uW | 10.09 uW at tt, 27 C, 1.2 V | met | power |
+| ref_frequency | 0.8 to 2.5 MHz | 1.37 to 1.77 MHz over the nine runs | met | fref |
+| startup | at most 50 us | 12.85, 16.41, 10.28 us; fast_hot 125 C stopped with a timestep too small | see below | startup |
+| phase_margin | at least 55 deg | 83.3, 84.1, 82.5 deg | met | loop |
+| conversion_typ | within 1 count | 0.385 counts at tt | met | conversion |
+| conversion | within 1 count | 0.385, 0.190, 0.235 counts | met | conversion |
+| spread (stretch) | within 8 C, three sigma | 88.6 C | not met, samples not read yet | spread |
+| ota_window (own) | at least 1 | 1.27, 1.30, 1.20 times 8 UT | met | window |
+| ptat_margin (own) | at least 55 deg | 71.7, 74.9, 78.1 deg | met | ptat_loop |
+| ring_curvature (own) | at most 0.4 C | 2.08, 5.17, 2.60 C | not met | ring_sweep |
+| ring_supply (own) | at most 0.3% | 0.55, 3.06, 1.98% | not met | ring_sweep |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | met | logic |
 | model_agreement, trim_error_model | 1%, 1.5 C | the model is not built yet | not measured | model |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | the flow is not built yet | not measured | flow |
 
-The rows that are not met, and why, are in signoff/pending. Two problems stand out. First, the kit's models stop now and then with "timestep too small" once the rings run, even with a 1 ns step limit, so the whole-circuit conversion gives no count yet and several corner runs give no figure (doc/failures/ring-timestep.md). Second, the first-cut rings carry a fixed stage delay of about 42 ns (delta of 6 to 7%), which bends the ratio and moves it with the supply, so supply_shift and ring_curvature are not met (doc/failures/ring-fixed-delay.md). V(R_P) is 3.0 UT in the kit's models rather than ln 16, so the PTAT ring runs at 0.9 uA and the ratio at 27 C is about 2.05 (doc/ptat_core.md).
+In that CI run the start-up deck stopped with "timestep too small" at the enable edge at fast_hot 125 C, and the planted start-up fault could not be judged. The next commit lets en rise in 10 ns instead of 1 ns, and `signoff sim signoff/fentherm.toml startup` (schematic) then gave 12.75 and 10.64 us at tt, 17.95 and 12.80 us at slow_cold and 10.20 and 8.80 us at fast_hot, at -40 and 125 C. That commit has not been through a whole CI run.
 
-The tt operating figures from the block benches at tt (`signoff sim signoff/fentherm.toml BENCH --corner tt`, schematic) are these:
-
-| figure | value |
-|---|---|
-| PTAT current in R_P at 27 C | 0.448 uA |
-| M5 Vds at 125 C | 0.304 V |
-| reference generator loop gain, unity gain, phase margin | 43.9 dB, 87.8 kHz, 83.3 deg |
-| OTA output margin, worst of -40 and 125 C at 1.08 and 1.32 V | 1.27 times 8 UT |
-| reference frequency at -40, 27, 125 C | 1.463, 1.408, 1.362 MHz |
-| analog power at 1.2 V | 10.8 uW |
-| start-up, en to both currents within 1%, at -40 and 125 C | 11.4 and 10.0 us |
+The whole conversion now runs at every corner with the controller in d_cosim, and its count lies within 0.4 of 128 times the ratio measured on the ring outputs. What is left is the rings' accuracy. The rings are plain self-cascoded current-starved stages, whose switches take over at a gate voltage that moves with ln(I). The two rings run at currents about 2 to 1 apart, so that term bends the ratio with temperature and moves it with the supply, most of all at slow_cold, where vdd less the switch threshold is smallest (doc/ring.md, doc/failures/ring-fixed-delay.md). A sharpened stage was better but stopped ngspice. The conversion also costs 21 to 38 minutes of CPU a corner on a busy machine, against a 20-minute budget, and CI took about 65 minutes (doc/simulation.md). signoff/pending lists every open row and part.
 
 ## Ports
 
@@ -78,7 +71,7 @@ make netlists cosim
 make test
 ```
 
-`make test` is the test command. It runs the measurement scripts' tcltest cases, then `signoff run` on each configuration in signoff/, then prints the open items in signoff/pending. `make typ` runs the whole circuit at 27 °C with the 128-cycle window and prints the count and the frequency ratio. At present that run stops with "timestep too small" at 81 us, before data_valid, so it prints no count (signoff/pending). `make corners` runs `signoff run` on each configuration.
+`make test` is the test command. It runs the measurement scripts' tcltest cases, then `signoff run` on each configuration in signoff/, then prints the open items in signoff/pending. `make typ` runs the whole circuit at 27 °C with the 128-cycle window and prints the count and the frequency ratio among the conversion bench's figures. `make corners` runs `signoff run` on each configuration.
 
 ## Tools
 
@@ -103,7 +96,7 @@ make test
 | rtl/, tb/ | controller, its d_cosim wrapper and its benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest cases, their inputs and the planted faults |
-| doc/ | block notes, the design review table and the notes on design failures |
+| doc/ | block notes, the design review table, the simulation cost and the notes on design failures |
 
 ## Checks not done
 
@@ -119,4 +112,4 @@ These checks are not done yet, or not done here. The open rows and parts are als
 | residual study of rsil, rppd and rhigh | only rppd has been run |
 | each block's shortest bench at the crossings of the ranges | not run yet |
 | noise | ngspice's devices are silent in transient, and no .noise estimate has been made yet |
-| ring kickback in the start-up run | The start-up bench holds the rings off, because running rings need a 1 ns step limit and 150 us of them would take most of an hour. Their bias inputs still load ring_bias. |
+| OTA tail cascode | it sits at the edge of triode, and no size fixes it without closing the OTA window (doc/ref_gen.md) |

@@ -43,7 +43,7 @@ Every register has an asynchronous reset. The clk domain is cleared by rst_n. Th
 
 ## Operation
 
-A conversion starts on the first clk edge at which en is high after being low. The controller raises en_a and stores win_sel. Once the reference ring runs, its domain leaves reset after two cycles and then counts 64 settling cycles. That is about 40 µs at the fastest reference ring measured so far (1.62 MHz) and 25.6 µs at the specification's upper limit of 2.5 MHz. The start-up bench measures at most 15 µs from enable to settled currents, so the window opens after more than twice the start-up time on every measured ring, and after 1.7 times it at the 2.5 MHz limit. It then holds window high for 128 or 1024 reference cycles. The PTAT domain takes window through two flops and counts its own cycles while the synchronised window is high. Both edges of the window see the same synchroniser delay, so the count lies within one of the frequency ratio times the window length. For example, a ratio of 2.037 over 128 cycles gives 260 or 261.
+A conversion starts on the first clk edge at which en is high after being low. The controller raises en_a and stores win_sel. Once the reference ring runs, its domain leaves reset after two cycles and then counts 64 settling cycles. That is about 36 µs at the fastest reference ring of the last CI run (1.77 MHz, fref at slow_cold 27 C) and 25.6 µs at the specification's upper limit of 2.5 MHz. The start-up bench measures at most 17.95 µs from enable to settled currents (slow_cold -40 C), so the window opens after twice the start-up time on every measured ring, and after 1.4 times it at the 2.5 MHz limit. It then holds window high for 128 or 1024 reference cycles. The PTAT domain takes window through two flops and counts its own cycles while the synchronised window is high. Both edges of the window see the same synchroniser delay, so the count lies within one of the frequency ratio times the window length. For example, a ratio of 2.037 over 128 cycles gives 260 or 261.
 
 Eight reference cycles after the window closes, the reference domain raises done. By then the PTAT counter has been still for several of its own cycles, since its synchroniser needs only two. done crosses into clk through two flops, and on the rise the controller loads ptat_count into count. On the next clk edge it raises data_valid and drops en_a, which powers the analog down and clears both ring domains. From the rise of done, data_valid follows on the fourth clk edge. count and data_valid then hold until en falls, and data_valid drops on the first clk edge that sees en low.
 

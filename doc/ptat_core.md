@@ -1,6 +1,6 @@
 # PTAT core
 
-ptat_core makes the PTAT current of Fentherm. M4 and sixteen unit copies of it, M5 and M5_1 to M5_15, share the gate n4 and have their bulks on vss. R_P (five rppd units) sits between the common source of M5 and the source of M4, so with equal branch currents the drop across R_P is UT ln 16 in the ideal case (review item DR7). Both devices are cascoded from one bias, bnc, so they see the same Vds at every corner (DR8). A cascoded copy of four PTAT mirror units hands twice the branch current to the ring bias through iout, and the cell exports bp and bpc for the OTA tail and the reference generator's precharge.
+ptat_core makes the PTAT current of Fentherm. M4 and M5, sixteen unit copies of it, share the gate n4 and have their bulks on vss. R_P (five rppd units) sits between the common source of M5 and the source of M4, so with equal branch currents the drop across R_P is UT ln 16 in the ideal case (review item DR7). Both devices are cascoded from one bias, bnc, so they see the same Vds at every corner (DR8). A cascoded copy of four PTAT mirror units hands twice the branch current to the ring bias through iout, and the cell exports bp and bpc for the OTA tail and the reference generator's precharge.
 
 The schematic cells/ptat_core.sch and its symbol are written by cells/ptat_core.tcl, which holds the device table. Run `tclsh cells/ptat_core.tcl` after a change and commit the three files together.
 
@@ -15,7 +15,7 @@ The schematic cells/ptat_core.sch and its symbol are written by cells/ptat_core.
 
 Each branch is fed by two PTAT mirror units (2/16 um with a 2/2 um cascode on bpc). The R_P branch holds the wide-swing PMOS diode, so bp sits on the drains of its cascodes.
 
-M4 and every unit of M5 are 20/1 um. At 0.45 uA in M4 that is W/L 20, so the inversion coefficient is under 0.1 at every corner, and L is 1 um for matching. M5 is drawn as sixteen separate instances so that it can go into a common centroid with M4.
+M4 and every unit of M5 are 20/1 um. At 0.45 uA in M4 that is W/L 20, so the inversion coefficient is under 0.1 at every corner, and L is 1 um for matching. M5 and its cascode are each one kit device with m=16, so that ngspice evaluates one device in place of sixteen. The kit scales mismatch with m, and the sixteen units drawn in common centroid with M4 will merge into that device in LVS.
 
 The cascodes are unit devices of the same size, one on M4 (MN4C) and sixteen on M5 (MN5C to MN5C_15), all on bnc. In weak inversion with the bulk on vss, a device's source voltage is set by its gate voltage and its current density alone. MN5C runs at one sixteenth of MN4C's density, so d5 sits UT ln 16 above x4, which is exactly how far s5 sits above the source of M4. M4 and M5 therefore see the same Vds to first order, however vdd and temperature move. The drop that sets this Vds comes from MBN, a weak-inversion unit-style diode whose source sits on R_B (sixteen rppd units). R_B carries the MBN and MBS currents, which are PTAT, so Vds of M4 and M5 is about 9.5 UT at every corner.
 
@@ -84,8 +84,8 @@ With en low, bp, bpc and y4 go to vdd, n4 and bnc go to vss, and st is cleared. 
 
 | device | W/L (um) | why |
 |---|---|---|
-| M4, M5 to M5_15 | 20/1 each | W/L 20, inversion coefficient under 0.1, K = 16 as sixteen instances |
-| MN4C, MN5C to MN5C_15 | 20/1 each | one and sixteen units, so Vds of M4 equals Vds of M5 |
+| M4, M5 (m=16) | 20/1 each unit | W/L 20, inversion coefficient under 0.1, K = 16 as one kit device of sixteen units |
+| MN4C, MN5C (m=16) | 20/1 each unit | one and sixteen units, so Vds of M4 equals Vds of M5 |
 | RP1 to RP5 | rppd 0.5/68 each | R_P, the same unit as R_R |
 | RQ1, RQ2 | rppd 0.5/68 each | lift q so n4 stays above vss at ff 125 C |
 | RB1 to RB16 | rppd 0.5/68 each | PTAT drop for bnc, about 8 UT |
@@ -96,8 +96,8 @@ With en low, bp, bpc and y4 go to vdd, n4 and bnc go to vss, and st is cleared. 
 | cascodes of the above | 2/2 | unit cascode on bpc |
 | MA | 0.15/8 | strong inversion, holds y4 about 0.6 V below vdd |
 | MDA, MD | 4/1 | loop mirror, wide so that a sits near n4; MD may sit in triode |
-| MU to MU_5 | 0.35/64 each | six copies of MBP, pull-up on n4 |
-| MUA to MUA_4 | 0.35/64 each | five copies of MBP into MDA, so bpc reaches n4 through one copy only |
+| MU (m=6) | 0.35/64 each unit | six copies of MBP, pull-up on n4 |
+| MUA (m=5) | 0.35/64 each unit | five copies of MBP into MDA, so bpc reaches n4 through one copy only |
 | CC | cap_cmim 10/10 | splits the poles of the M4 loop |
 | MSW to MSW_5, MSWE | 0.15/100, 0.15/0.13 | weak pull-up on st, about 8 nA, and its enable |
 | MSS | 0.3/1 | clears st once bnc is up |

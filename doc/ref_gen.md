@@ -6,7 +6,7 @@ ref_gen holds the bench reference vref (0.3 V) across R_R, 21 units of the same 
 
 The OTA compares vref with the top of R_R (node vr). Its output g drives MN1, a common-source NMOS, whose drain current flows through MPD, a cascoded PMOS diode. The pass device MP and its output copy MO mirror MPD, and all three share one cascode bias, bcas. MP feeds R_R, MO feeds iout. The loop from g to vr is non-inverting, so vr goes to the OTA's inverting input and vref to its non-inverting one.
 
-This arrangement replaces the plan's direct drive of MP's gate by the OTA. With direct drive the OTA output has to sit one MP Vsg below vdd, which moves with supply, temperature and process, and a five-transistor OTA with a PMOS input pair cannot reach it at every corner (review item DR1). A PMOS follower as level shift does not close the window either (second review, case 3). Here the OTA output sits at one NMOS Vgs above vss plus a degeneration drop, whatever vdd is, and MP's gate follows vdd through the diode.
+This arrangement replaces the plan's direct drive of MP's gate by the OTA. With direct drive the OTA output has to sit one MP Vsg below vdd, which moves with supply, temperature and process, and a five-transistor OTA with a PMOS input pair cannot reach it at every corner (review item DR1). A PMOS follower as level shift does not close the window either (DR16). Here the OTA output sits at one NMOS Vgs above vss plus a degeneration drop, whatever vdd is, and MP's gate follows vdd through the diode.
 
 | device | size | why |
 |---|---|---|
