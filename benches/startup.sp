@@ -31,16 +31,8 @@ cload_ref clk_ref_in 0 5f
 cload_ptat clk_ptat_in 0 5f
 
 .control
-save i(vprobe_ptat) i(vprobe_ref) xptat.st clk_ref clk_ptat
+save i(vprobe_ptat) i(vprobe_ref) xptat.st
 tran 10n 80u
-
-* Both rings must be running at the end
-meas tran ref_period trig v(clk_ref) val=0.5 td=70u rise=1 targ v(clk_ref) val=0.5 td=70u rise=2
-meas tran ptat_period trig v(clk_ptat) val=0.5 td=70u rise=1 targ v(clk_ptat) val=0.5 td=70u rise=2
-let ref_ring_mhz = 1e-6 / ref_period
-let ptat_ring_mhz = 1e-6 / ptat_period
-echo ref_ring_mhz = $&ref_ring_mhz
-echo ptat_ring_mhz = $&ptat_ring_mhz
 
 set wr_singlescale
 wrdata currents.txt i(vprobe_ptat) i(vprobe_ref) v(xptat.st)

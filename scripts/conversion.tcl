@@ -119,6 +119,7 @@ proc ::conversion::cost {path} {
 }
 
 proc ::conversion::report {figures} {
+    puts "count = [dict get $figures count]"
     puts "ratio = [format %.6f [dict get $figures ratio]]"
     puts "expected_count = [format %.3f [dict get $figures expected_count]]"
     puts "count_error = [format %.3f [dict get $figures count_error]]"

@@ -79,7 +79,7 @@ test conversion-count-error-sign {a count below the expected one gives the same 
 
 test conversion-report {the report prints the figures that the bench reads} -body {
     conversion::report [conversion::figures [conversion_run report] 0.6]
-} -output "ratio = 2.037000\nexpected_count = 260.736\ncount_error = 0.264\nfref_mhz = 1.0000\n"
+} -output "count = 261\nratio = 2.037000\nexpected_count = 260.736\ncount_error = 0.264\nfref_mhz = 1.0000\n"
 
 # Logs that must fail
 

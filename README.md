@@ -30,7 +30,7 @@ Every figure below comes from the schematic netlists with estimated wire loads. 
 | supply_shift | at most 1.5 C | 0.87, 7.54, 5.31 C | met at tt only | supply |
 | analog_power | at most 20 uW | 10.09 uW at tt, 27 C, 1.2 V | met | power |
 | ref_frequency | 0.8 to 2.5 MHz | 1.37 to 1.77 MHz over the nine runs | met | fref |
-| startup | at most 50 us | 12.85, 16.41, 10.28 us; fast_hot 125 C stopped with a timestep too small | see below | startup |
+| startup | at most 50 us | 12.85, 16.41, 10.28 us; fast_hot 125 C stopped with a timestep too small | met after the fix below, outside CI | startup |
 | phase_margin | at least 55 deg | 83.3, 84.1, 82.5 deg | met | loop |
 | conversion_typ | within 1 count | 0.385 counts at tt | met | conversion |
 | conversion | within 1 count | 0.385, 0.190, 0.235 counts | met | conversion |
@@ -43,7 +43,7 @@ Every figure below comes from the schematic netlists with estimated wire loads. 
 | model_agreement, trim_error_model | 1%, 1.5 C | the model is not built yet | not measured | model |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | the flow is not built yet | not measured | flow |
 
-In that CI run the start-up deck stopped with "timestep too small" at the enable edge at fast_hot 125 C, and the planted start-up fault could not be judged. The next commit lets en rise in 10 ns instead of 1 ns, and `signoff sim signoff/fentherm.toml startup` (schematic) then gave 12.75 and 10.64 us at tt, 17.95 and 12.80 us at slow_cold and 10.20 and 8.80 us at fast_hot, at -40 and 125 C. That commit has not been through a whole CI run.
+In that CI run the start-up deck stopped with "timestep too small" at the enable edge at fast_hot 125 C, and the planted start-up fault could not be judged. A later commit lets en rise in 10 ns instead of 1 ns, and `signoff sim signoff/fentherm.toml startup` (schematic) then met the row at all six runs: 12.75 and 10.64 us at tt, 17.95 and 12.80 us at slow_cold and 10.20 and 8.80 us at fast_hot, at -40 and 125 C. The same bench on a copy with tests/faults/no_startup.patch applied gave 68 us (charged the whole run) at tt -40 C, so the fault is caught there. Neither run has been through a whole CI run.
 
 The whole conversion now runs at every corner with the controller in d_cosim, and its count lies within 0.4 of 128 times the ratio measured on the ring outputs. What is left is the rings' accuracy. The rings are plain self-cascoded current-starved stages, whose switches take over at a gate voltage that moves with ln(I). The two rings run at currents about 2 to 1 apart, so that term bends the ratio with temperature and moves it with the supply, most of all at slow_cold, where vdd less the switch threshold is smallest (doc/ring.md, doc/failures/ring-fixed-delay.md). A sharpened stage was better but stopped ngspice. The conversion also costs 21 to 38 minutes of CPU a corner on a busy machine, against a 20-minute budget, and CI took about 65 minutes (doc/simulation.md). signoff/pending lists every open row and part.
 
