@@ -15,6 +15,10 @@ vreference reference 0 {vref}
 rreference reference vref_in 10k
 ren en_drive en 2k
 
+* The load inverters have a supply of their own, so that the analog core's supply
+* current is the core's alone.
+vbuffers vdd_buffers 0 {vdd}
+
 xdut vdd 0 vref_in en clk_ref clk_ptat fentherm_analog
 xload_ref clk_ref_in clk_ref vdd_buffers 0 sg13g2_inv_1
 xload_ptat clk_ptat_in clk_ptat vdd_buffers 0 sg13g2_inv_1

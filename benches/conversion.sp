@@ -3,8 +3,6 @@
 .include analog_core.inc
 .param vref = 0.3
 
-vbuffers vdd_buffers 0 {vdd}
-
 * interface clock, 20 MHz
 * It is a digital oscillator, so its edges set no analog breakpoints, which a
 * pulse source would set at every clk edge.

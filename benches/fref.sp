@@ -4,7 +4,6 @@
 .param vref = 0.3
 
 ven en_drive 0 {vdd}
-vbuffers vdd_buffers 0 {vdd}
 
 * The run starts from the settled operating point with en high, and the .ic kicks
 * each ring out of its balanced DC state.

@@ -3,10 +3,7 @@
 .include analog_core.inc
 .param vref = 0.3
 
-* The buffers that stand for the controller inputs have a supply of their own, so
-* that only the analog core is counted.
 ven en_drive 0 {vdd}
-vbuffers vdd_buffers 0 {vdd}
 
 * Start from the settled operating point, as in the fref bench
 .ic v(xdut.xring_ref.x1)=0 v(xdut.xring_ptat.x1)=0

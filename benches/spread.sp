@@ -4,7 +4,6 @@
 .param vref = 0.3
 
 ven en_drive 0 {vdd}
-vbuffers vdd_buffers 0 {vdd}
 
 * Start from the settled operating point, as in the fref bench
 .ic v(xdut.xring_ref.x1)=0 v(xdut.xring_ptat.x1)=0

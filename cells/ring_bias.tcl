@@ -31,9 +31,7 @@ schematic::mos "PMOS diode" {
     {MPDW pmos bpd enb qd vdd 1u 0.13u 1 "replica of the ring's PMOS switch, also the enable"}
 }
 
-# Filters and enable
-# The diodes reach the rings through resistors, so the stages' switching kicks
-# settle on the decoupling caps and never reach the diode nodes.
+# Enable
 schematic::mos "enable" {
     {MOFFN1 nmos bn enb offn vss 0.15u 4u 1 "bn to vss when off, two long devices in series for a small leakage hot"}
     {MOFFN2 nmos offn enb vss vss 0.15u 4u 1 ""}
@@ -44,6 +42,8 @@ schematic::mos "enable" {
 }
 
 # Filters, decoupling and wire loads
+# The diodes reach the rings through resistors, so the stages' switching kicks
+# settle on the decoupling caps and never reach the diode nodes.
 schematic::passives 0 "filters and decoupling" "RFN and RFP are 100 kOhm each. CBN holds bn against the stages' kicks, CBP goes to vdd so that bp follows the supply." {
     {RFN rppd nd bn {0.5e-6 200e-6}}
     {RFP rppd bpd bp {0.5e-6 200e-6}}

@@ -1,4 +1,4 @@
-# Conversion figures from the ring outputs and the count that the deck printed
+# Conversion figures from the clocks the controller saw and the count it left
 #
 # The window closes eight reference cycles before done, and done is the last
 # reference edge before data_valid rises (the clk crossing takes a few 50 ns clk

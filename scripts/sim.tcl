@@ -65,7 +65,6 @@ proc ::sim::core_deck {temperature vdd control {extra ""}} {
         ".include [environment SIGNOFF_NETLIST]" \
         ".include [file join $root benches analog_core.inc]" \
         "ven en_drive 0 $vdd" \
-        "vbuffers vdd_buffers 0 $vdd" \
         ".ic v(xdut.xring_ref.x1)=0 v(xdut.xring_ptat.x1)=0" \
         $extra \
         ".control" \
