@@ -33,6 +33,10 @@ abridge_out [d_en_a d_data_valid] [en_drive data_valid] bridge_out
 
 .options noinit
 
+* The count is judged against the ratio of this same run, so the conversion runs
+* at a relative tolerance of 1e-3 to keep within its CPU budget.
+.options reltol=1e-3
+
 .control
 save clk_ref_in clk_ptat_in data_valid
 
@@ -41,7 +45,7 @@ save clk_ref_in clk_ptat_in data_valid
 * specification accepts, through 64 settling, 128 window and 8 tail cycles, so a
 * slower ring fails here with no count.
 stop when v(data_valid) > 0.9
-tran 10n 270u
+tran 10n 270u 0 5n
 rusage all
 
 * The count stays in the digital domain and is read from the controller's last

@@ -15,10 +15,10 @@ cload out 0 12f
 
 .csparam nominal = {vdd}
 
-* The ratio is judged to a few hundredths of a percent. A relative tolerance of
-* 1e-4 leaves a few tenths of a percent of numerical error in a ring's period, so
-* this bench tightens it to 1e-5 and keeps the 5 ns step limit.
-.options reltol=1e-5
+* The ratio is judged to a few hundredths of a percent, finer than the project's
+* trapezoidal rule at 1e-4 resolves a ring's period, so this bench integrates
+* with gear at 1e-5 and keeps the 5 ns step limit.
+.options method=gear reltol=1e-5
 
 .control
 set temperatures = ( -40 0 27 100 125 )

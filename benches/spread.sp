@@ -5,6 +5,10 @@
 
 ven en_drive 0 {vdd}
 
+* The samples differ by far more than the numerical error of a relative
+* tolerance of 1e-3, which every sample shares, so this bench runs at 1e-3.
+.options reltol=1e-3
+
 * Start from the settled operating point, as in the fref bench
 .ic v(xdut.xring_ref.x1)=0 v(xdut.xring_ptat.x1)=0
 

@@ -5,8 +5,12 @@
 
 .param vref = 0.3
 
+* supply with the board's decoupling
+* Behind 2 Ohm alone, vdd is a node with a picosecond time constant, on which the
+* trapezoidal rule rang and stopped the run with a timestep too small.
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 2
+csupply vdd 0 10n
 vreference reference 0 {vref}
 rreference reference vref_in 10k
 * en rises in 10 ns, a slow controller output. A 1 ns edge into every enable gate
@@ -25,10 +29,16 @@ xring_ptat vdd 0 en bpp bnp clk_ptat ring5
 xbias_ref vdd 0 en iref_bias bpr bnr ring_bias
 xring_ref vdd 0 en bpr bnr clk_ref ring5
 * each ring output into a standard-cell inverter as the controller's input
-xload_ref clk_ref_in clk_ref vdd 0 sg13g2_inv_1
-xload_ptat clk_ptat_in clk_ptat vdd 0 sg13g2_inv_1
+* The load inverters have a supply of their own, as in analog_core.inc.
+vbuffers vdd_buffers 0 pwl(0 0 10u {vdd})
+xload_ref clk_ref_in clk_ref vdd_buffers 0 sg13g2_inv_1
+xload_ptat clk_ptat_in clk_ptat vdd_buffers 0 sg13g2_inv_1
 cload_ref clk_ref_in 0 5f
 cload_ptat clk_ptat_in 0 5f
+
+* The settling is judged on a 2 us average, which a relative tolerance of 1e-3
+* resolves.
+.options reltol=1e-3
 
 .control
 save i(vprobe_ptat) i(vprobe_ref) xptat.st

@@ -74,16 +74,25 @@ proc ::sim::core_deck {temperature vdd control {extra ""}} {
 }
 
 # Frequency ratio of the rings, started from the settled operating point
-# The ratio is taken over the last `cycles` reference periods. The run is long
-# enough for a reference ring at 0.8 MHz, the slowest that the specification
-# accepts, and a slower ring fails the run with too few edges. The 5 ns step
-# limit keeps the stage ramps accurate.
+# The ratio is taken over the last `cycles` reference periods. The first run is
+# long enough for a reference ring at 1.2 MHz. A slower ring leaves too few edges,
+# and the run is repeated long enough for 0.8 MHz, the slowest that the
+# specification accepts, so a ring slower still fails with too few edges. The
+# 5 ns step limit keeps the stage ramps accurate.
 proc ::sim::ratio {name temperature vdd {cycles 6} {extra ""}} {
-    set stop [expr {0.5e-6 + ($cycles + 2) / 0.8e6}]
     set table_file [file join [environment SIGNOFF_DIR] clocks_$name.txt]
-    set control [list "save clk_ref clk_ptat" "tran 10n $stop 0 5n" "set wr_singlescale" "wrdata $table_file clk_ref clk_ptat"]
-    run $name [core_deck $temperature $vdd $control $extra]
-    return [table_ratio $table_file [expr {$vdd / 2.0}] $cycles]
+    foreach slowest {1.2e6 0.8e6} {
+        set stop [expr {0.5e-6 + ($cycles + 2) / $slowest}]
+        set control [list "save clk_ref clk_ptat" "tran 10n $stop 0 5n" "set wr_singlescale" "wrdata $table_file clk_ref clk_ptat"]
+        run $name [core_deck $temperature $vdd $control $extra]
+        if {![catch {table_ratio $table_file [expr {$vdd / 2.0}] $cycles} result options]} {
+            return $result
+        }
+        if {[dict get $options -errorcode] ne {SIM EDGES}} {
+            return -options $options $result
+        }
+    }
+    return -options $options $result
 }
 
 # Ratio and reference frequency of a clocks table (time, clk_ref, clk_ptat)
@@ -93,7 +102,8 @@ proc ::sim::table_ratio {table_file level cycles} {
     set table [measure::read_table $table_file 3]
     lassign [measure::clock_edges $table $level] reference_edges ptat_edges
     if {[llength $reference_edges] < $cycles + 2} {
-        error "sim: only [llength $reference_edges] reference edges in $table_file, [expr {$cycles + 2}] needed"
+        return -code error -errorcode {SIM EDGES} \
+            "sim: only [llength $reference_edges] reference edges in $table_file, [expr {$cycles + 2}] needed"
     }
 
     set end [lindex $reference_edges end-1]

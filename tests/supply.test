@@ -82,4 +82,43 @@ test supply-table-truncated {a truncated clocks table fails} -body {
     sim::table_ratio [file join $cases ring_clocks_truncated.txt] 0.6 6
 } -returnCodes error -match glob -result {*has 2 columns, not 3*}
 
+# Run length of sim::ratio
+# A stand-in for ngspice writes the rings as square waves up to the deck's stop
+# time, so the runs that sim::ratio asks for can be counted.
+
+proc ratio_runs {reference_frequency} {
+    set ::env(SIGNOFF_DIR) [signals::folder supply/runs_$reference_frequency]
+    set ::env(SIGNOFF_HEADER) [signals::write_text [file join $::env(SIGNOFF_DIR) header.spice] ".temp 27\n.param vdd=1.2\n"]
+    set ::env(SIGNOFF_NETLIST) cells.spice
+    set ::stops {}
+    rename ::sim::run ::sim::run_ngspice
+    proc ::sim::run {name text} {
+        regexp -line {^tran 10n (\S+) 0 5n$} $text -> stop
+        regexp -line {^wrdata (\S+) } $text -> path
+        lappend ::stops [format %.3g $stop]
+        signals::write_table $path $stop [list [signals::square $::frequency 0.5e-6 $stop] [signals::square [expr {2.037 * $::frequency}] 0.1e-6 $stop]]
+        return ""
+    }
+    set ::frequency $reference_frequency
+    try {
+        lassign [sim::ratio runs 27 1.2] ratio
+        return [list $::stops [near $ratio 2.037 1e-6]]
+    } finally {
+        rename ::sim::run {}
+        rename ::sim::run_ngspice ::sim::run
+    }
+}
+
+test supply-ratio-one-run {a reference ring at 1.5 MHz needs one short run} -body {
+    ratio_runs 1.5e6
+} -result {7.17e-06 1}
+
+test supply-ratio-two-runs {a reference ring at 1 MHz needs the run for 0.8 MHz} -body {
+    ratio_runs 1e6
+} -result {{7.17e-06 1.05e-05} 1}
+
+test supply-ratio-too-slow {a reference ring at 0.7 MHz fails after both runs} -body {
+    ratio_runs 0.7e6
+} -returnCodes error -match glob -result {*reference edges*8 needed*}
+
 cleanupTests
