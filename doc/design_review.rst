@@ -135,7 +135,7 @@ Two readings of the plan against the specification and the kit's models found th
    * - DR25
      - The whole conversion cost 18 to 40 s of CPU a simulated microsecond and still stopped with a timestep too small.
      - high
-     - Lean plain stages, a 5 ns step limit instead of 1 ns, 64 settling cycles and a run that stops at data_valid. The cost is printed by the conversion bench and recorded in doc/simulation.md.
+     - Lean plain stages, a 5 ns step limit instead of 1 ns, 64 settling cycles, a run that stops at data_valid, and the trapezoidal rule at reltol 1e-3 for the conversion. The cost is printed by the conversion bench and recorded in doc/simulation.md, and every corner is now inside 20 minutes of CPU.
      - conversion at every corner
    * - DR26
      - When hot, bn falls so low that the replica diode's self cascode has about 50 mV across it while the stage's cascodes are saturated, so the copy gain drifts from 1.064 to 1.093 over temperature at ff and the rings alone leave -1.35 C at tt 125 C.

@@ -22,30 +22,30 @@ The reference generator departs from the plan's drive of the pass device. The OT
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads. None comes from an extracted layout or from the model, which are not built yet. Unless the table names another run, the figures come from `make test` in .ci/run on a clean clone of the commit "Ring sweep at reltol 1e-5, hold and pull-off devices 4 um long, conversion clock as a digital oscillator, start-up settling on a 2 us average, review rows DR17 to DR31". Each figure is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and the row's temperatures.
+Every figure below comes from the schematic netlists with estimated wire loads. None comes from an extracted layout or from the model, which are not built yet. The figures come from `make test` in .ci/run on a clean clone of the commit "Trapezoidal rule with 1 TOhm node shunts, conversion, start-up and spread at reltol 1e-3, start-up deck with the board's decoupling, trim and supply runs sized for 1.2 MHz first". Each figure is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and the row's temperatures.
 
 | row | limit | figure (tt, slow_cold, fast_hot) | status | bench |
 |---|---|---|---|---|
-| trim_error | within 3 C | 2.42, 4.59, 2.39 C | met at tt and fast_hot, not at slow_cold | trim |
-| supply_shift | at most 1.5 C | 0.87, 7.54, 5.31 C | met at tt only | supply |
-| analog_power | at most 20 uW | 10.09 uW at tt, 27 C, 1.2 V | met | power |
-| ref_frequency | 0.8 to 2.5 MHz | 1.37 to 1.77 MHz over the nine runs | met | fref |
-| startup | at most 50 us | 12.85, 16.41, 10.28 us; fast_hot 125 C stopped with a timestep too small | met after the fix below, outside CI | startup |
+| trim_error | within 3 C | 2.30, 5.59, 2.31 C | met at tt and fast_hot, not at slow_cold | trim |
+| supply_shift | at most 1.5 C | 1.04, 8.82, 6.17 C | met at tt only | supply |
+| analog_power | at most 20 uW | 10.12 uW at tt, 27 C, 1.2 V | met | power |
+| ref_frequency | 0.8 to 2.5 MHz | 1.37 to 1.80 MHz over the nine runs | met | fref |
+| startup | at most 50 us | 12.84, 15.79, 10.10 us | met | startup |
 | phase_margin | at least 55 deg | 83.3, 84.1, 82.5 deg | met | loop |
-| conversion_typ | within 1 count | 0.385 counts at tt | met | conversion |
-| conversion | within 1 count | 0.385, 0.190, 0.235 counts | met | conversion |
-| spread (stretch) | within 8 C, three sigma | 88.6 C | not met, samples not read yet | spread |
+| conversion_typ | within 1 count | 0.009 counts at tt | met | conversion |
+| conversion | within 1 count | 0.009, 0.084, 0.325 counts | met | conversion |
+| spread (stretch) | within 8 C, three sigma | 89.2 C | not met | spread |
 | ota_window (own) | at least 1 | 1.27, 1.30, 1.20 times 8 UT | met | window |
 | ptat_margin (own) | at least 55 deg | 71.7, 74.9, 78.1 deg | met | ptat_loop |
-| ring_curvature (own) | at most 0.4 C | 2.08, 5.17, 2.60 C | not met | ring_sweep |
+| ring_curvature (own) | at most 0.4 C | 2.07, 5.18, 2.60 C | not met | ring_sweep |
 | ring_supply (own) | at most 0.3% | 0.55, 3.06, 1.98% | not met | ring_sweep |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | met | logic |
 | model_agreement, trim_error_model | 1%, 1.5 C | the model is not built yet | not measured | model |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | the flow is not built yet | not measured | flow |
 
-In that CI run the start-up deck stopped with "timestep too small" at the enable edge at fast_hot 125 C, and the planted start-up fault could not be judged. A later commit lets en rise in 10 ns instead of 1 ns, and `signoff sim signoff/fentherm.toml startup` (schematic) then met the row at all six runs: 12.75 and 10.64 us at tt, 17.95 and 12.80 us at slow_cold and 10.20 and 8.80 us at fast_hot, at -40 and 125 C. The same bench on a copy with tests/faults/no_startup.patch applied gave 68 us (charged the whole run) at tt -40 C, so the fault is caught there. Neither run has been through a whole CI run.
+In the same run the planted start-up fault (tests/faults/no_startup.patch) left the core unstarted at -40 C at every corner, which the startup bench reports as 68 us, so the row catches it.
 
-The whole conversion now runs at every corner with the controller in d_cosim, and its count lies within 0.4 of 128 times the ratio measured on the ring outputs. What is left is the rings' accuracy. The rings are plain self-cascoded current-starved stages, whose switches take over at a gate voltage that moves with ln(I). The two rings run at currents about 2 to 1 apart, so that term bends the ratio with temperature and moves it with the supply, most of all at slow_cold, where vdd less the switch threshold is smallest (doc/ring.md, doc/failures/ring-fixed-delay.md). A sharpened stage was better but stopped ngspice. The conversion also costs 21 to 38 minutes of CPU a corner on a busy machine, against a 20-minute budget, and CI took about 65 minutes (doc/simulation.md). signoff/pending lists every open row and part.
+The whole conversion runs at every corner with the controller in d_cosim, and its count lies within 0.33 of 128 times the ratio measured on the ring outputs. It costs 10 to 16 minutes of CPU a corner, and the whole CI run took 28 minutes on eight cores (doc/simulation.md). What is left is the rings' accuracy. The rings are plain self-cascoded current-starved stages, whose switches take over at a gate voltage that moves with ln(I). The two rings run at currents about 2 to 1 apart, so that term bends the ratio with temperature and moves it with the supply, most of all at slow_cold, where vdd less the switch threshold is smallest (doc/ring.md, doc/failures/ring-fixed-delay.md). A sharpened stage was better but stopped ngspice. The trim and supply figures also carry the numerical error of a 5 ns step limit, and moved by up to 1 C at slow_cold when the project changed from gear to the trapezoidal rule (design review DR28). The untrimmed spread under mismatch is ten times its stretch limit, and which devices set it has not been found yet. signoff/pending lists every open row and part.
 
 ## Ports
 

@@ -35,7 +35,7 @@ Cutting the source of MSIC from vss removes the whole start-up. This is the plan
 
 ### Start-up bench
 
-The startup bench ramps the supply over 10 us, raises en at 12 us and runs to 150 us with both generators, both ring biases and both rings running from en, since the rings' kickback on bp and bn is part of the settling. It writes the two generator currents and st into currents.txt, and scripts/startup.tcl turns them into figures by these rules (DR21).
+The startup bench ramps the supply over 10 us through 2 Ohm and the board's 10 nF of decoupling, raises en at 12 us in 10 ns and runs to 80 us with both generators, both ring biases and both rings running from en, since the rings' kickback on bp and bn is part of the settling. It writes the two generator currents and st into currents.txt, and scripts/startup.tcl turns them into figures by these rules (DR21).
 
 - The settled value of each current is its mean over the last 10 us, and the drift over those 10 us is printed as a share of it.
 - A current whose settled value lies more than 3% from its design value has not started. The design value comes from the core's equation, 2 UT V(R_P)/UT over five rppd units, with V(R_P)/UT taken as 3.006 at 27 C falling to 2.963 at 125 C as the bare pair gives it, and the reference current is vref over 21 units.
@@ -44,18 +44,16 @@ The startup bench ramps the supply over 10 us, raises en at 12 us and runs to 15
 
 tests/startup.test checks these rules on written logs: a settled pair of currents with known settling times (7.47 and 12.44 us), a flat zero trace, a current that drifts 2% over the run (66.75 us, 0.151% drift), a run with st high at the end, design values 4% away on either side, and garbled, short and missing logs, which must fail.
 
-With the present ring5 cells the bench stops with 'timestep too small' at node vdd at default step control, 2.7 and 7.0 us after enable at tt (-40 and 125 C), 5.0 and 6.5 us at slow_cold and 3.2 and 2.1 us at fast_hot, after 46 to 166 s of CPU. KLU, SPARSE with pivrel 1e-2, a 5 ns step limit, trapezoidal integration and tighter gmin and abstol all stopped within 3.4 us of enable in dev runs of the same deck at tt -40 C. The row therefore gives no figure until the rings for default step control arrive, and signoff/pending says so. The ring cells are not changed here.
-
-With the rings held off, which is the bench as it was before, the same script gives the figures below (`signoff sim signoff/fentherm.toml startup --corner CORNER` on that variant, schematic). Every current lies within 1.5% of its design value and st ends below 1 mV.
+The figures below come from the CI run of the commit "Trapezoidal rule with 1 TOhm node shunts, conversion, start-up and spread at reltol 1e-3, start-up deck with the board's decoupling, trim and supply runs sized for 1.2 MHz first", schematic, with the rings running. Every current lies within 1.5% of its design value and st ends below 1 mV.
 
 | corner, temperature | PTAT settled, design | reference settled, design | settling PTAT, reference | CPU time |
 |---|---|---|---|---|
-| tt, -40 C | 0.7156, 0.7095 uA | 0.4148, 0.4119 uA | 11.7, 9.7 us | 246 s |
-| tt, 125 C | 1.1490, 1.1387 uA | 0.4036, 0.3999 uA | 8.7, 10.0 us | 240 s |
-| slow_cold, -40 C | 0.6422, 0.6451 uA | 0.3773, 0.3746 uA | 15.3, 13.2 us | 234 s |
-| slow_cold, 125 C | 1.0286, 1.0353 uA | 0.3672, 0.3636 uA | 11.2, 12.5 us | 236 s |
-| fast_hot, -40 C | 0.7979, 0.7881 uA | 0.4605, 0.4576 uA | 9.2, 5.1 us | 238 s |
-| fast_hot, 125 C | 1.2838, 1.2649 uA | 0.4473, 0.4443 uA | 7.3, 6.7 us | 225 s |
+| tt, -40 C | 0.7157, 0.7095 uA | 0.4148, 0.4119 uA | 12.84, 10.46 us | 143 s |
+| tt, 125 C | 1.1490, 1.1387 uA | 0.4036, 0.3999 uA | 9.89, 10.71 us | 144 s |
+| slow_cold, -40 C | 0.6421, 0.6451 uA | 0.3773, 0.3746 uA | 15.79, 11.98 us | 133 s |
+| slow_cold, 125 C | 1.0286, 1.0353 uA | 0.3672, 0.3636 uA | 11.84, 12.03 us | 146 s |
+| fast_hot, -40 C | 0.7980, 0.7881 uA | 0.4605, 0.4576 uA | 10.10, 7.79 us | 148 s |
+| fast_hot, 125 C | 1.2839, 1.2649 uA | 0.4473, 0.4443 uA | 8.70, 6.86 us | 141 s |
 
 The design values in that table are the corrected ones. The constant 3.0 UT used before put the PTAT design value 3.3% under the settled current at fast_hot -40 C, so that run read as not started.
 

@@ -34,7 +34,17 @@ The trapezoidal rule does not damp a node whose time constant is far shorter tha
 
 ## Cost in CI
 
-CONVERSION_TABLE
+Figures from the conversion bench in the CI run of .ci/run on a clean clone of the commit "Trapezoidal rule with 1 TOhm node shunts, conversion, start-up and spread at reltol 1e-3, start-up deck with the board's decoupling, trim and supply runs sized for 1.2 MHz first", schematic. Up to eight benches shared the machine's eight cores while these ran.
+
+| corner | data_valid at | CPU | accepted points | Newton iterations |
+|---|---|---|---|---|
+| tt | 130.6 us | 679 s | 45411 | 287134 |
+| slow_cold | 121.3 us | 627 s | 42891 | 253557 |
+| fast_hot | 151.3 us | 957 s | 66486 | 453372 |
+
+The budget is 20 minutes (1200 s) of CPU a corner, and every corner meets it. The same bench in the CI run of the commit "Ring sweep at reltol 1e-5, hold and pull-off devices 4 um long, conversion clock as a digital oscillator, start-up settling on a 2 us average, review rows DR17 to DR31", with gear at 1e-4 and ngspice's own 10 ns step limit, took 1806, 1283 and 2274 s and 913142, 650213 and 1162763 iterations.
+
+That whole CI run took 1670 s, of which the specification's benches took 1517 s and the planted faults 134 s. The three conversions started last and ran alone for the final six minutes, so the benches are now listed longest first in signoff/fentherm.toml.
 
 ## Still open
 
