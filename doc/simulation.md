@@ -44,7 +44,7 @@ Figures from the conversion bench in the CI run of .ci/run on a clean clone of t
 
 The budget is 20 minutes (1200 s) of CPU a corner, and every corner meets it. The same bench in the CI run of the commit "Ring sweep at reltol 1e-5, hold and pull-off devices 4 um long, conversion clock as a digital oscillator, start-up settling on a 2 us average, review rows DR17 to DR31", with gear at 1e-4 and ngspice's own 10 ns step limit, took 1806, 1283 and 2274 s and 913142, 650213 and 1162763 iterations.
 
-That whole CI run took 1670 s, of which the specification's benches took 1517 s and the planted faults 134 s. The three conversions started last and ran alone for the final six minutes, so the benches are now listed longest first in signoff/fentherm.toml.
+That whole CI run took 1670 s, of which the specification's benches took 1517 s and the planted faults 134 s. The three conversions started about eight minutes in, because signoff starts the benches in the order of the specification's rows that use them, and they ran alone for the final six minutes.
 
 ## Still open
 
