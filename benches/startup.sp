@@ -6,8 +6,8 @@
 .param vref = 0.3
 
 * supply with the board's decoupling
-* Behind 2 Ohm alone, vdd is a node with a picosecond time constant, on which the
-* trapezoidal rule rang and stopped the run with a timestep too small.
+* Behind 2 Ohm alone, vdd is a node with a picosecond time constant, which the
+* trapezoidal rule does not damp, and runs stopped there with a timestep too small.
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 2
 csupply vdd 0 10n

@@ -150,7 +150,7 @@ Two readings of the plan against the specification and the kit's models found th
    * - DR28
      - At a relative tolerance of 1e-4 a ring's period carries a few tenths of a percent of numerical error, which is about 1 C after trim.
      - high
-     - ring_sweep runs with gear at reltol 1e-5 with a 5 ns step limit. The project's default is now the trapezoidal rule, which comes closer than gear at 1e-4 for fewer iterations. trim and supply run with it at 1e-4 and a 5 ns limit, and their figures still carry some of this error, as the change of up to 1 C between the two CI runs in doc/simulation.md shows. The conversion compares the count with the ratio of the same run, so its tolerance does not enter its row.
+     - ring_sweep runs with gear at reltol 1e-5 with a 5 ns step limit. The project's default is now the trapezoidal rule, which comes closer than gear at 1e-4 for fewer iterations. trim and supply run with it at 1e-4 and a 5 ns limit, and their figures still carry some of this error, as the change of up to 1.3 C between the two CI runs in doc/simulation.md shows. The conversion compares the count with the ratio of the same run, so its tolerance does not enter its row.
      - ring_sweep; trim and supply (open)
    * - DR29
      - The ratio's shift over the supply is not monotonic, so the two end points alone understate it.

@@ -87,6 +87,7 @@ test supply-table-truncated {a truncated clocks table fails} -body {
 # time, so the runs that sim::ratio asks for can be counted.
 
 proc ratio_runs {reference_frequency} {
+    set saved_environment [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_DIR) [signals::folder supply/runs_$reference_frequency]
     set ::env(SIGNOFF_HEADER) [signals::write_text [file join $::env(SIGNOFF_DIR) header.spice] ".temp 27\n.param vdd=1.2\n"]
     set ::env(SIGNOFF_NETLIST) cells.spice
@@ -106,6 +107,8 @@ proc ratio_runs {reference_frequency} {
     } finally {
         rename ::sim::run {}
         rename ::sim::run_ngspice ::sim::run
+        array unset ::env SIGNOFF_*
+        array set ::env $saved_environment
     }
 }
 

@@ -45,7 +45,7 @@ Every figure below comes from the schematic netlists with estimated wire loads. 
 
 In the same run the planted start-up fault (tests/faults/no_startup.patch) left the core unstarted at -40 C at every corner, which the startup bench reports as 68 us, so the row catches it.
 
-The whole conversion runs at every corner with the controller in d_cosim, and its count lies within 0.33 of 128 times the ratio measured on the ring outputs. It costs 10 to 16 minutes of CPU a corner, and the whole CI run took 28 minutes on eight cores (doc/simulation.md). What is left is the rings' accuracy. The rings are plain self-cascoded current-starved stages, whose switches take over at a gate voltage that moves with ln(I). The two rings run at currents about 2 to 1 apart, so that term bends the ratio with temperature and moves it with the supply, most of all at slow_cold, where vdd less the switch threshold is smallest (doc/ring.md, doc/failures/ring-fixed-delay.md). A sharpened stage was better but stopped ngspice. The trim and supply figures also carry the numerical error of a 5 ns step limit, and moved by up to 1 C at slow_cold when the project changed from gear to the trapezoidal rule (design review DR28). The untrimmed spread under mismatch is ten times its stretch limit, and which devices set it has not been found yet. signoff/pending lists every open row and part.
+The whole conversion runs at every corner with the controller in d_cosim, and its count lies within 0.33 of 128 times the ratio measured on the ring outputs. It costs 10 to 16 minutes of CPU a corner, and the whole CI run took 28 minutes on eight cores (doc/simulation.md). What is left is the rings' accuracy. The rings are plain self-cascoded current-starved stages, whose switches take over at a gate voltage that moves with ln(I). The two rings run at currents about 2 to 1 apart, so that term bends the ratio with temperature and moves it with the supply, most of all at slow_cold, where vdd less the switch threshold is smallest (doc/ring.md, doc/failures/ring-fixed-delay.md). A sharpened stage was better but stopped ngspice. The trim and supply figures also carry the numerical error of a 5 ns step limit, and moved by up to 1.3 C at slow_cold between two CI runs whose circuits were the same and whose numerics differed (integration method, node shunts and run length, design review DR28). The untrimmed spread under mismatch is ten times its stretch limit, and which devices set it has not been found yet. signoff/pending lists every open row and part.
 
 ## Ports
 

@@ -16,7 +16,7 @@ The project's default, in the [spice] section of signoff/fentherm.toml, is the t
 
 We moved from gear to the trapezoidal rule because, in exploratory runs of the whole core at tt and 27 C that are not kept in the project, gear at 1e-4 left the frequency ratio further from a run with a 1 ns step limit than the trapezoidal rule did, and took more iterations. The error came from the step limit more than from the tolerance, and both methods came much closer to the 1 ns run with a shorter limit, but every bench that runs the rings keeps a limit of at least 5 ns for its cost.
 
-The trim and supply figures moved by up to 1 C at slow_cold between the two CI runs below, from the change of method alone. They carry that much numerical uncertainty (design review DR28).
+The trim and supply figures moved at slow_cold between the two CI runs below, from 4.59 to 5.59 C and from 7.54 to 8.82 C. The circuits were the same in both runs, and only the numerics differed (integration method, node shunts and the length of the trim and supply runs), so these figures carry about that much numerical uncertainty (design review DR28).
 
 ngspice cuts trtol to 1 in any circuit with XSPICE devices, so the conversion takes more time points per ring edge than the other benches at the same tolerance. We left that as it is, because it places the bridges' events more closely.
 

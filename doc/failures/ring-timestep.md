@@ -18,6 +18,6 @@ A run that still stops fails its row.
 
 ## The same symptom on vdd, with the trapezoidal rule
 
-When the project moved from gear to the trapezoidal rule, the start-up deck stopped again with a timestep too small at node vdd, at the enable edge at 125 C with a relative tolerance of 1e-4 and in the middle of the run at other corners with 1e-3. The supply reached vdd through 2 Ohm alone, so vdd had a time constant of a few picoseconds against steps of nanoseconds. The trapezoidal rule does not damp such a node, and every ring edge left it ringing from step to step. Gear damps it, but gear at 1e-3 and 3e-4 stopped the same way at some corners, with the load inverters on vdd.
+When the project moved from gear to the trapezoidal rule, the start-up deck stopped again with a timestep too small at node vdd, at the enable edge at 125 C with a relative tolerance of 1e-4 and in the middle of the run at other corners with 1e-3. The supply reached vdd through 2 Ohm alone, so vdd had a time constant of a few picoseconds against steps of nanoseconds. The trapezoidal rule does not damp such a node, which we take to be the main cause, though we did not look at the node's trace step by step. Gear damps it, yet gear at 1e-3 and 3e-4 also stopped on vdd at some corners, with the load inverters on vdd, so the stiff node is not the whole story.
 
 The start-up deck now has the board's 10 nF decoupling on vdd behind the 2 Ohm, and its load inverters on a supply of their own, as in benches/analog_core.inc. It then ran at every corner at 1e-3. On a copy with the planted start-up fault, where the core starts late, it still stopped at fast_hot 125 C, and a 1 TOhm shunt on every node (ngspice's rshunt, 1 pA at 1.2 V) carried that run. The shunt is now in the project's options. The other benches kept the bare 2 Ohm, since they start from a settled operating point and ran at every corner without the decoupling.
