@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice) $(BENCH_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists schematics typ test unit corners pending
+.PHONY: all netlists schematics typ test unit corners pending resistors crossings noise layout extract layout_plot
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -33,24 +33,77 @@ $(BUILD)/xschem/%.spice: cells/%.sch cells/%.sym
 
 include rtl/rtl.mk
 
+# Drawn leaf cell
+# Magic reads the script from the command line and would wait on the console after an error,
+# so it gets no input, and a GDS that it did not write is missing rather than stale.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := $(BUILD)/layout/ptat_core.gds
+
+UNITS := $(BUILD)/layout/ptat_core_units.spice
+
+layout: $(LAYOUT) $(UNITS)
+
+$(LAYOUT): layout/ptat_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/ptat_core.log 2>&1
+	@test -s $@ || { cat $(@D)/ptat_core.log; echo "magic wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# The netlist that the whole-circuit benches simulate, with the drawn units merged
+$(UNITS): $(LAYOUT) $(BUILD)/xschem/ptat_core.spice layout/merge_units.tcl
+	signoff extract signoff/ptat_core.toml ptat_core > $(BUILD)/layout/extract.log 2>&1 || { cat $(BUILD)/layout/extract.log; exit 1; }
+	tclsh layout/merge_units.tcl $(BUILD)/extracted/ptat_core.spice $@
+
+# DRC, LVS and extraction of the drawn cell, then its own row on the extracted netlist
+extract: $(LAYOUT) $(BUILD)/xschem/ptat_core.spice
+	signoff run signoff/ptat_core.toml --only drc,lvs,pex,spec
+
+# The committed picture of the layout
+layout_plot: $(LAYOUT)
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT) doc/ptat_core_layout.png
+
 # Whole circuit at 27 C, 128-cycle window, controller in d_cosim
-typ: netlists cosim
+typ: netlists cosim layout
 	signoff sim signoff/fentherm.toml conversion --corner tt
+
+# Trim residual with each resistor type, about 30 minutes of CPU a corner
+# The bench rewrites the schematic's resistor units by name, so it needs --schematic.
+resistors: netlists
+	signoff sim signoff/fentherm.toml resistors --corner tt,slow_cold,fast_hot -j 3 --schematic --out $(BUILD)/resistors
 
 # Measurement script cases
 unit:
 	tclsh tests/all.tcl
 
 # Every configuration at every corner
-corners: netlists cosim
+corners: netlists cosim layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Crossings of the ranges, once outside CI
+# The printed figures stay in build/crossings.txt, beside the emptied run folder.
+CROSSING_CORNERS := slow_cold_high,fast_hot_low,fast_wcs,slow_bcs
+crossings: netlists layout
+	@mkdir -p $(BUILD)
+	@{ signoff sim crossings/fentherm_crossings.toml fref loop ptat_loop startup \
+	    --corner $(CROSSING_CORNERS) -j 3 --out $(BUILD)/crossings; \
+	    echo $$? > $(BUILD)/crossings.status; } 2>&1 | tee $(BUILD)/crossings.txt
+	@exit $$(cat $(BUILD)/crossings.status)
+
+# Noise estimate from .noise of the generators and ring stages, outside CI
+# The schematic keeps the device names that the contributors are reported by.
+noise: netlists
+	@mkdir -p $(BUILD)
+	@{ signoff sim signoff/fentherm.toml noise --corner tt,slow_cold,fast_hot -j 2 --schematic --out $(BUILD)/noise; \
+	    echo $$? > $(BUILD)/noise.status; } 2>&1 | tee $(BUILD)/noise.txt
+	@exit $$(cat $(BUILD)/noise.status)
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' | sed 's/^/  /'
 
 # The README's test command
-test: netlists cosim
+test: netlists cosim layout
 	$(MAKE) -s unit
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) -s pending; exit $$status

@@ -37,8 +37,9 @@ cload_ref clk_ref_in 0 5f
 cload_ptat clk_ptat_in 0 5f
 
 * The settling is judged on a 2 us average, which a relative tolerance of 1e-3
-* resolves.
-.options reltol=1e-3
+* resolves. Gear, because the trapezoidal rule stopped on vdd with a timestep too
+* small at ss 1.08 V with bcs passives (doc/failures/ring-timestep.md).
+.options method=gear reltol=1e-3
 
 .control
 save i(vprobe_ptat) i(vprobe_ref) xptat.st

@@ -94,18 +94,18 @@ C {lab_pin.sym} 2080 -600 0 0 {name=l50 lab=y4}
 C {lab_pin.sym} 2120 -570 0 1 {name=l51 lab=a}
 C {lab_pin.sym} 2120 -600 0 1 {name=l52 lab=vdd}
 T {strong inversion, holds y4 about 0.6 V below vdd} 2180 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -480 0 0 {name=MDA l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -480 0 0 {name=MDA l=4u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -510 0 1 {name=l53 lab=a}
 C {lab_pin.sym} 2080 -480 0 0 {name=l54 lab=a}
 C {lab_pin.sym} 2120 -450 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 2120 -480 0 1 {name=l56 lab=vss}
-T {mirror input, wide so that a sits near n4} 2180 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -360 0 0 {name=MD l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror input, two units of W/L 1, long for matching, so that a sits near n4} 2180 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -360 0 0 {name=MD l=4u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -390 0 1 {name=l57 lab=n4}
 C {lab_pin.sym} 2080 -360 0 0 {name=l58 lab=a}
 C {lab_pin.sym} 2120 -330 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 2120 -360 0 1 {name=l60 lab=vss}
-T {pulls n4 down, may sit in triode} 2180 -380 0 0 0.2 0.2 {}
+T {pulls n4 down, may sit in triode, two units as MDA} 2180 -380 0 0 0.2 0.2 {}
 T {n4 pull-up} 2800 -680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -600 0 0 {name=MU l=64u w=0.35u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -630 0 1 {name=l61 lab=vdd}
@@ -266,12 +266,12 @@ C {lab_pin.sym} 4880 600 0 0 {name=l162 lab=en}
 C {lab_pin.sym} 4920 630 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 4920 600 0 1 {name=l164 lab=vss}
 T {enable switch under both injectors} 4980 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 720 0 0 {name=MS4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 720 0 0 {name=MS4 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 690 0 1 {name=l165 lab=st}
 C {lab_pin.sym} 4880 720 0 0 {name=l166 lab=enb}
 C {lab_pin.sym} 4920 750 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 4920 720 0 1 {name=l168 lab=vss}
-T {clears st while en is low} 4980 700 0 0 0.2 0.2 {}
+T {clears st while en is low, weak so that it cannot drain CK's kick before enb falls} 4980 700 0 0 0.2 0.2 {}
 T {Enable} 5600 -680 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 -600 0 0 {name=MIENP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 -630 0 1 {name=l169 lab=vdd}
@@ -404,40 +404,3 @@ C {sg13g2_pr/cap_cmim.sym} 120 1940 0 0 {name=CK model=cap_cmim w=8e-6 l=8e-6 sp
 C {lab_pin.sym} 120 1910 0 1 {name=l249 lab=en}
 C {lab_pin.sym} 120 1970 0 1 {name=l250 lab=st}
 T {CC splits the poles of the M4 loop, CK lifts st at the rise of en} 0 2000 0 0 0.2 0.2 {}
-T {Wire loads} 0 2160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2240 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 2210 0 1 {name=l251 lab=bp}
-C {lab_pin.sym} 0 2270 0 1 {name=l252 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 120 2240 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 120 2210 0 1 {name=l253 lab=bpc}
-C {lab_pin.sym} 120 2270 0 1 {name=l254 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 2240 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 240 2210 0 1 {name=l255 lab=y4}
-C {lab_pin.sym} 240 2270 0 1 {name=l256 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 360 2240 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 360 2210 0 1 {name=l257 lab=x4}
-C {lab_pin.sym} 360 2270 0 1 {name=l258 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 2240 0 0 {name=C5 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 480 2210 0 1 {name=l259 lab=n4}
-C {lab_pin.sym} 480 2270 0 1 {name=l260 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 2240 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 600 2210 0 1 {name=l261 lab=d5}
-C {lab_pin.sym} 600 2270 0 1 {name=l262 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 2240 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 720 2210 0 1 {name=l263 lab=s5}
-C {lab_pin.sym} 720 2270 0 1 {name=l264 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 2240 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 840 2210 0 1 {name=l265 lab=q}
-C {lab_pin.sym} 840 2270 0 1 {name=l266 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 2240 0 0 {name=C9 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 960 2210 0 1 {name=l267 lab=bnc}
-C {lab_pin.sym} 960 2270 0 1 {name=l268 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1080 2240 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1080 2210 0 1 {name=l269 lab=iout}
-C {lab_pin.sym} 1080 2270 0 1 {name=l270 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 2240 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 2210 0 1 {name=l271 lab=st}
-C {lab_pin.sym} 1200 2270 0 1 {name=l272 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 2240 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1320 2210 0 1 {name=l273 lab=a}
-C {lab_pin.sym} 1320 2270 0 1 {name=l274 lab=vss}

@@ -18,7 +18,7 @@ set unit_note "W/L 20 at 0.45 uA, inversion coefficient under 0.1"
 
 # The product cell, and a bench copy with the gates of MA and MU on ports of their own
 # so that the loop bench can open both loops without a probe inside the product
-proc draw {title cell ports ma_gate mu_gate} {
+proc draw {title cell ports ma_gate mu_gate wires} {
     global here unit_w unit_l unit_note
     schematic::begin $title ptat_core.tcl
     schematic::ports $ports
@@ -52,8 +52,8 @@ proc draw {title cell ports ma_gate mu_gate} {
     # The loop amplifier senses y4 and drives n4, so y4 can sit one cascode above x4
     schematic::mos "M4 loop amplifier" [list \
         [list MA pmos a $ma_gate vdd vdd 0.15u 8u 1 "strong inversion, holds y4 about 0.6 V below vdd"] \
-        {MDA nmos a a vss vss 4u 1u 1 "mirror input, wide so that a sits near n4"} \
-        {MD nmos n4 a vss vss 4u 1u 1 "pulls n4 down, may sit in triode"} \
+        {MDA nmos a a vss vss 4u 4u 1 "mirror input, two units of W/L 1, long for matching, so that a sits near n4" 2} \
+        {MD nmos n4 a vss vss 4u 4u 1 "pulls n4 down, may sit in triode, two units as MDA" 2} \
     ]
 
     # MU pulls n4 up with six copies of MBP and MUA feeds five of them into MDA, so MA
@@ -95,7 +95,7 @@ proc draw {title cell ports ma_gate mu_gate} {
         {MSI nmos bp st si vss 0.15u 8u 1 "injector on bp, long for its leakage at ff 125 C"}
         {MSI2 nmos bpc st si vss 0.3u 2u 1 "injector on bpc"}
         {MSIC nmos si en vss vss 0.3u 0.13u 1 "enable switch under both injectors"}
-        {MS4 nmos st enb vss vss 0.3u 0.13u 1 "clears st while en is low"}
+        {MS4 nmos st enb vss vss 0.15u 4u 1 "clears st while en is low, weak so that it cannot drain CK's kick before enb falls"}
     }
 
     schematic::mos "Enable" {
@@ -134,25 +134,32 @@ proc draw {title cell ports ma_gate mu_gate} {
         {CK cap_cmim en st {8e-6 8e-6}}
     }
 
-    schematic::passives 4 "Wire loads" "" {
-        {C1 cap_cpara bp vss {3f}}
-        {C2 cap_cpara bpc vss {3f}}
-        {C3 cap_cpara y4 vss {2f}}
-        {C4 cap_cpara x4 vss {2f}}
-        {C5 cap_cpara n4 vss {4f}}
-        {C6 cap_cpara d5 vss {3f}}
-        {C7 cap_cpara s5 vss {3f}}
-        {C8 cap_cpara q vss {2f}}
-        {C9 cap_cpara bnc vss {3f}}
-        {C10 cap_cpara iout vss {3f}}
-        {C11 cap_cpara st vss {1f}}
-        {C12 cap_cpara a vss {1f}}
+    if {$wires ne ""} {
+        schematic::passives 4 "Wire loads" "From the extracted layout, each net's whole capacitance to the other nets" $wires
     }
 
     schematic::save [file join $here $cell.sch]
     schematic::symbol [file join $here $cell.sym] $ports
 }
 
-draw "Subthreshold PTAT core, bulk-referenced pair M4 and M5" ptat_core $ports y4 bpc
+# The product cell is drawn (layout/ptat_core.tcl), so it carries no wire loads and the
+# benches simulate its extracted netlist. The loop bench's copy cannot be extracted,
+# and carries the totals of the extracted netlist of `make extract`, rounded to 1 fF.
+set extracted_wires {
+    {C1 cap_cpara bp vss {256f}}
+    {C2 cap_cpara bpc vss {305f}}
+    {C3 cap_cpara y4 vss {74f}}
+    {C4 cap_cpara x4 vss {10f}}
+    {C5 cap_cpara n4 vss {112f}}
+    {C6 cap_cpara d5 vss {161f}}
+    {C7 cap_cpara s5 vss {96f}}
+    {C8 cap_cpara q vss {32f}}
+    {C9 cap_cpara bnc vss {98f}}
+    {C10 cap_cpara iout vss {29f}}
+    {C11 cap_cpara st vss {59f}}
+    {C12 cap_cpara a vss {38f}}
+}
+
+draw "Subthreshold PTAT core, bulk-referenced pair M4 and M5" ptat_core $ports y4 bpc {}
 draw "Bench copy of ptat_core, gates of MA, MU and MUA on ports, not a product cell" ptat_core_loop \
-    [concat $ports {{inout y4} {in ma} {in mu}}] ma mu
+    [concat $ports {{inout y4} {in ma} {in mu}}] ma mu $extracted_wires

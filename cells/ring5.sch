@@ -265,22 +265,22 @@ C {lab_pin.sym} 3520 30 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 3520 0 0 1 {name=l164 lab=vss}
 T {} 3580 -20 0 0 0.2 0.2 {}
 T {stage loads} 0 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CL1 model=cap_cmim w=4.8e-6 l=4.8e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CL1 model=cap_cmim w=5.1e-6 l=5.1e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 0 570 0 1 {name=l165 lab=x1}
 C {lab_pin.sym} 0 630 0 1 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 120 600 0 0 {name=CL2 model=cap_cmim w=4.8e-6 l=4.8e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 120 600 0 0 {name=CL2 model=cap_cmim w=5.1e-6 l=5.1e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 120 570 0 1 {name=l167 lab=x2}
 C {lab_pin.sym} 120 630 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 240 600 0 0 {name=CL3 model=cap_cmim w=4.8e-6 l=4.8e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 240 600 0 0 {name=CL3 model=cap_cmim w=5.1e-6 l=5.1e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 240 570 0 1 {name=l169 lab=x3}
 C {lab_pin.sym} 240 630 0 1 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 360 600 0 0 {name=CL4 model=cap_cmim w=4.8e-6 l=4.8e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 360 600 0 0 {name=CL4 model=cap_cmim w=5.1e-6 l=5.1e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 360 570 0 1 {name=l171 lab=x4}
 C {lab_pin.sym} 360 630 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 600 0 0 {name=CL5 model=cap_cmim w=4.8e-6 l=4.8e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 480 600 0 0 {name=CL5 model=cap_cmim w=5.1e-6 l=5.1e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 480 570 0 1 {name=l173 lab=x5}
 C {lab_pin.sym} 480 630 0 1 {name=l174 lab=vss}
-T {About 35 fF each. With the devices on the node a stage sees about 48 fF, for a reference ring near 1.5 MHz at 0.4 uA.} 0 660 0 0 0.2 0.2 {}
+T {About 40 fF each. With the devices on the node a stage sees about 53 fF, which centres the reference ring between its limits, from 0.84 MHz at ff 1.32 V 125 C with wcs passives to 2.38 MHz at ss 1.08 V -40 C with bcs passives.} 0 660 0 0 0.2 0.2 {}
 T {wire loads} 0 820 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 0 870 0 1 {name=l175 lab=x1}

@@ -60,9 +60,9 @@ schematic::mos "output and enable" {
 # Stage loads
 set loads {}
 for {set k 1} {$k <= 5} {incr k} {
-    lappend loads [list CL$k cap_cmim x$k vss {4.8e-6 4.8e-6}]
+    lappend loads [list CL$k cap_cmim x$k vss {5.1e-6 5.1e-6}]
 }
-schematic::passives 0 "stage loads" "About 35 fF each. With the devices on the node a stage sees about 48 fF, for a reference ring near 1.5 MHz at 0.4 uA." $loads
+schematic::passives 0 "stage loads" "About 40 fF each. With the devices on the node a stage sees about 53 fF, which centres the reference ring between its limits, from 0.84 MHz at ff 1.32 V 125 C with wcs passives to 2.38 MHz at ss 1.08 V -40 C with bcs passives." $loads
 
 # Wire loads
 # The nodes inside each stage carry their 1 fF too, so that no node of the

@@ -46,7 +46,7 @@ Two readings of the plan against the specification and the kit's models found th
      - The PTAT voltage is UT ln K, not n UT ln K, with bulks on vss.
      - medium
      - R_P is 5 units (175 kohm) and R_R/R_P is 21/5.
-     - trim prints ptat_current_ua at 27 C
+     - trim prints vrp_ut at 27 C, and the PTAT core's own row vrp holds it
    * - DR8
      - M5 and the mirror leave saturation when hot.
      - high
@@ -145,8 +145,8 @@ Two readings of the plan against the specification and the kit's models found th
    * - DR27
      - The reference ring can exceed 2.5 MHz at 1.08 V, -40 C with bcs passives, which no CI corner covers.
      - high
-     - Not fixed yet. The crossings of the corners are run outside CI in the next step of the work, where this case is kept as a row or the load capacitance is raised.
-     - crossings (not run yet)
+     - The crossings run found 2.68 MHz there at ss and 0.93 MHz at ff 1.32 V 125 C with wcs passives, a span that fits the row but sits high. The stage load went from 35 to 40 fF, which centres the range at 0.84 to 2.38 MHz, and the case is kept as a row at both passive crossings.
+     - own configuration signoff/passives.toml (row ref_frequency_passives); make crossings (doc/crossings.md)
    * - DR28
      - At a relative tolerance of 1e-4 a ring's period carries a few tenths of a percent of numerical error, which is about 1 C after trim.
      - high

@@ -18,12 +18,7 @@ namespace eval ::conversion {
 # The table lists d_count11 to d_count0 and one row a change, so the last row holds
 # the count. A bit that is unknown or missing fails.
 proc ::conversion::read_count {path} {
-    if {![file readable $path]} {
-        error "conversion: cannot read $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [measure::read_text $path conversion] \n]
 
     set bits {}
     set rows {}
@@ -98,12 +93,7 @@ proc ::conversion::figures {folder level} {
 
 # Run cost from ngspice's rusage lines in run.log
 proc ::conversion::cost {path} {
-    if {![file readable $path]} {
-        error "conversion: cannot read $path"
-    }
-    set channel [open $path]
-    set log [read $channel]
-    close $channel
+    set log [measure::read_text $path conversion]
     set cost {}
     foreach {key pattern} {
         cpu_s {Total analysis time \(seconds\) = (\S+)}

@@ -4,19 +4,25 @@ package require Tcl 8.6
 package provide fentherm::measure 1.0
 
 namespace eval ::measure {
-    namespace export read_table rising_edges clock_edges frequency ratio_over trim_error worst settle_time
+    namespace export read_text read_table rising_edges clock_edges frequency ratio_over trim_error worst settle_time
+}
+
+# Whole text of a file that a bench wrote; a missing file fails with the reader's name
+proc ::measure::read_text {path who} {
+    if {![file readable $path]} {
+        error "$who: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # Table reading
 # wrdata writes one row a time point and two columns (time, value) a vector. Every
 # row must have the same number of numeric columns, or the file is rejected.
 proc ::measure::read_table {path {columns 0}} {
-    if {![file readable $path]} {
-        error "measure: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path measure]
 
     set rows {}
     set width 0

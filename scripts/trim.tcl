@@ -1,34 +1,53 @@
-# Trim bench: the frequency ratio at eleven temperatures, trimmed at 0 and 100 C
+# Trim bench: the frequency ratio at ten temperatures, trimmed at 0 and 100 C
 
 source [file join [file dirname [info script]] sim.tcl]
 
-set vdd [sim::environment SIGNOFF_VDD]
-set temperatures {-40 -20 0 20 40 60 80 100 120 125}
-
-# PTAT probes: the R_P branch current at 27 C and M5's Vds at 125 C
-set probes {
-    "let ptat_current_ua = abs(@n.xdut.xptat.xrp1.nr1[ibody]) * 1e6"
-    "let m5_vds_v = v(xdut.xptat.d5)[0] - v(xdut.xptat.s5)[0]"
-    "echo ptat_current_ua = $&ptat_current_ua"
-    "echo m5_vds_v = $&m5_vds_v"
-}
-puts "ptat_current_ua = [dict get [sim::op_values op_t27 27 $vdd $probes] ptat_current_ua]"
-puts "m5_vds_v = [dict get [sim::op_values op_t125 125 $vdd $probes] m5_vds_v]"
-
-set pairs {}
-foreach temperature $temperatures {
-    set name [string map {- m} "t$temperature"]
-    lassign [sim::ratio $name $temperature $vdd] ratio reference_frequency
-    lappend pairs [list $temperature $ratio]
-    puts "ratio_$name = [format %.6f $ratio]"
-    puts "fref_${name}_mhz = [format %.4f [expr {$reference_frequency / 1e6}]]"
+namespace eval ::trim {
+    variable temperatures {-40 -20 0 20 40 60 80 100 120 125}
 }
 
-set errors [measure::trim_error $pairs 0 100]
-foreach pair $errors {
-    lassign $pair temperature error
-    puts "error_[string map {- m} "t$temperature"]_degc = [format %.3f $error]"
+# Figures of one trim run, in the order that the bench prints them
+proc ::trim::figures {vdd} {
+    variable temperatures
+    set figures [dict create]
+
+    # PTAT probes: V(R_P) over UT at 27 C and M5's Vds at 125 C
+    # They read nets alone, since the drawn core's extracted devices are renumbered.
+    set probes {
+        "let vrp_ut = (v(xdut.xptat.s5)[0] - v(xdut.xptat.q)[0]) / (8.617333e-5 * 300.15)"
+        "let m5_vds_v = v(xdut.xptat.d5)[0] - v(xdut.xptat.s5)[0]"
+        "echo vrp_ut = $&vrp_ut"
+        "echo m5_vds_v = $&m5_vds_v"
+    }
+    dict set figures vrp_ut [dict get [sim::op_values op_t27 27 $vdd $probes] vrp_ut]
+    dict set figures m5_vds_v [dict get [sim::op_values op_t125 125 $vdd $probes] m5_vds_v]
+
+    set pairs {}
+    foreach temperature $temperatures {
+        set name [string map {- m} "t$temperature"]
+        lassign [sim::ratio $name $temperature $vdd] ratio reference_frequency
+        lappend pairs [list $temperature $ratio]
+        dict set figures ratio_$name [format %.6f $ratio]
+        dict set figures fref_${name}_mhz [format %.4f [expr {$reference_frequency / 1e6}]]
+    }
+
+    set errors [measure::trim_error $pairs 0 100]
+    foreach pair $errors {
+        lassign $pair temperature error
+        dict set figures error_[string map {- m} "t$temperature"]_degc [format %.3f $error]
+    }
+    set worst [measure::worst [lmap pair $errors {lindex $pair 1}]]
+    dict set figures signed_error_degc [format %.3f $worst]
+    dict set figures error_degc [format %.3f [expr {abs($worst)}]]
+    return $figures
 }
-set worst [measure::worst [lmap pair $errors {lindex $pair 1}]]
-puts "signed_error_degc = [format %.3f $worst]"
-puts "error_degc = [format %.3f [expr {abs($worst)}]]"
+
+proc ::trim::main {} {
+    dict for {name value} [figures [sim::environment SIGNOFF_VDD]] {
+        puts "$name = $value"
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    trim::main
+}

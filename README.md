@@ -64,14 +64,25 @@ The analog core fentherm_analog has the ports vdd, vss, vref, en (the controller
 
 ## Setting up
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT and the tools below on PATH. Two commands build everything and run the tests:
+The project needs the IHP SG13G2 kit under $PDK_ROOT, the tools below on PATH, and PYTHON_EXE naming a Python with KLayout's module. Two commands build everything and run the tests:
 
 ```
-make netlists cosim
+make netlists cosim layout
 make test
 ```
 
-`make test` is the test command. It runs the measurement scripts' tcltest cases, then `signoff run` on each configuration in signoff/, then prints the open items in signoff/pending. `make typ` runs the whole circuit at 27 °C with the 128-cycle window and prints the count and the frequency ratio among the conversion bench's figures. `make corners` runs `signoff run` on each configuration.
+`make test` is the test command. It runs the measurement scripts' tcltest cases, then `signoff run` on each configuration in signoff/, then prints the open items in signoff/pending. The configurations are fentherm (every row of the specification and the project's own rows), ptat_core (the drawn PTAT core, kind analog) and passives (the reference frequency where the passives run against the transistors).
+
+| target | what it does |
+|---|---|
+| `make typ` | the whole circuit at 27 °C with the 128-cycle window, printing the count and the frequency ratio among the conversion bench's figures |
+| `make corners` | `signoff run` on each configuration, with the fixed-seed mismatch run of the PTAT core in ptat_core |
+| `make layout` | draws ptat_core in Magic (build/layout/ptat_core.gds) and writes the netlist that the benches simulate, Magic's extraction with the drawn units merged |
+| `make extract` | DRC, LVS, extraction and the core's own rows on the extracted netlist |
+| `make layout_plot` | redraws doc/ptat_core_layout.png from the GDS |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md) |
+| `make noise` | the noise estimate from .noise, outside CI (doc/noise.md) |
+| `make resistors` | the trim residual with rsil, rppd and rhigh, outside CI (doc/resistors.md) |
 
 ## Tools
 
@@ -84,12 +95,16 @@ make test
 | Icarus Verilog | the controller's self-checking bench and reset test |
 | Yosys with read_slang | synthesis check of the controller |
 | tclsh 8.6 with tcltest | measurement scripts and their tests |
+| Magic and netgen | the PTAT core's layout, its extraction and LVS (through signoff) |
+| KLayout's Python module | the EXTBlock layer that Magic leaves out of the GDS, and the layout plot |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | leaf cells as xschem schematics and symbols: ptat_core, ota5t, ring_bias, ring5 |
+| layout/ | the PTAT core's Magic script, its GDS fix-up, the unit merge and the layout plot |
+| crossings/ | the configuration of the crossing corners, run outside CI |
 | netlist/ | hand-written SPICE above them: ref_gen, fentherm_analog |
 | benches/ | ngspice decks |
 | scripts/ | Tcl measurement and command benches |
@@ -104,12 +119,13 @@ These checks are not done yet, or not done here. The open rows and parts are als
 
 | check | why |
 |---|---|
-| LU.b and the wide-metal spacing rules of the kit | The specification asks for an own script measuring these two rules. signoff's drc runs the kit's own deck, which holds exactly these rules, so the project writes no second copy of that check. No block is drawn yet, so neither has run. |
-| layout, DRC, LVS and the extracted rerun of ptat_core | ptat_core is not drawn yet. Every figure here comes from the schematic with estimated wire loads. |
+| LU.b and the wide-metal spacing rules of the kit | The specification asks for an own script measuring these two rules. signoff's drc runs the kit's own deck, which holds exactly these rules, on the drawn PTAT core with no violation, so the project writes no second copy of that check. |
+| layout of ref_gen, ring_bias, ring5 and ota5t | Only the PTAT core is drawn. The other cells run as schematics with estimated wire loads. |
+| the PTAT loop's margin on the extracted core | ptat_loop opens the loop inside a bench copy of the cell, which cannot be extracted. The copy carries the extracted netlist's capacitance on each net as wire loads. |
 | real-number model, its agreement and its trimmed error | not built yet |
 | controller through the stock OpenROAD flow | not built yet |
 | datasheet | not built yet |
-| residual study of rsil, rppd and rhigh | only rppd has been run |
-| each block's shortest bench at the crossings of the ranges | not run yet |
-| noise | ngspice's devices are silent in transient, and no .noise estimate has been made yet |
+| the PTAT loop's margin at ff 1.08 V 125 C with bcs passives | the ptat_loop bench gives no margin there, because the loop's DC gain of 13 dB is under the bench's 20 dB (doc/crossings.md) |
+| noise in the conversion | ngspice's devices are silent in transient, so the reading's noise is an estimate from .noise (doc/noise.md) |
+| supply shift and spread with rsil and rhigh | the resistor study compared the trim residual only (doc/resistors.md) |
 | OTA tail cascode | it sits at the edge of triode, and no size fixes it without closing the OTA window (doc/ref_gen.md) |

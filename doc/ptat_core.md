@@ -23,7 +23,7 @@ M4 and R_P return to q, which R_Q (two rppd units) lifts by about 80 mV at tt. W
 
 The M4 branch's high-impedance node is y4, on top of MN4C. A source follower from y4 to n4 cannot close the loop here. y4 must sit 8 UT above x4, so about 17 UT above q, while n4 is a gate voltage that falls with temperature, and the shift between them grows by about 0.25 V from ss -40 C to ff 125 C. We close the loop through a small amplifier instead. MA, a PMOS in strong inversion with its gate on y4, feeds the mirror MDA and MD, and MD pulls n4 down against MU, six copies of MBP of about 50 nA each at tt. MUA, five more copies, feeds its current into MDA beside MA, so MA carries about one copy and y4 sits one MA Vsg below vdd, which stays within the window at ss -40 C and ff 125 C. CC splits the two poles of this loop. MD may sit in triode at ff 125 C, which only lowers the loop gain, since its current never enters either branch.
 
-The pull-up on n4 closes a second, positive loop inside the first. When n4 rises, M5 draws more, bp falls, bnc rises, MBS draws more, bpc falls and MU pulls n4 up harder. With MA's gate held, n4 sees only the output conductance of MD, so with one MU this loop had a gain of 2.2 at tt and 3.3 at slow_cold. The outer loop then had a pole in the right half plane and was stable only conditionally (DR19). With MUA beside MA, a change of bpc moves MU's six copies and MUA's five together, so n4 sees the difference of one copy, while MD's conductance is that of all six. MD and MDA are 4 um wide so that a sits near n4 and the two halves of the mirror carry the same current.
+The pull-up on n4 closes a second, positive loop inside the first. When n4 rises, M5 draws more, bp falls, bnc rises, MBS draws more, bpc falls and MU pulls n4 up harder. With MA's gate held, n4 sees only the output conductance of MD, so with one MU this loop had a gain of 2.2 at tt and 3.3 at slow_cold. The outer loop then had a pole in the right half plane and was stable only conditionally (DR19). With MUA beside MA, a change of bpc moves MU's six copies and MUA's five together, so n4 sees the difference of one copy, while MD's conductance is that of all six. MD and MDA are 4 um wide so that a sits near n4 and the two halves of the mirror carry the same current. Each is two units of 4/4 um, because the spare copy that pulls n4 up when MA turns off is only a sixth of MD's current, and with 4/1 um units the pair's mismatch cancelled it in two samples of thirty (doc/failures/ptat-mirror-mismatch.md).
 
 bpc comes from MBP, a long PMOS diode fed by MBS, a quarter copy of MBN.
 
@@ -82,7 +82,7 @@ With en low, bp, bpc and y4 go to vdd, n4 and bnc go to vss, and st is cleared. 
 
 | device | W/L (um) | why |
 |---|---|---|
-| M4, M5 (m=16) | 20/1 each unit | W/L 20, inversion coefficient under 0.1, K = 16 as one kit device of sixteen units |
+| M4, M5 (m=16) | 20/1 each unit | W/L 20, inversion coefficient under 0.1, K = 16 as one kit device of sixteen units in the schematic, sixteen drawn units in the layout |
 | MN4C, MN5C (m=16) | 20/1 each unit | one and sixteen units, so Vds of M4 equals Vds of M5 |
 | RP1 to RP5 | rppd 0.5/68 each | R_P, the same unit as R_R |
 | RQ1, RQ2 | rppd 0.5/68 each | lift q so n4 stays above vss at ff 125 C |
@@ -93,7 +93,7 @@ With en low, bp, bpc and y4 go to vdd, n4 and bnc go to vss, and st is cleared. 
 | MP4A/B, MP5A/B, MO1 to MO4, MBU | 2/16 | PTAT mirror unit |
 | cascodes of the above | 2/2 | unit cascode on bpc |
 | MA | 0.15/8 | strong inversion, holds y4 about 0.6 V below vdd |
-| MDA, MD | 4/1 | loop mirror, wide so that a sits near n4; MD may sit in triode |
+| MDA, MD (m=2) | 4/4 each unit | loop mirror, wide so that a sits near n4, long so that the spare copy of MU stands about seven sigma of mismatch away; MD may sit in triode |
 | MU (m=6) | 0.35/64 each unit | six copies of MBP, pull-up on n4 |
 | MUA (m=5) | 0.35/64 each unit | five copies of MBP into MDA, so bpc reaches n4 through one copy only |
 | CC | cap_cmim 10/10 | splits the poles of the M4 loop |
@@ -103,7 +103,8 @@ With en low, bp, bpc and y4 go to vdd, n4 and bnc go to vss, and st is cleared. 
 | MSIC | 0.3/0.13 | source of both injectors, the start-up cut |
 | CK | cap_cmim 8/8 | lifts st at the rise of en |
 | MQS | 4/0.13 | opens the core return while off |
-| enable switches | 0.3/0.13 | pull bp, bpc, y4 up and n4, bnc, st down while off |
+| enable switches | 0.3/0.13 | pull bp, bpc, y4 up and n4, bnc down while off |
+| MS4 | 0.15/4 | clears st while off, weak so that it cannot drain CK's kick during the en edge (doc/failures/startup-kick.md) |
 
 ## Results
 
@@ -148,6 +149,80 @@ Margins of the devices that must stay saturated, as Vds less PSP's vdss and Vds 
 | MO1 | +0.030 / +0.023 | +0.254 / +0.247 | +0.121 / +0.115 | +0.054 / +0.035 |
 | MO1C | +0.405 / +0.339 | +0.310 / +0.201 | +0.399 / +0.316 | +0.227 / +0.114 |
 | MBUC | +0.307 / +0.241 | +0.174 / +0.066 | +0.281 / +0.198 | +0.110 / -0.003 |
+
+## Layout
+
+layout/ptat_core.tcl draws the cell in Magic with the kit's device generators and writes build/layout/ptat_core.gds (`make layout`). layout/extblock.py then adds the EXTBlock layer over the rppd units, which Magic leaves out. layout/plot.py draws doc/ptat_core_layout.png from the GDS.
+
+![ptat_core layout](ptat_core_layout.png)
+
+The picture is written by `make layout_plot` (layout/plot.py).
+
+### Floorplan
+
+The cell is 131.6 by 181.7 um, 23,916 um². A strip of Metal4 spines runs up its left side, one for each net that leaves a row, and the two MIM capacitors sit over it. The NMOS devices and the resistors fill the lower part inside a p+ ring, and the PMOS devices fill the upper part inside an n-well with an n+ ring.
+
+Devices stand in rows. Source and drain straps leave a row on Metal2 on the side away from the gates, gate straps leave on the gate side, and each strap ends on a Metal3 track of its net in the channel between two rows. Where two rows face each other with the same net on the same column, the strap runs straight through from one to the other. Tie strips run through the channels, so every part of the NMOS diffusion is within 13 um of a substrate tie and every PMOS within 20 um of an n-well tie.
+
+| part | place | contents |
+|---|---|---|
+| pair row | bottom left | M4 and sixteen M5 units, one dummy at each end, gates down |
+| cascode row | above the pair | MN4C and sixteen MN5C units, turned by 180 degrees, so each pair drain meets its cascode source straight up |
+| small NMOS row | above the cascodes | MDA, MD, MD, MDA in that order, then MBN, MBS, start-up and enable switches, MQS |
+| resistor array | bottom right | R_B, R_P and R_Q, 23 rppd units of 0.5 by 68 um with two dummies at each end |
+| PTAT mirror | above the p+ ring | three rows of five slots, each a 2/16 unit with its 2/2 cascode above it |
+| long PMOS | above the mirror | MU, MUA and MBP, twelve rows of 0.35/64 in pairs that share a channel, with MA and the enable PMOS beside the first |
+| start-up pull-up | top | the six MSW devices in series, every other one turned, with MSWE at the end |
+| capacitors | over the spines | CC 10 by 10 um and CK 8 by 8 um |
+
+### Matching patterns
+
+M4 (4) sits in the middle of the sixteen M5 units (5), and MN4C (c) in the middle of the sixteen MN5C units (C) directly above, with dummies (d) at the ends.
+
+```
+d C C C C C C C C c C C C C C C C C d
+d 5 5 5 5 5 5 5 5 4 5 5 5 5 5 5 5 5 d
+```
+
+Each mirror slot is a unit with its cascode. The centroids of the MP5 pair, the MP4 pair, the four MO units and MBU all fall on the middle slot of the middle row, and the outer slots hold dummies.
+
+```
+d  MO3   MP5B  MO4   d
+d  MP4A  MBU   MP4B  d
+d  MO1   MP5A  MO2   d
+```
+
+The resistor units form one array in the order below, joined in series at alternate ends.
+
+```
+d d RB1 ... RB16 RP5 RP4 RP3 RP2 RP1 RQ1 RQ2 d d
+```
+
+### Checks
+
+`make layout` runs the script and `make extract` runs `signoff run signoff/ptat_core.toml --only drc,lvs,pex,spec`, which checks the GDS with the kit's KLayout deck, matches it against the schematic with Magic and netgen, extracts it with capacitance only, and simulates the core's own rows on that netlist. CI runs the whole configuration.
+
+| check | result |
+|---|---|
+| DRC, kit's KLayout deck | no violation |
+| LVS, Magic and netgen | 75 devices and 6 ports match |
+| area | 23,916 um2, 131.6 by 181.7 um |
+| extracted wiring capacitance | 1,477 fF |
+
+The schematic carried estimated wire loads (cap_cpara) until the core was drawn. signoff refuses them in LVS as ideal elements that cannot be drawn, and the extracted netlist replaces them, so the product cell has none now. The loop bench's copy ptat_core_loop cannot be extracted, and carries each net's total capacitance from the extracted netlist instead.
+
+Most of the extracted capacitance sits between the supplies and the mirror gates. bpc has 305 fF, of which 239 fF goes to vdd, mostly from the gate contacts along the 64 um gates of MU, MUA and MBP. bp has 256 fF, n4 112 fF and y4 74 fF, against the 3, 4 and 2 fF that the estimated wire loads assumed. These are small beside the gate capacitance on bp, bpc and n4, but y4's 74 fF sits on the loop's high-impedance node beside CC.
+
+### Own rows
+
+signoff/ptat_core.toml holds two rows on the core alone, with iout into a replica of ring_bias's input and bp and bpc into four OTA tail units (benches/ptat_core.sp). Its mismatch row is the fixed-seed mismatch run of the PTAT generator in `make corners`.
+
+| row | limit | extracted | schematic | run |
+|---|---|---|---|---|
+| vrp, V(R_P)/UT at 27 C | 2.95 to 3.06 | 3.0050, 2.9707, 3.0175 | 3.005, 2.9707, 3.0175 | tt, slow_cold, fast_hot |
+| vrp_mismatch (stretch), sigma over mean of V(R_P)/UT, 30 seeds | at most 0.0063 | 0.00925 | 0.00919 | tt |
+
+The extracted figures come from `signoff run signoff/ptat_core.toml` after `make layout`, the schematic ones from the same configuration before the core was drawn. The mismatch row is missed. Most of it is M4's threshold mismatch, which moves V(R_P) by its full value over the slope factor; a 20 by 1 um device has about 0.9 mV of sigma in this kit, 0.027 UT, while the sixteen M5 units average theirs down by four. A four times larger M4 and M5 unit would halve it.
 
 ## Open problems
 

@@ -4,7 +4,9 @@ ring_bias turns the current that a generator hands it into the gate voltages bn 
 
 ## Design
 
-Each stage of ring5 is an inverter whose pull-up and pull-down are current sources. From vdd down, a stage holds the PMOS source MPS and its self cascode MPK (both on bp), the PMOS switch MPW, the stage node x, the NMOS switch MNW, and the NMOS self cascode MNK over the source MNS (both on bn). The switches sit next to the node and take their gate from the previous stage's node, so every stage is four devices on the current path plus the two cascodes. A MIM capacitor of about 35 fF loads each node, and with the devices on it a stage sees about 48 fF. The period is set by charging that node at the bias current, so the frequency follows I/(C vdd).
+Each stage of ring5 is an inverter whose pull-up and pull-down are current sources. From vdd down, a stage holds the PMOS source MPS and its self cascode MPK (both on bp), the PMOS switch MPW, the stage node x, the NMOS switch MNW, and the NMOS self cascode MNK over the source MNS (both on bn). The switches sit next to the node and take their gate from the previous stage's node, so every stage is four devices on the current path plus the two cascodes. A MIM capacitor of about 40 fF loads each node, and with the devices on it a stage sees about 53 fF. The period is set by charging that node at the bias current, so the frequency follows I/(C vdd).
+
+The load was 35 fF at first, which put the reference ring at 2.68 MHz at ss 1.08 V -40 C with bcs passives, where more current meets less capacitance, against the row's 2.5 MHz (design review DR27, doc/crossings.md). The slowest case, ff 1.32 V 125 C with wcs passives, gave 0.93 MHz, so the span of 2.87 fitted inside the row's 3.125 and only its centre was off. The load of 40 fF moves every frequency down by about 11%, and the passives configuration (signoff/passives.toml) holds the row at both crossings in CI. `signoff sim signoff/passives.toml fref --corner slow_bcs,fast_wcs` gave 0.84 MHz at fast_wcs 125 C and 2.38 MHz at slow_bcs -40 C, with the extracted core.
 
 The self cascodes are there because the kit's devices have a poor output resistance. Without them the source's drain follows the stage node, and the copy of iin into the stage was 14 to 18% high in the first cut, by an amount that moved with the current. With them, MPS and MNS sit at a small, nearly constant drain voltage. ring_bias builds each diode as a replica of the stage's current path (replica switch, self cascode and source), so the diode sees the same drain voltages as the stage it feeds.
 
@@ -23,7 +25,7 @@ With en low, ring_bias's replica switches open both diode branches, and bn is pu
 | ring5 | MPS, MNS | 2/1, 2/2 | sources, long for matching, same as ring_bias's MPD and MND |
 | ring5 | MPK, MNK | 8/0.5 | self cascodes, W/L 8 and 16 times the source's |
 | ring5 | MPW, MNW | 1/0.13, 0.5/0.13 | switches next to the node |
-| ring5 | CL | MIM 4.8 x 4.8, 35 fF | sets the frequency, about 1.6 MHz at 0.4 uA at tt |
+| ring5 | CL | MIM 5.1 x 5.1, 40 fF | sets the frequency, about 1.45 MHz at 0.4 uA at tt, centred between 0.8 and 2.5 MHz over the crossings |
 | ring5 | MH | 0.15/1 | hold the nodes while en is low, long for low leakage when hot |
 | ring5 | output inverters | 0.3/0.5 and 0.15/0.5, then 0.6/0.13 and 0.3/0.13 | the first sees the slow ramp of x5, the second drives one inv_1 input and 10 fF |
 | ring_bias | MNDW, MNDK, MND | 0.5/0.13, 8/0.5, 2/2 | NMOS diode, a replica of the stage's pull-down |
@@ -37,7 +39,7 @@ Wire loads are 2 fF on each stage node, 1 fF on each node inside a stage, and 1 
 
 ## Results
 
-All figures come from the schematic netlists with an ideal current into iin, from `signoff sim signoff/fentherm.toml ring_sweep --corner tt,slow_cold,fast_hot` at the commit that brought this ring, at a relative tolerance of 1e-5.
+All figures come from the schematic netlists with an ideal current into iin, from `signoff sim signoff/fentherm.toml ring_sweep --corner tt,slow_cold,fast_hot` at the commit that brought this ring, at a relative tolerance of 1e-5, with the first load of 35 fF. The README gives the figures of the present ring from the last CI run.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|

@@ -11,7 +11,7 @@ The project's default, in the [spice] section of signoff/fentherm.toml, is the t
 | trim, supply, fref, power | trapezoidal | 1e-4 | 5 ns | a ratio or frequency judged to a tenth of a percent |
 | spread | trapezoidal | 1e-3 | 5 ns | the samples differ by far more than the numerical error, which they share |
 | conversion | trapezoidal | 1e-3 | 5 ns | the count is judged against the ratio of the same run |
-| startup | trapezoidal | 1e-3 | 10 ns (ngspice's own for `tran 10n`) | the settling is judged on a 2 us average |
+| startup | gear | 1e-3 | 10 ns (ngspice's own for `tran 10n`) | the settling is judged on a 2 us average, and the trapezoidal rule stopped on vdd at a crossing |
 | ring_sweep | gear | 1e-5 | 5 ns | the two ring rows judge the ratio to a few hundredths of a percent |
 
 We moved from gear to the trapezoidal rule because, in exploratory runs of the whole core at tt and 27 C that are not kept in the project, gear at 1e-4 left the frequency ratio further from a run with a 1 ns step limit than the trapezoidal rule did, and took more iterations. The error came from the step limit more than from the tolerance, and both methods came much closer to the 1 ns run with a shorter limit, but every bench that runs the rings keeps a limit of at least 5 ns for its cost.
@@ -20,7 +20,7 @@ The trim and supply figures moved at slow_cold between the two CI runs below, fr
 
 ngspice cuts trtol to 1 in any circuit with XSPICE devices, so the conversion takes more time points per ring edge than the other benches at the same tolerance. We left that as it is, because it places the bridges' events more closely.
 
-The trapezoidal rule does not damp a node whose time constant is far shorter than the step, and the start-up deck stopped on vdd behind the bare 2 Ohm of the supply (doc/failures/ring-timestep.md). That deck has the board's 10 nF of decoupling on vdd.
+The trapezoidal rule does not damp a node whose time constant is far shorter than the step, and the start-up deck stopped on vdd behind the bare 2 Ohm of the supply (doc/failures/ring-timestep.md). That deck has the board's 10 nF of decoupling on vdd, and since it stopped again on the drawn core at ss 1.08 V with bcs passives, it runs with gear.
 
 ## What else keeps the conversion lean
 
@@ -28,7 +28,7 @@ The trapezoidal rule does not damp a node whose time constant is far shorter tha
 - The controller settles for 64 reference cycles, not 128 (doc/controller.md), and the run stops when data_valid rises.
 - The interface clock is a digital oscillator, so its edges set no analog breakpoints.
 - The count stays in the digital domain and is read from the controller's events at the end.
-- M5 and its cascode in ptat_core are each one kit device with m=16, and MU and MUA are likewise single devices.
+- ptat_core is drawn, and Magic's netlist of it holds each of the 105 drawn transistors as a device of its own, dummies included. The benches simulate a copy in which units that share all four nets, W and L are one device with m set to their count, and the shorted dummies are dropped (layout/merge_units.tcl, 50 devices). The kit's mismatch treats such a device as that many units in parallel. In a run of the conversion bench at fast_hot (`signoff sim signoff/fentherm.toml conversion --corner fast_hot`, extracted core), Magic's netlist took 1431 s of CPU and 423720 iterations and left a count error of 0.698, and the merged one 975 s, 436680 iterations and 0.327.
 - The controller's input is modelled by sg13g2_inv_1. sg13g2_buf_1 has an inner node with no wire load, which stopped runs (doc/failures/ring-timestep.md).
 - The trim and supply runs are first sized for a reference ring at 1.2 MHz, and are repeated at the length for 0.8 MHz only when a slower ring leaves too few edges (scripts/sim.tcl).
 
