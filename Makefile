@@ -1,5 +1,8 @@
 # Fentherm build and verification
 
+# bash, for pipefail in the targets that keep their printed figures
+SHELL := /bin/bash
+
 PDK ?= ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -85,18 +88,15 @@ corners: netlists cosim layout
 CROSSING_CORNERS := slow_cold_high,fast_hot_low,fast_wcs,slow_bcs
 crossings: netlists layout
 	@mkdir -p $(BUILD)
-	@{ signoff sim crossings/fentherm_crossings.toml fref loop ptat_loop startup \
-	    --corner $(CROSSING_CORNERS) -j 3 --out $(BUILD)/crossings; \
-	    echo $$? > $(BUILD)/crossings.status; } 2>&1 | tee $(BUILD)/crossings.txt
-	@exit $$(cat $(BUILD)/crossings.status)
+	@set -o pipefail; signoff sim crossings/fentherm_crossings.toml fref loop ptat_loop startup \
+	    --corner $(CROSSING_CORNERS) -j 3 --out $(BUILD)/crossings 2>&1 | tee $(BUILD)/crossings.txt
 
 # Noise estimate from .noise of the generators and ring stages, outside CI
 # The schematic keeps the device names that the contributors are reported by.
 noise: netlists
 	@mkdir -p $(BUILD)
-	@{ signoff sim signoff/fentherm.toml noise --corner tt,slow_cold,fast_hot -j 2 --schematic --out $(BUILD)/noise; \
-	    echo $$? > $(BUILD)/noise.status; } 2>&1 | tee $(BUILD)/noise.txt
-	@exit $$(cat $(BUILD)/noise.status)
+	@set -o pipefail; signoff sim signoff/fentherm.toml noise --corner tt,slow_cold,fast_hot -j 2 --schematic \
+	    --out $(BUILD)/noise 2>&1 | tee $(BUILD)/noise.txt
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -90,15 +90,15 @@ test resistors-length-negative {a target below the end resistance fails} -body {
 # is no node voltage, and the second point is not the operating point.
 
 test resistors-largest-known {the largest node voltage by magnitude at the first point} -body {
-    resistors::largest_voltage [file join $cases resistors_op.raw]
+    resistors::largest_voltage [file join $cases resistors_op.txt]
 } -result {v(xdut.xptat.q) -3.125000000000000e+02}
 
 test resistors-largest-garbled {a value that is not a number fails} -body {
-    resistors::largest_voltage [file join $cases resistors_op_garbled.raw]
+    resistors::largest_voltage [file join $cases resistors_op_garbled.txt]
 } -returnCodes error -match glob -result {*gives v(xdut.xptat.q) as -3.125x00e+02*}
 
 test resistors-largest-truncated {a raw file cut inside the first point fails} -body {
-    resistors::largest_voltage [file join $cases resistors_op_truncated.raw]
+    resistors::largest_voltage [file join $cases resistors_op_truncated.txt]
 } -returnCodes error -match glob -result {*no complete first point*}
 
 test resistors-largest-other-file {a file that is not a raw file fails} -body {

@@ -22,30 +22,63 @@ The reference generator departs from the plan's drive of the pass device. The OT
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads. None comes from an extracted layout or from the model, which are not built yet. The figures come from `make test` in .ci/run on a clean clone of the commit "Trapezoidal rule with 1 TOhm node shunts, conversion, start-up and spread at reltol 1e-3, start-up deck with the board's decoupling, trim and supply runs sized for 1.2 MHz first". Each figure is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and the row's temperatures.
+The PTAT core is drawn (layout/ptat_core.tcl), and every bench simulates its extracted netlist, capacitance only, with the drawn units merged into multiple devices. The other cells run as schematics with estimated wire loads. No figure comes from the model, which is not built yet. The figures come from `make test` in .ci/run on a clean clone of the commit "PTAT core drawn in Magic with its own analog configuration, LVS and layout faults, merged extraction for the benches, MD and MDA and MS4 resized after extracted and mismatch runs, ring load for the passive crossings, crossings, noise, resistor and spread studies". Each figure is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and the row's temperatures.
 
 | row | limit | figure (tt, slow_cold, fast_hot) | status | bench |
 |---|---|---|---|---|
-| trim_error | within 3 C | 2.30, 5.59, 2.31 C | met at tt and fast_hot, not at slow_cold | trim |
-| supply_shift | at most 1.5 C | 1.04, 8.82, 6.17 C | met at tt only | supply |
-| analog_power | at most 20 uW | 10.12 uW at tt, 27 C, 1.2 V | met | power |
-| ref_frequency | 0.8 to 2.5 MHz | 1.37 to 1.80 MHz over the nine runs | met | fref |
-| startup | at most 50 us | 12.84, 15.79, 10.10 us | met | startup |
+| trim_error | within 3 C | 2.24, 5.08, 2.33 C | met at tt and fast_hot, not at slow_cold | trim |
+| supply_shift | at most 1.5 C | 0.65, 9.15, 5.63 C | met at tt only | supply |
+| analog_power | at most 20 uW | 10.03 uW at tt, 27 C, 1.2 V | met | power |
+| ref_frequency | 0.8 to 2.5 MHz | 1.24 to 1.60 MHz over the nine runs | met | fref |
+| startup | at most 50 us | 11.48, 21.85, 9.49 us | met | startup |
 | phase_margin | at least 55 deg | 83.3, 84.1, 82.5 deg | met | loop |
-| conversion_typ | within 1 count | 0.009 counts at tt | met | conversion |
-| conversion | within 1 count | 0.009, 0.084, 0.325 counts | met | conversion |
-| spread (stretch) | within 8 C, three sigma | 89.2 C | not met | spread |
+| conversion_typ | within 1 count | 0.055 counts at tt | met | conversion |
+| conversion | within 1 count | 0.055, 0.566, 0.275 counts | met | conversion |
+| spread (stretch) | within 8 C, three sigma | 87.1 C | not met | spread |
 | ota_window (own) | at least 1 | 1.27, 1.30, 1.20 times 8 UT | met | window |
-| ptat_margin (own) | at least 55 deg | 71.7, 74.9, 78.1 deg | met | ptat_loop |
-| ring_curvature (own) | at most 0.4 C | 2.07, 5.18, 2.60 C | not met | ring_sweep |
-| ring_supply (own) | at most 0.3% | 0.55, 3.06, 1.98% | not met | ring_sweep |
+| ptat_margin (own) | at least 55 deg | 60.5, 65.6, 73.2 deg | met | ptat_loop |
+| ring_curvature (own) | at most 0.4 C | 2.09, 5.09, 2.57 C | not met | ring_sweep |
+| ring_supply (own) | at most 0.3% | 0.49, 3.08, 1.86% | not met | ring_sweep |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | met | logic |
+| ref_frequency_passives (own, passives) | 0.8 to 2.5 MHz | 0.84 MHz at ff 1.32 V 125 C with wcs passives, 2.38 MHz at ss 1.08 V -40 C with bcs passives | met | fref |
+| vrp (own, ptat_core) | 2.95 to 3.06 UT | 3.005, 2.971, 3.018 UT | met | ptat |
+| vrp_mismatch (own, ptat_core, stretch) | at most 0.0063 | 0.0091 at tt | not met | ptat |
 | model_agreement, trim_error_model | 1%, 1.5 C | the model is not built yet | not measured | model |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | the flow is not built yet | not measured | flow |
 
-In the same run the planted start-up fault (tests/faults/no_startup.patch) left the core unstarted at -40 C at every corner, which the startup bench reports as 68 us, so the row catches it.
+In the same run the planted start-up fault (tests/faults/no_startup.patch, in the schematic and the layout alike) left the core unstarted at -40 C at every corner, which the startup bench reports as 68 us, so the row catches it. The planted layout fault (tests/faults/m5_source_open.patch, one M5 unit left off its source strap) fails LVS in the ptat_core configuration.
 
-The whole conversion runs at every corner with the controller in d_cosim, and its count lies within 0.33 of 128 times the ratio measured on the ring outputs. It costs 10 to 16 minutes of CPU a corner, and the whole CI run took 28 minutes on eight cores (doc/simulation.md). What is left is the rings' accuracy. The rings are plain self-cascoded current-starved stages, whose switches take over at a gate voltage that moves with ln(I). The two rings run at currents about 2 to 1 apart, so that term bends the ratio with temperature and moves it with the supply, most of all at slow_cold, where vdd less the switch threshold is smallest (doc/ring.md, doc/failures/ring-fixed-delay.md). A sharpened stage was better but stopped ngspice. The trim and supply figures also carry the numerical error of a 5 ns step limit, and moved by up to 1.3 C at slow_cold between two CI runs whose circuits were the same and whose numerics differed (integration method, node shunts and run length, design review DR28). The untrimmed spread under mismatch is ten times its stretch limit, and which devices set it has not been found yet. signoff/pending lists every open row and part.
+The whole conversion runs at every corner with the controller in d_cosim, and its count lies within 0.57 of 128 times the ratio measured on the ring outputs. It costs 10 to 14 minutes of CPU a corner (604, 555 and 819 s), and the whole CI run took 28 minutes on eight cores (doc/simulation.md). What is left is the rings' accuracy. The rings are plain self-cascoded current-starved stages, whose switches take over at a gate voltage that moves with ln(I). The two rings run at currents about 2 to 1 apart, so that term bends the ratio with temperature and moves it with the supply, most of all at slow_cold, where vdd less the switch threshold is smallest (doc/ring.md, doc/failures/ring-fixed-delay.md). A sharpened stage was better but stopped ngspice. The trim and supply figures also carry the numerical error of a 5 ns step limit, and moved by up to 1.3 C at slow_cold between two CI runs whose circuits were the same and whose numerics differed (integration method, node shunts and run length, design review DR28). The untrimmed spread under mismatch is ten times its stretch limit, and the rings' weak-inversion mirrors set most of it (doc/spread.md). signoff/pending lists every open row and part.
+
+## Drawn PTAT core
+
+| check | result |
+|---|---|
+| area | 23,916 um2, 131.6 by 181.7 um |
+| DRC, the kit's KLayout deck | no violation |
+| LVS, Magic and netgen | 75 devices and 6 ports match |
+| extracted wiring capacitance | 1,477 fF |
+| ptat_core configuration | SIGNOFF PASS, its layout fault caught |
+
+![ptat_core layout](doc/ptat_core_layout.png)
+
+Each row's figure with the core as its schematic and as its extracted layout, on the same circuits. The schematic figures come from `signoff sim ... --schematic` runs of the same benches at the same commit, the extracted ones from the CI run above. Since the core is drawn, its schematic carries no wire loads, and ngspice stopped with a timestep too small in two schematic runs. The figures are per corner (tt, slow_cold, fast_hot).
+
+| row | schematic | extracted |
+|---|---|---|
+| trim_error | 2.27, 5.09, 2.32 C | 2.24, 5.08, 2.33 C |
+| supply_shift | 0.63, 9.10, 5.64 C | 0.65, 9.15, 5.63 C |
+| analog_power | 10.04 uW | 10.03 uW |
+| ref_frequency | 1.24 to 1.60 MHz | 1.24 to 1.60 MHz |
+| startup | 12.84, 16.39 us, and 10.22 us at fast_hot -40 C with the run at 125 C stopped | 11.48, 21.85, 9.49 us |
+| phase_margin | 83.3, 84.1, 82.5 deg | 83.3, 84.1, 82.5 deg |
+| conversion | 0.031, 0.584 counts, stopped at fast_hot | 0.055, 0.566, 0.275 counts |
+| spread (stretch) | 87.9 C | 87.1 C |
+| ota_window | 1.27, 1.30, 1.20 | 1.27, 1.30, 1.20 |
+| vrp | 3.005, 2.971, 3.018 UT | 3.005, 2.971, 3.018 UT |
+| vrp_mismatch (stretch) | 0.0091 | 0.0091 |
+
+The start-up at slow_cold is 5.5 us slower on the extracted core, because its nets carry about 1.5 pF of wiring that the schematic leaves out. ptat_margin runs on a bench copy of the core that cannot be extracted and carries the extracted capacitance of each net as wire loads. ring_curvature and ring_supply feed the rings with ideal currents and do not use the core. doc/ptat_core.md describes the floorplan and the matching patterns.
 
 ## Ports
 

@@ -44,16 +44,16 @@ The startup bench ramps the supply over 10 us through 2 Ohm and the board's 10 n
 
 tests/startup.test checks these rules on written logs: a settled pair of currents with known settling times (7.47 and 12.44 us), a flat zero trace, a current that drifts 2% over the run (66.75 us, 0.151% drift), a run with st high at the end, design values 4% away on either side, and garbled, short and missing logs, which must fail.
 
-The figures below come from the CI run of the commit "Trapezoidal rule with 1 TOhm node shunts, conversion, start-up and spread at reltol 1e-3, start-up deck with the board's decoupling, trim and supply runs sized for 1.2 MHz first", schematic, with the rings running. Every current lies within 1.5% of its design value and st ends below 1 mV.
+The figures below come from the CI run of the commit "PTAT core drawn in Magic with its own analog configuration, LVS and layout faults, merged extraction for the benches, MD and MDA and MS4 resized after extracted and mismatch runs, ring load for the passive crossings, crossings, noise, resistor and spread studies", with the extracted core and the deck at gear 1e-3, with the rings running. Every current lies within 1.6% of its design value and st ends below 1 mV.
 
 | corner, temperature | PTAT settled, design | reference settled, design | settling PTAT, reference | CPU time |
 |---|---|---|---|---|
-| tt, -40 C | 0.7157, 0.7095 uA | 0.4148, 0.4119 uA | 12.84, 10.46 us | 143 s |
-| tt, 125 C | 1.1490, 1.1387 uA | 0.4036, 0.3999 uA | 9.89, 10.71 us | 144 s |
-| slow_cold, -40 C | 0.6421, 0.6451 uA | 0.3773, 0.3746 uA | 15.79, 11.98 us | 133 s |
-| slow_cold, 125 C | 1.0286, 1.0353 uA | 0.3672, 0.3636 uA | 11.84, 12.03 us | 146 s |
-| fast_hot, -40 C | 0.7980, 0.7881 uA | 0.4605, 0.4576 uA | 10.10, 7.79 us | 148 s |
-| fast_hot, 125 C | 1.2839, 1.2649 uA | 0.4473, 0.4443 uA | 8.70, 6.86 us | 141 s |
+| tt, -40 C | 0.7156, 0.7095 uA | 0.4148, 0.4119 uA | 10.23, 11.48 us | 172 s |
+| tt, 125 C | 1.1487, 1.1387 uA | 0.4036, 0.3999 uA | 10.28, 10.45 us | 249 s |
+| slow_cold, -40 C | 0.6420, 0.6451 uA | 0.3773, 0.3746 uA | 18.77, 21.85 us | 151 s |
+| slow_cold, 125 C | 1.0284, 1.0353 uA | 0.3672, 0.3636 uA | 12.10, 12.72 us | 214 s |
+| fast_hot, -40 C | 0.7979, 0.7881 uA | 0.4605, 0.4576 uA | 8.31, 8.51 us | 196 s |
+| fast_hot, 125 C | 1.2841, 1.2649 uA | 0.4473, 0.4443 uA | 9.49, 6.78 us | 230 s |
 
 The design values in that table are the corrected ones. The constant 3.0 UT used before put the PTAT design value 3.3% under the settled current at fast_hot -40 C, so that run read as not started.
 
@@ -65,14 +65,14 @@ The inner loop is found from two voltage injections, one at each probe. The gate
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| phase margin | 71.7 deg | 74.9 deg | 78.1 deg |
-| DC loop gain | 56.5 dB | 65.2 dB | 32.0 dB |
-| unity gain | 344 kHz | 243 kHz | 267 kHz |
-| inner loop gain at DC | 0.38 | 0.56 | -0.03 |
-| R_P branch current | 0.4483 uA | 0.3213 uA | 0.6416 uA |
-| CPU time of the run | 48 s | 51 s | 46 s |
+| phase margin | 60.5 deg | 65.6 deg | 73.2 deg |
+| DC loop gain | 63.6 dB | 73.5 dB | 32.7 dB |
+| unity gain | 323 kHz | 221 kHz | 252 kHz |
+| inner loop gain at DC | 0.57 | 0.75 | -0.03 |
+| R_P branch current | 0.4483 uA | 0.3212 uA | 0.6418 uA |
+| CPU time of the run | 33 s | 33 s | 30 s |
 
-All figures are from `signoff sim signoff/fentherm.toml ptat_loop --corner CORNER`, schematic. Before the change, with one MU and MDA and MD at 1/1 um, the same bench gave margins of 68.5 deg at tt and 64.3 deg at fast_hot with inner loop gains of 2.16, 3.30 (slow_cold) and 0.06, and R_P branch currents of 0.4484, 0.3213 and 0.6420 uA. The change moves the PTAT current by less than 0.1% and adds ten copies of MBP to the supply current, about 0.48 uA at tt (0.58 uW at 1.2 V), against the 20 uW row. At fast_hot it lifts y4 from 0.78 to 0.82 V, and MP4AC, which was in triode there already, now sits 0.14 V below its Vdsat (see Open problems).
+These figures come from the ptat_loop bench in the CI run named under Start-up bench, with MD and MDA as two 4/4 um units each and the extracted capacitance of each net on ptat_core_loop as wire loads. Before those two changes the margins were 71.7, 74.9 and 78.1 deg and the inner loop gains 0.38, 0.56 and -0.03, in `signoff sim signoff/fentherm.toml ptat_loop --corner CORNER`, schematic with 1 to 4 fF of estimated wire loads. Before the change, with one MU and MDA and MD at 1/1 um, the same bench gave margins of 68.5 deg at tt and 64.3 deg at fast_hot with inner loop gains of 2.16, 3.30 (slow_cold) and 0.06, and R_P branch currents of 0.4484, 0.3213 and 0.6420 uA. The change moves the PTAT current by less than 0.1% and adds ten copies of MBP to the supply current, about 0.48 uA at tt (0.58 uW at 1.2 V), against the 20 uW row. At fast_hot it lifts y4 from 0.78 to 0.82 V, and MP4AC, which was in triode there already, now sits 0.14 V below its Vdsat (see Open problems).
 
 ## Enable
 
@@ -219,10 +219,10 @@ signoff/ptat_core.toml holds two rows on the core alone, with iout into a replic
 
 | row | limit | extracted | schematic | run |
 |---|---|---|---|---|
-| vrp, V(R_P)/UT at 27 C | 2.95 to 3.06 | 3.0050, 2.9707, 3.0175 | 3.005, 2.9707, 3.0175 | tt, slow_cold, fast_hot |
-| vrp_mismatch (stretch), sigma over mean of V(R_P)/UT, 30 seeds | at most 0.0063 | 0.00925 | 0.00919 | tt |
+| vrp, V(R_P)/UT at 27 C | 2.95 to 3.06 | 3.005, 2.971, 3.018 | 3.005, 2.971, 3.018 | tt, slow_cold, fast_hot |
+| vrp_mismatch (stretch), sigma over mean of V(R_P)/UT, 30 seeds | at most 0.0063 | 0.0091 | 0.0091 | tt |
 
-The extracted figures come from `signoff run signoff/ptat_core.toml` after `make layout`, the schematic ones from the same configuration before the core was drawn. The mismatch row is missed. Most of it is M4's threshold mismatch, which moves V(R_P) by its full value over the slope factor; a 20 by 1 um device has about 0.9 mV of sigma in this kit, 0.027 UT, while the sixteen M5 units average theirs down by four. A four times larger M4 and M5 unit would halve it.
+The extracted figures come from the CI run named under Start-up bench, the schematic ones from `signoff sim signoff/ptat_core.toml ptat --schematic` on the same circuits. The mismatch row is missed. Most of it is M4's threshold mismatch, which moves V(R_P) by its full value over the slope factor; a 20 by 1 um device has about 0.9 mV of sigma in this kit, 0.027 UT, while the sixteen M5 units average theirs down by four. A four times larger M4 and M5 unit would halve it.
 
 ## Open problems
 
@@ -232,3 +232,4 @@ The extracted figures come from `signoff run signoff/ptat_core.toml` after `make
 - With the start-up cut, the core starts by itself at ff 125 C and ss 125 C, because M4, M5 and MBS conduct with their gates on vss there. After a forced collapse with the start-up cut, the core also returns at tt within 80 us. With the planted fault no_startup and the rings held off, the startup script charges the whole run at -40 C (both currents at zero, st at 1.14 V at tt and 1.19 V at fast_hot), while at 125 C the core starts by leakage and settles in 33.7 us at tt and 29.2 us at fast_hot, inside the row. The fault is therefore caught cold only.
 - MSI leaks 4.8 nA into bp at ff 125 C, which lifts the M4 branch current by 0.7% there.
 - Supply current with en low is 66 nA at ff 125 C.
+- At ff 1.08 V 125 C with bcs passives the loop around M4 keeps only 13 dB of DC gain, so the ptat_loop bench prints no margin there (doc/crossings.md). n4 sits at 92 mV, with MD deep in triode, and the mirror cascodes near triode when hot are the likely cause.

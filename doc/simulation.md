@@ -34,17 +34,17 @@ The trapezoidal rule does not damp a node whose time constant is far shorter tha
 
 ## Cost in CI
 
-Figures from the conversion bench in the CI run of .ci/run on a clean clone of the commit "Trapezoidal rule with 1 TOhm node shunts, conversion, start-up and spread at reltol 1e-3, start-up deck with the board's decoupling, trim and supply runs sized for 1.2 MHz first", schematic. Up to eight benches shared the machine's eight cores while these ran.
+Figures from the conversion bench in the CI run of .ci/run on a clean clone of the commit "PTAT core drawn in Magic with its own analog configuration, LVS and layout faults, merged extraction for the benches, MD and MDA and MS4 resized after extracted and mismatch runs, ring load for the passive crossings, crossings, noise, resistor and spread studies", with the extracted core. Up to eight benches shared the machine's eight cores while these ran.
 
 | corner | data_valid at | CPU | accepted points | Newton iterations |
 |---|---|---|---|---|
-| tt | 130.6 us | 679 s | 45411 | 287134 |
-| slow_cold | 121.3 us | 627 s | 42891 | 253557 |
-| fast_hot | 151.3 us | 957 s | 66486 | 453372 |
+| tt | 146.5 us | 604 s | 48443 | 289766 |
+| slow_cold | 138.7 us | 555 s | 45500 | 260056 |
+| fast_hot | 167.4 us | 819 s | 60695 | 395296 |
 
-The budget is 20 minutes (1200 s) of CPU a corner, and every corner meets it. The same bench in the CI run of the commit "Ring sweep at reltol 1e-5, hold and pull-off devices 4 um long, conversion clock as a digital oscillator, start-up settling on a 2 us average, review rows DR17 to DR31", with gear at 1e-4 and ngspice's own 10 ns step limit, took 1806, 1283 and 2274 s and 913142, 650213 and 1162763 iterations.
+The budget is 20 minutes (1200 s) of CPU a corner, and every corner meets it. In the CI run of the commit "Trapezoidal rule with 1 TOhm node shunts, conversion, start-up and spread at reltol 1e-3, start-up deck with the board's decoupling, trim and supply runs sized for 1.2 MHz first", with the schematic core and the first ring load of 35 fF, the same bench took 679, 627 and 957 s. The same bench in the CI run of the commit "Ring sweep at reltol 1e-5, hold and pull-off devices 4 um long, conversion clock as a digital oscillator, start-up settling on a 2 us average, review rows DR17 to DR31", with gear at 1e-4 and ngspice's own 10 ns step limit, took 1806, 1283 and 2274 s and 913142, 650213 and 1162763 iterations.
 
-That whole CI run took 1670 s, of which the specification's benches took 1517 s and the planted faults 134 s. The three conversions started about eight minutes in, because signoff starts the benches in the order of the specification's rows that use them, and they ran alone for the final six minutes.
+The whole CI run took 1687 s. In fentherm the specification's benches took 1331 s and the planted faults 200 s, and the passives and ptat_core configurations took a few minutes more. The three conversions start some minutes in, because signoff starts the benches in the order of the specification's rows that use them, and they run alone for the last minutes.
 
 ## Still open
 

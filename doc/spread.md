@@ -13,7 +13,7 @@ The command bench spread_share (scripts/spread_share.tcl) runs the spread deck t
 | both ring_bias cells and both rings | 0.136 | 5.82% | 17.5 C |
 | the three together, in quadrature | 0.141 | 6.0% | 18.1 C |
 
-The figures come from `signoff sim signoff/fentherm.toml spread_share --corner tt --samples 30`, seeds 1 to 30, with the extracted PTAT core, on the circuits of the commit that brought this note. The reading column takes 1% of ratio as 3 C. For comparison, the spread bench itself gave a ratio sigma of 0.149 in the CI run of the commit "Numerical shift of trim and supply stated with its figures and causes, start-up timestep note says what was not traced, supply test restores the environment", with the schematic core.
+The figures come from `signoff sim signoff/fentherm.toml spread_share --corner tt --samples 30`, seeds 1 to 30, with the extracted PTAT core, on the circuits of the commit that brought this note. The reading column takes 1% of ratio as 3 C. For comparison, the spread bench itself, with mismatch everywhere at once, gave a ratio sigma of 0.145 about a mean of 2.374 in the CI run of the same commit.
 
 ## Why the rings dominate
 
@@ -27,4 +27,4 @@ The rings would need their sources in strong inversion with about ten times the 
 
 ## How the figure is formed
 
-scripts/spread.tcl reads each sample through the design line, the ratio that the design currents give at a fixed V(R_P) of 3.006 UT. signoff judges the row on the mean plus or minus three sigma, so the line's offset from the real typical ratio counts as well. In the CI run named above the mean error was +27.5 C and the sigma 20.6 C, so the figure was 89.2 C, of which 61.7 C is the three sigma about the mean.
+scripts/spread.tcl reads each sample through the design line, the ratio that the design currents give at a fixed V(R_P) of 3.006 UT. signoff judges the row on the mean plus or minus three sigma, so the line's offset from the real typical ratio counts as well. In the CI run named above the mean error was +27.2 C and the sigma 20.0 C, so the figure was 87.1 C, of which 59.9 C is the three sigma about the mean.

@@ -10,4 +10,4 @@ CK lifts st at the rise of en, so that the injectors start the core at once. MS4
 
 ## Fix
 
-MS4 is now 0.15/4 um. It only has to hold st low while en is low, against nothing but leakage, and it can drain about 1 uA, a few fC during the en edge, against CK's 100 fC. With the fix the same runs settle in 16.8 us at slow_cold and 11.4 us at fast_hot.
+MS4 is now 0.15/4 um. It only has to hold st low while en is low, against nothing but leakage, and it can drain about 1 uA, a few fC during the en edge, against CK's 100 fC. With the fix the same runs settled in 16.8 us at slow_cold and 11.4 us at fast_hot. In the CI run of the commit that brought the fix, with the drawn units merged and the deck at gear (doc/failures/ring-timestep.md), the worst settling times were 11.5, 21.9 and 9.5 us at tt, slow_cold and fast_hot.
