@@ -146,18 +146,18 @@ proc draw {title cell ports ma_gate mu_gate wires} {
 # benches simulate its extracted netlist. The loop bench's copy cannot be extracted,
 # and carries the totals of the extracted netlist of `make extract`, rounded to 1 fF.
 set extracted_wires {
-    {C1 cap_cpara bp vss {256f}}
-    {C2 cap_cpara bpc vss {305f}}
+    {C1 cap_cpara bp vss {261f}}
+    {C2 cap_cpara bpc vss {309f}}
     {C3 cap_cpara y4 vss {74f}}
     {C4 cap_cpara x4 vss {10f}}
-    {C5 cap_cpara n4 vss {112f}}
+    {C5 cap_cpara n4 vss {117f}}
     {C6 cap_cpara d5 vss {161f}}
-    {C7 cap_cpara s5 vss {96f}}
-    {C8 cap_cpara q vss {32f}}
-    {C9 cap_cpara bnc vss {98f}}
+    {C7 cap_cpara s5 vss {97f}}
+    {C8 cap_cpara q vss {34f}}
+    {C9 cap_cpara bnc vss {106f}}
     {C10 cap_cpara iout vss {29f}}
-    {C11 cap_cpara st vss {59f}}
-    {C12 cap_cpara a vss {38f}}
+    {C11 cap_cpara st vss {67f}}
+    {C12 cap_cpara a vss {54f}}
 }
 
 draw "Subthreshold PTAT core, bulk-referenced pair M4 and M5" ptat_core $ports y4 bpc {}

@@ -408,10 +408,10 @@ C {lab_pin.sym} 120 1910 0 1 {name=l249 lab=en}
 C {lab_pin.sym} 120 1970 0 1 {name=l250 lab=st}
 T {CC splits the poles of the M4 loop, CK lifts st at the rise of en} 0 2000 0 0 0.2 0.2 {}
 T {Wire loads} 0 2160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2240 0 0 {name=C1 model=cparasitic C=256f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 2240 0 0 {name=C1 model=cparasitic C=261f spiceprefix=X}
 C {lab_pin.sym} 0 2210 0 1 {name=l251 lab=bp}
 C {lab_pin.sym} 0 2270 0 1 {name=l252 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 120 2240 0 0 {name=C2 model=cparasitic C=305f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 120 2240 0 0 {name=C2 model=cparasitic C=309f spiceprefix=X}
 C {lab_pin.sym} 120 2210 0 1 {name=l253 lab=bpc}
 C {lab_pin.sym} 120 2270 0 1 {name=l254 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 240 2240 0 0 {name=C3 model=cparasitic C=74f spiceprefix=X}
@@ -420,28 +420,28 @@ C {lab_pin.sym} 240 2270 0 1 {name=l256 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 360 2240 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 360 2210 0 1 {name=l257 lab=x4}
 C {lab_pin.sym} 360 2270 0 1 {name=l258 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 2240 0 0 {name=C5 model=cparasitic C=112f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 480 2240 0 0 {name=C5 model=cparasitic C=117f spiceprefix=X}
 C {lab_pin.sym} 480 2210 0 1 {name=l259 lab=n4}
 C {lab_pin.sym} 480 2270 0 1 {name=l260 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 2240 0 0 {name=C6 model=cparasitic C=161f spiceprefix=X}
 C {lab_pin.sym} 600 2210 0 1 {name=l261 lab=d5}
 C {lab_pin.sym} 600 2270 0 1 {name=l262 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 2240 0 0 {name=C7 model=cparasitic C=96f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 720 2240 0 0 {name=C7 model=cparasitic C=97f spiceprefix=X}
 C {lab_pin.sym} 720 2210 0 1 {name=l263 lab=s5}
 C {lab_pin.sym} 720 2270 0 1 {name=l264 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 2240 0 0 {name=C8 model=cparasitic C=32f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 840 2240 0 0 {name=C8 model=cparasitic C=34f spiceprefix=X}
 C {lab_pin.sym} 840 2210 0 1 {name=l265 lab=q}
 C {lab_pin.sym} 840 2270 0 1 {name=l266 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 2240 0 0 {name=C9 model=cparasitic C=98f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 960 2240 0 0 {name=C9 model=cparasitic C=106f spiceprefix=X}
 C {lab_pin.sym} 960 2210 0 1 {name=l267 lab=bnc}
 C {lab_pin.sym} 960 2270 0 1 {name=l268 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1080 2240 0 0 {name=C10 model=cparasitic C=29f spiceprefix=X}
 C {lab_pin.sym} 1080 2210 0 1 {name=l269 lab=iout}
 C {lab_pin.sym} 1080 2270 0 1 {name=l270 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 2240 0 0 {name=C11 model=cparasitic C=59f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 2240 0 0 {name=C11 model=cparasitic C=67f spiceprefix=X}
 C {lab_pin.sym} 1200 2210 0 1 {name=l271 lab=st}
 C {lab_pin.sym} 1200 2270 0 1 {name=l272 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 2240 0 0 {name=C12 model=cparasitic C=38f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1320 2240 0 0 {name=C12 model=cparasitic C=54f spiceprefix=X}
 C {lab_pin.sym} 1320 2210 0 1 {name=l273 lab=a}
 C {lab_pin.sym} 1320 2270 0 1 {name=l274 lab=vss}
 T {From the extracted layout, each net's whole capacitance to the other nets} 0 2300 0 0 0.2 0.2 {}

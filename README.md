@@ -22,7 +22,7 @@ The reference generator departs from the plan's drive of the pass device. The OT
 
 ## Results
 
-The PTAT core is drawn (layout/ptat_core.tcl), and every bench simulates its extracted netlist, capacitance only, with the drawn units merged into multiple devices. The other cells run as schematics with estimated wire loads. No figure comes from the model, which is not built yet. The figures come from `make test` in .ci/run on a clean clone of the commit "PTAT core drawn in Magic with its own analog configuration, LVS and layout faults, merged extraction for the benches, MD and MDA and MS4 resized after extracted and mismatch runs, ring load for the passive crossings, crossings, noise, resistor and spread studies". Each figure is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and the row's temperatures.
+The PTAT core is drawn (layout/ptat_core.tcl), and every bench simulates its extracted netlist, capacitance only, with the drawn units merged into multiple devices. The other cells run as schematics with estimated wire loads. No figure comes from the model, which is not built yet. The figures come from `make test` in .ci/run on a clean clone of the commit "Loop bench copy with the drawn core's final wiring, results from the CI run with the drawn core, layout fault that LVS catches". Each figure is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and the row's temperatures.
 
 | row | limit | figure (tt, slow_cold, fast_hot) | status | bench |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ The PTAT core is drawn (layout/ptat_core.tcl), and every bench simulates its ext
 | conversion | within 1 count | 0.055, 0.566, 0.275 counts | met | conversion |
 | spread (stretch) | within 8 C, three sigma | 87.1 C | not met | spread |
 | ota_window (own) | at least 1 | 1.27, 1.30, 1.20 times 8 UT | met | window |
-| ptat_margin (own) | at least 55 deg | 60.5, 65.6, 73.2 deg | met | ptat_loop |
+| ptat_margin (own) | at least 55 deg | 60.2, 65.3, 73.0 deg | met | ptat_loop |
 | ring_curvature (own) | at most 0.4 C | 2.09, 5.09, 2.57 C | not met | ring_sweep |
 | ring_supply (own) | at most 0.3% | 0.49, 3.08, 1.86% | not met | ring_sweep |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | met | logic |

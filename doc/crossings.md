@@ -37,7 +37,7 @@ and keeps its printed figures in build/crossings.txt. The whole run takes about 
 
 ## Results
 
-Every figure below comes from one run of `make crossings` on the circuits of the commit that brought this note, with the PTAT core's extracted layout (merged units) and the other cells as schematics with estimated wire loads. The CPU time is ngspice's total analysis time from each run's log, with up to eight runs sharing the machine.
+Every figure below comes from one run of `make crossings` on the circuits of the commit that brought this note, except the ptat_loop rows, which come from `signoff sim crossings/fentherm_crossings.toml ptat_loop --corner slow_cold_high,fast_hot_low,fast_wcs,slow_bcs` after the bench copy took the drawn core's final wiring, with the PTAT core's extracted layout (merged units) and the other cells as schematics with estimated wire loads. The CPU time is ngspice's total analysis time from each run's log, with up to eight runs sharing the machine.
 
 | corner | bench | temperature | figure | limit | status | CPU |
 |---|---|---|---|---|---|---|
@@ -45,28 +45,28 @@ Every figure below comes from one run of `make crossings` on the circuits of the
 | slow_cold_high | fref | 27 C | 1.145 MHz | 0.8 to 2.5 MHz | met | 55 s |
 | slow_cold_high | fref | 125 C | 1.027 MHz | 0.8 to 2.5 MHz | met | 60 s |
 | slow_cold_high | loop | -40 C | 84.2 deg | at least 55 deg | met | 23 s |
-| slow_cold_high | ptat_loop | -40 C | 63.6 deg | at least 55 deg | met | 28 s |
+| slow_cold_high | ptat_loop | -40 C | 63.2 deg | at least 55 deg | met | 24 s |
 | slow_cold_high | startup | -40 C | 17.22 us | at most 50 us | met | 144 s |
 | slow_cold_high | startup | 125 C | 14.50 us | at most 50 us | met | 168 s |
 | fast_hot_low | fref | -40 C | 2.066 MHz | 0.8 to 2.5 MHz | met | 80 s |
 | fast_hot_low | fref | 27 C | 1.894 MHz | 0.8 to 2.5 MHz | met | 88 s |
 | fast_hot_low | fref | 125 C | 1.658 MHz | 0.8 to 2.5 MHz | met | 111 s |
 | fast_hot_low | loop | 125 C | 82.5 deg | at least 55 deg | met | 28 s |
-| fast_hot_low | ptat_loop | 125 C | none, DC loop gain 13.0 dB | at least 55 deg | not measured | 37 s |
+| fast_hot_low | ptat_loop | 125 C | none, DC loop gain 13.0 dB | at least 55 deg | not measured | 28 s |
 | fast_hot_low | startup | -40 C | 12.89 us | at most 50 us | met | 182 s |
 | fast_hot_low | startup | 125 C | 9.52 us | at most 50 us | met | 254 s |
 | fast_wcs | fref | -40 C | 0.991 MHz | 0.8 to 2.5 MHz | met | 48 s |
 | fast_wcs | fref | 27 C | 0.927 MHz | 0.8 to 2.5 MHz | met | 51 s |
 | fast_wcs | fref | 125 C | 0.844 MHz | 0.8 to 2.5 MHz | met | 54 s |
 | fast_wcs | loop | 125 C | 84.0 deg | at least 55 deg | met | 19 s |
-| fast_wcs | ptat_loop | 125 C | 78.1 deg | at least 55 deg | met | 26 s |
+| fast_wcs | ptat_loop | 125 C | 78.0 deg | at least 55 deg | met | 27 s |
 | fast_wcs | startup | -40 C | 16.09 us | at most 50 us | met | 133 s |
 | fast_wcs | startup | 125 C | 12.98 us | at most 50 us | met | 138 s |
 | slow_bcs | fref | -40 C | 2.384 MHz | 0.8 to 2.5 MHz | met | 74 s |
 | slow_bcs | fref | 27 C | 2.368 MHz | 0.8 to 2.5 MHz | met | 91 s |
 | slow_bcs | fref | 125 C | 2.145 MHz | 0.8 to 2.5 MHz | met | 122 s |
 | slow_bcs | loop | -40 C | 82.6 deg | at least 55 deg | met | 23 s |
-| slow_bcs | ptat_loop | -40 C | 64.2 deg | at least 55 deg | met | 24 s |
+| slow_bcs | ptat_loop | -40 C | 63.8 deg | at least 55 deg | met | 23 s |
 | slow_bcs | startup | -40 C | 29.10 us | at most 50 us | met | 190 s |
 | slow_bcs | startup | 125 C | 14.88 us | at most 50 us | met | 279 s |
 

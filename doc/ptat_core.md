@@ -44,7 +44,7 @@ The startup bench ramps the supply over 10 us through 2 Ohm and the board's 10 n
 
 tests/startup.test checks these rules on written logs: a settled pair of currents with known settling times (7.47 and 12.44 us), a flat zero trace, a current that drifts 2% over the run (66.75 us, 0.151% drift), a run with st high at the end, design values 4% away on either side, and garbled, short and missing logs, which must fail.
 
-The figures below come from the CI run of the commit "PTAT core drawn in Magic with its own analog configuration, LVS and layout faults, merged extraction for the benches, MD and MDA and MS4 resized after extracted and mismatch runs, ring load for the passive crossings, crossings, noise, resistor and spread studies", with the extracted core and the deck at gear 1e-3, with the rings running. Every current lies within 1.6% of its design value and st ends below 1 mV.
+The figures below come from the CI run of the commit "Loop bench copy with the drawn core's final wiring, results from the CI run with the drawn core, layout fault that LVS catches", with the extracted core and the deck at gear 1e-3, with the rings running. Every current lies within 1.6% of its design value and st ends below 1 mV.
 
 | corner, temperature | PTAT settled, design | reference settled, design | settling PTAT, reference | CPU time |
 |---|---|---|---|---|
@@ -65,14 +65,14 @@ The inner loop is found from two voltage injections, one at each probe. The gate
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| phase margin | 60.5 deg | 65.6 deg | 73.2 deg |
+| phase margin | 60.2 deg | 65.3 deg | 73.0 deg |
 | DC loop gain | 63.6 dB | 73.5 dB | 32.7 dB |
-| unity gain | 323 kHz | 221 kHz | 252 kHz |
+| unity gain | 322 kHz | 221 kHz | 252 kHz |
 | inner loop gain at DC | 0.57 | 0.75 | -0.03 |
 | R_P branch current | 0.4483 uA | 0.3212 uA | 0.6418 uA |
-| CPU time of the run | 33 s | 33 s | 30 s |
+| CPU time of the run | 45 s | 41 s | 43 s |
 
-These figures come from the ptat_loop bench in the CI run named under Start-up bench, with MD and MDA as two 4/4 um units each and the extracted capacitance of each net on ptat_core_loop as wire loads. Before those two changes the margins were 71.7, 74.9 and 78.1 deg and the inner loop gains 0.38, 0.56 and -0.03, in `signoff sim signoff/fentherm.toml ptat_loop --corner CORNER`, schematic with 1 to 4 fF of estimated wire loads. Before the change, with one MU and MDA and MD at 1/1 um, the same bench gave margins of 68.5 deg at tt and 64.3 deg at fast_hot with inner loop gains of 2.16, 3.30 (slow_cold) and 0.06, and R_P branch currents of 0.4484, 0.3213 and 0.6420 uA. The change moves the PTAT current by less than 0.1% and adds ten copies of MBP to the supply current, about 0.48 uA at tt (0.58 uW at 1.2 V), against the 20 uW row. At fast_hot it lifts y4 from 0.78 to 0.82 V, and MP4AC, which was in triode there already, now sits 0.14 V below its Vdsat (see Open problems).
+These figures come from `signoff sim signoff/fentherm.toml ptat_loop --corner tt,slow_cold,fast_hot` on the circuits of the CI run named under Start-up bench, with MD and MDA as two 4/4 um units each and the extracted capacitance of each net on ptat_core_loop as wire loads. Before those two changes the margins were 71.7, 74.9 and 78.1 deg and the inner loop gains 0.38, 0.56 and -0.03, in `signoff sim signoff/fentherm.toml ptat_loop --corner CORNER`, schematic with 1 to 4 fF of estimated wire loads. Before the change, with one MU and MDA and MD at 1/1 um, the same bench gave margins of 68.5 deg at tt and 64.3 deg at fast_hot with inner loop gains of 2.16, 3.30 (slow_cold) and 0.06, and R_P branch currents of 0.4484, 0.3213 and 0.6420 uA. The change moves the PTAT current by less than 0.1% and adds ten copies of MBP to the supply current, about 0.48 uA at tt (0.58 uW at 1.2 V), against the 20 uW row. At fast_hot it lifts y4 from 0.78 to 0.82 V, and MP4AC, which was in triode there already, now sits 0.14 V below its Vdsat (see Open problems).
 
 ## Enable
 

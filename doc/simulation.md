@@ -34,7 +34,7 @@ The trapezoidal rule does not damp a node whose time constant is far shorter tha
 
 ## Cost in CI
 
-Figures from the conversion bench in the CI run of .ci/run on a clean clone of the commit "PTAT core drawn in Magic with its own analog configuration, LVS and layout faults, merged extraction for the benches, MD and MDA and MS4 resized after extracted and mismatch runs, ring load for the passive crossings, crossings, noise, resistor and spread studies", with the extracted core. Up to eight benches shared the machine's eight cores while these ran.
+Figures from the conversion bench in the CI run of .ci/run on a clean clone of the commit "Loop bench copy with the drawn core's final wiring, results from the CI run with the drawn core, layout fault that LVS catches", with the extracted core. Up to eight benches shared the machine's eight cores while these ran.
 
 | corner | data_valid at | CPU | accepted points | Newton iterations |
 |---|---|---|---|---|

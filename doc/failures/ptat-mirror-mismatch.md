@@ -10,6 +10,6 @@ The loop around M4 relies on MU's six copies of MBP against MD, which mirrors MU
 
 ## Fix
 
-MD and MDA are now two units of 4/4 um each, 32 um2 a side against 4 um2, which brings the copy error to about 3% at one sigma, so the spare copy stands about seven sigma away. W/L went from 4 to 2, which lifts a a little above n4. A single 8/2 or two 4/1 units kept the matching but cut the loop gain at fast_hot below the ptat_loop bench's 20 dB, since MD sits in triode there. With two 4/4 units the ptat_loop bench on the schematic gave margins of 60.5, 65.6 and 73.2 deg and DC loop gains of 63.6, 73.5 and 32.7 dB at tt, slow_cold and fast_hot, and an inner loop gain of 0.57, 0.75 and -0.03.
+MD and MDA are now two units of 4/4 um each, 32 um2 a side against 4 um2, which brings the copy error to about 3% at one sigma, so the spare copy stands about seven sigma away. W/L went from 4 to 2, which lifts a a little above n4. Two 4/2 um units, or two or four 4/1 um units, cut the loop gain at fast_hot below the ptat_loop bench's 20 dB, since MD sits in triode there (18.8 dB with two 4/2 units, and no unity-gain crossing at all with the 4/1 units). With two 4/4 um units the ptat_loop bench gave margins of 60.2, 65.3 and 73.0 deg and DC loop gains of 63.6, 73.5 and 32.7 dB at tt, slow_cold and fast_hot, and an inner loop gain of 0.57, 0.75 and -0.03 (`signoff sim signoff/fentherm.toml ptat_loop --corner tt,slow_cold,fast_hot`, bench copy with the drawn core's wiring).
 
 With the fix, `signoff sim signoff/fentherm.toml spread_share --corner tt --samples 30` gave ratios from 2.282 to 2.396 with mismatch in ptat_core alone, the same thirty seeds, and no sample in the stuck state. Thirty samples cannot show a failure rate much under a few percent, so the seven-sigma figure above rests on the kit's mismatch coefficients, not on the run.
