@@ -48,7 +48,7 @@ The PTAT core is drawn (layout/ptat_core.tcl), and every bench simulates its ext
 
 In the same run the planted start-up fault (tests/faults/no_startup.patch, in the schematic and the layout alike) left the core unstarted at -40 C at every corner, which the startup bench reports as 68 us, so the row catches it. The planted layout fault (tests/faults/m5_source_open.patch, one M5 unit left off its source strap) fails LVS in the ptat_core configuration.
 
-The whole conversion runs at every corner with the controller in d_cosim, and its count lies within 0.57 of 128 times the ratio measured on the ring outputs. It costs 10 to 14 minutes of CPU a corner (604, 555 and 819 s), and the whole CI run took 28 minutes on eight cores (doc/simulation.md). What is left is the rings' accuracy. The rings are plain self-cascoded current-starved stages, whose switches take over at a gate voltage that moves with ln(I). The two rings run at currents about 2 to 1 apart, so that term bends the ratio with temperature and moves it with the supply, most of all at slow_cold, where vdd less the switch threshold is smallest (doc/ring.md, doc/failures/ring-fixed-delay.md). A sharpened stage was better but stopped ngspice. The trim and supply figures also carry the numerical error of a 5 ns step limit, and moved by up to 1.3 C at slow_cold between two CI runs whose circuits were the same and whose numerics differed (integration method, node shunts and run length, design review DR28). The untrimmed spread under mismatch is ten times its stretch limit, and the rings' weak-inversion mirrors set most of it (doc/spread.md). signoff/pending lists every open row and part.
+The whole conversion runs at every corner with the controller in d_cosim, and its count lies within 0.57 of 128 times the ratio measured on the ring outputs. It costs 10 to 14 minutes of CPU a corner (654, 578 and 820 s), and the whole CI run took 27 minutes on eight cores (doc/simulation.md). What is left is the rings' accuracy. The rings are plain self-cascoded current-starved stages, whose switches take over at a gate voltage that moves with ln(I). The two rings run at currents about 2 to 1 apart, so that term bends the ratio with temperature and moves it with the supply, most of all at slow_cold, where vdd less the switch threshold is smallest (doc/ring.md, doc/failures/ring-fixed-delay.md). A sharpened stage was better but stopped ngspice. The trim and supply figures also carry the numerical error of a 5 ns step limit, and moved by up to 1.3 C at slow_cold between two CI runs whose circuits were the same and whose numerics differed (integration method, node shunts and run length, design review DR28). The untrimmed spread under mismatch is ten times its stretch limit, and the rings' weak-inversion mirrors set most of it (doc/spread.md). signoff/pending lists every open row and part.
 
 ## Drawn PTAT core
 
@@ -62,7 +62,7 @@ The whole conversion runs at every corner with the controller in d_cosim, and it
 
 ![ptat_core layout](doc/ptat_core_layout.png)
 
-Each row's figure with the core as its schematic and as its extracted layout, on the same circuits. The schematic figures come from `signoff sim ... --schematic` runs of the same benches at the same commit, the extracted ones from the CI run above. Since the core is drawn, its schematic carries no wire loads, and ngspice stopped with a timestep too small in two schematic runs. The figures are per corner (tt, slow_cold, fast_hot).
+Each row's figure with the core as its schematic and as its extracted layout, on the same circuits. The schematic figures come from `signoff sim signoff/fentherm.toml BENCH --schematic` runs of the same benches on these circuits, the extracted ones from the CI run above. Since the core is drawn, its schematic carries no wire loads, and ngspice stopped with a timestep too small in two schematic runs. The figures are per corner (tt, slow_cold, fast_hot).
 
 | row | schematic | extracted |
 |---|---|---|

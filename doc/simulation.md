@@ -38,13 +38,13 @@ Figures from the conversion bench in the CI run of .ci/run on a clean clone of t
 
 | corner | data_valid at | CPU | accepted points | Newton iterations |
 |---|---|---|---|---|
-| tt | 146.5 us | 604 s | 48443 | 289766 |
-| slow_cold | 138.7 us | 555 s | 45500 | 260056 |
-| fast_hot | 167.4 us | 819 s | 60695 | 395296 |
+| tt | 146.5 us | 654 s | 48443 | 289766 |
+| slow_cold | 138.7 us | 578 s | 45500 | 260056 |
+| fast_hot | 167.4 us | 820 s | 60695 | 395296 |
 
 The budget is 20 minutes (1200 s) of CPU a corner, and every corner meets it. In the CI run of the commit "Trapezoidal rule with 1 TOhm node shunts, conversion, start-up and spread at reltol 1e-3, start-up deck with the board's decoupling, trim and supply runs sized for 1.2 MHz first", with the schematic core and the first ring load of 35 fF, the same bench took 679, 627 and 957 s. The same bench in the CI run of the commit "Ring sweep at reltol 1e-5, hold and pull-off devices 4 um long, conversion clock as a digital oscillator, start-up settling on a 2 us average, review rows DR17 to DR31", with gear at 1e-4 and ngspice's own 10 ns step limit, took 1806, 1283 and 2274 s and 913142, 650213 and 1162763 iterations.
 
-The whole CI run took 1687 s. In fentherm the specification's benches took 1331 s and the planted faults 200 s, and the passives and ptat_core configurations took a few minutes more. The three conversions start some minutes in, because signoff starts the benches in the order of the specification's rows that use them, and they run alone for the last minutes.
+The whole CI run took 1645 s. In fentherm the specification's benches took 1287 s and the planted faults 205 s, and the passives and ptat_core configurations took a few minutes more. The three conversions start some minutes in, because signoff starts the benches in the order of the specification's rows that use them, and they run alone for the last minutes.
 
 ## Still open
 
