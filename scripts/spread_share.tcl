@@ -58,18 +58,20 @@ proc ::share::ratio {block keep vdd temperature} {
     write [file join $folder benches analog_core.inc] [sim::read_file [file join $root benches analog_core.inc]]
     write [file join $folder cells.spice] [mask [sim::read_file [sim::environment SIGNOFF_NETLIST]] $keep]
 
+    # The spread deck itself, with the masked copies in place of the shared files
     set clocks [file join $folder clocks.txt]
+    set body [join [lrange [split [sim::read_file [file join $root benches spread.sp]] \n] 1 end] \n]
+    set replaced 0
+    incr replaced [regsub -line {^\.include analog_core\.inc$} $body ".include [file join $folder benches analog_core.inc]" body]
+    incr replaced [regsub -line {^wrdata clocks\.txt } $body "wrdata $clocks " body]
+    if {$replaced != 2} {
+        error "spread_share: benches/spread.sp no longer has its include and wrdata lines"
+    }
     set deck [join [list \
         "* Fentherm untrimmed ratio at 27 C, mismatch in $block alone" \
         [sim::header $temperature $vdd] \
         ".include [file join $folder cells.spice]" \
-        ".include [file join $folder benches analog_core.inc]" \
-        ".param vref = [sim::environment SIGNOFF_VREF]" \
-        "ven en_drive 0 $vdd" \
-        ".options reltol=1e-3" \
-        ".ic v(xdut.xring_ref.x1)=0 v(xdut.xring_ptat.x1)=0" \
-        ".control" "save clk_ref clk_ptat" "tran 10n 8u 0 5n" "set wr_singlescale" \
-        "wrdata $clocks clk_ref clk_ptat" ".endc" ".end"] \n]
+        $body] \n]
     sim::run $block $deck
     return [spread::ratio $clocks [expr {$vdd / 2.0}]]
 }
