@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice) $(BENCH_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists schematics typ test unit corners pending resistors crossings noise layout extract layout_plot
+.PHONY: all netlists schematics typ test unit corners pending resistors crossings noise layout extract layout_plot model flow flow_plot datasheet
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -35,6 +35,16 @@ $(BUILD)/xschem/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.subckt $* ' $@ || { cat $(@D)/$*.log; echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
 include rtl/rtl.mk
+
+# Controller through the stock ORFS flow, about three minutes
+# The run empties build/flow first and prints violations, setup_slack_ns and hold_slack_ns.
+.PHONY: flow
+flow:
+	tclsh scripts/flow.tcl
+
+# The committed picture of the routed controller, from the last make flow
+flow_plot:
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/flow/results/ihp-sg13g2/fentherm_ctrl/base/6_final.gds doc/fentherm_ctrl_layout.png
 
 # Drawn leaf cell
 # Magic reads the script from the command line and would wait on the console after an error,
@@ -70,6 +80,11 @@ layout_plot: $(LAYOUT)
 typ: netlists cosim layout
 	signoff sim signoff/fentherm.toml conversion --corner tt
 
+# Real-number model fitted from the block runs at tt, its conversion sweep and its
+# agreement with the transistors, about seven minutes of CPU
+model: netlists cosim layout
+	signoff sim signoff/fentherm.toml model --corner tt
+
 # Trim residual with each resistor type, about 30 minutes of CPU a corner
 # The bench rewrites the schematic's resistor units by name, so it needs --schematic.
 resistors: netlists
@@ -97,6 +112,12 @@ noise: netlists
 	@mkdir -p $(BUILD)
 	@set -o pipefail; signoff sim signoff/fentherm.toml noise --corner tt,slow_cold,fast_hot -j 2 --schematic \
 	    --out $(BUILD)/noise 2>&1 | tee $(BUILD)/noise.txt
+
+# Datasheet from the last signoff run of every configuration
+datasheet:
+	@for config in $(CONFIGS); do folder=$(BUILD)/signoff/$$(basename $$config .toml); \
+	    test -d $$folder/spec || { echo "no signoff run in $$folder; make test writes it"; exit 1; }; done
+	tclsh scripts/datasheet.tcl $(BUILD)/signoff
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -63,6 +63,7 @@ let current_ratio = -into_driver / (1 - into_driver)
 let loop_gain = (ac1.voltage_ratio * current_ratio - 1) / (ac1.voltage_ratio + current_ratio + 2)
 let gain_db = db(loop_gain)
 let phase_deg = 180 / pi * cph(loop_gain)
+wrdata loop_gain.txt gain_db phase_deg
 let dc_loop_gain_db = gain_db[0]
 echo dc_loop_gain_db = $&dc_loop_gain_db
 meas ac unity_gain_hz when gain_db = 0 fall = 1

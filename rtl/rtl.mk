@@ -2,6 +2,7 @@
 
 RTL_CTRL := rtl/fentherm_ctrl.sv
 RTL_COSIM := rtl/fentherm_cosim.sv
+RTL_MODEL := rtl/fentherm_model.sv
 LOGIC_DIR := build/logic
 COSIM_DIR := build/cosim
 
@@ -16,6 +17,7 @@ COSIM_DIR := build/cosim
 lint:
 	verilator --lint-only -Wall $(RTL_CTRL)
 	verilator --lint-only -Wall --top-module fentherm_cosim $(RTL_COSIM) $(RTL_CTRL)
+	verilator --lint-only -Wall --timing --no-sched-zero-delay $(RTL_MODEL)
 	@mkdir -p $(LOGIC_DIR)
 	rm -f $(LOGIC_DIR)/fentherm_ctrl.blif
 	yosys -q -l $(LOGIC_DIR)/yosys.log -p 'read_slang $(RTL_CTRL); synth -top fentherm_ctrl; check -assert; select -assert-none t:$$*latch* t:$$_DLATCH*; write_blif $(LOGIC_DIR)/fentherm_ctrl.blif'
@@ -28,9 +30,9 @@ lint:
 # Logic benches
 # A nonzero count is a result, not a tool failure, so only a crash or a
 # missing result line stops make here.
-$(LOGIC_DIR)/%.vvp: tb/%.sv $(RTL_CTRL)
+$(LOGIC_DIR)/%.vvp: tb/%.sv $(RTL_CTRL) $(RTL_MODEL)
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ -s $* $< $(RTL_CTRL)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s $* $< $(RTL_CTRL) $(RTL_MODEL)
 
 logic: $(LOGIC_DIR)/fentherm_ctrl_tb.vvp $(LOGIC_DIR)/fentherm_reset_tb.vvp
 	vvp -n $(LOGIC_DIR)/fentherm_ctrl_tb.vvp > $(LOGIC_DIR)/fentherm_ctrl_tb.log || { cat $(LOGIC_DIR)/fentherm_ctrl_tb.log; exit 1; }

@@ -3,6 +3,8 @@
 namespace eval ::design {
     variable units_ptat 5
     variable units_reference 21
+    # The core's output copies its R_P branch with two units
+    variable ptat_copy 2
     # V(R_P) in UT at 27 C and its first and second temperature coefficients. The kit's
     # models give the bare pair about 3.0 UT rather than ln 16, falling as it warms.
     variable ptat_voltage_ut {3.006 -6.68e-4 2.41e-6}
@@ -25,12 +27,13 @@ proc ::design::ptat_ratio {temperature} {
     return [expr {$value + $slope * $delta + $curvature * $delta * $delta}]
 }
 
-# Output of the PTAT core, twice the R_P branch current
+# Output of the PTAT core, the R_P branch current times its copy
 proc ::design::ptat_current {temperature corner} {
     variable units_ptat
+    variable ptat_copy
     set ratio [ptat_ratio $temperature]
     set thermal_voltage [expr {1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
-    return [expr {2 * $thermal_voltage * $ratio / ($units_ptat * [unit_resistance $temperature $corner])}]
+    return [expr {$ptat_copy * $thermal_voltage * $ratio / ($units_ptat * [unit_resistance $temperature $corner])}]
 }
 
 proc ::design::reference_current {temperature corner vref} {

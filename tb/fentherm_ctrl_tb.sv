@@ -1,4 +1,5 @@
-// Self-checking bench of fentherm_ctrl with behavioural ring clocks
+// Self-checking bench of fentherm_ctrl with behavioural ring clocks and on the
+// real-number model of the analog core
 
 module fentherm_ctrl_tb;
 
@@ -26,8 +27,8 @@ module fentherm_ctrl_tb;
   logic        rst_n;
   logic        en;
   logic        win_sel;
-  logic        clk_ref = 1'b0;
-  logic        clk_ptat = 1'b0;
+  logic        clk_ref;
+  logic        clk_ptat;
   logic        en_a;
   logic [11:0] count;
   logic        data_valid;
@@ -35,6 +36,24 @@ module fentherm_ctrl_tb;
   int failures = 0;
 
   fentherm_ctrl dut (.*);
+
+  // Ring clocks from the stimulus below or from the model
+  logic stimulus_ref = 1'b0;
+  logic stimulus_ptat = 1'b0;
+  logic model_ref;
+  logic model_ptat;
+  bit   use_model = 1'b0;
+  real  temperature = 27.0;
+
+  fentherm_model model (
+      .temperature(temperature),
+      .en_a(en_a && use_model),
+      .clk_ref(model_ref),
+      .clk_ptat(model_ptat)
+  );
+
+  assign clk_ref  = use_model ? model_ref : stimulus_ref;
+  assign clk_ptat = use_model ? model_ptat : stimulus_ptat;
 
   // Interface clock
   always #(CLK_PERIOD / 2.0) clk = ~clk;
@@ -52,9 +71,9 @@ module fentherm_ctrl_tb;
     wait (en_a === 1'b1 && !ref_stopped);
     #37.3;
     while (en_a === 1'b1 && !ref_stopped) begin
-      clk_ref = 1'b1;
+      stimulus_ref = 1'b1;
       #(ref_half / 1000.0);
-      clk_ref = 1'b0;
+      stimulus_ref = 1'b0;
       #(ref_half / 1000.0);
     end
   end
@@ -63,9 +82,9 @@ module fentherm_ctrl_tb;
     wait (en_a === 1'b1 && !ptat_stopped);
     #11.9;
     while (en_a === 1'b1 && !ptat_stopped) begin
-      clk_ptat = 1'b1;
+      stimulus_ptat = 1'b1;
       #(ptat_half / 1000.0);
-      clk_ptat = 1'b0;
+      stimulus_ptat = 1'b0;
       #(ptat_half / 1000.0);
     end
   end
@@ -76,6 +95,7 @@ module fentherm_ctrl_tb;
   endtask
 
   function automatic real ring_ratio();
+    if (use_model) return model.frequency_ratio(temperature);
     return real'(ref_half) / real'(ptat_half);
   endfunction
 
@@ -262,6 +282,21 @@ module fentherm_ctrl_tb;
     end
   endtask
 
+  // Counts over both windows on the model at one temperature
+  task automatic model_case(input real celsius);
+    logic [11:0] value;
+
+    temperature = celsius;
+    use_model = 1'b1;
+    for (int long_window = 0; long_window < 2; long_window++) begin
+      convert(long_window[0], 1'b1, -1, value);
+      check_count(value, long_window[0],
+                  $sformatf("model at %0.0f C ratio %0.4f window %0d", celsius, ring_ratio(),
+                            window_cycles(long_window[0])));
+    end
+    use_model = 1'b0;
+  endtask
+
   // Failed conversion
   task automatic failed_case(input bit long_window, input bit expect_done, input string label);
     logic [11:0] value;
@@ -416,6 +451,11 @@ module fentherm_ctrl_tb;
     count_case(1.4, 2.037);
     count_case(0.8, 1.4);
     count_case(2.5, 3.0);
+
+    // The analog core's model at both ends of the range and at 27 C
+    model_case(-40.0);
+    model_case(27.0);
+    model_case(125.0);
 
     // Range and counter saturation
     set_rings(1.4, 3.9);

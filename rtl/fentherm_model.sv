@@ -1,0 +1,156 @@
+// Real-number model of the Fentherm analog core. Each generator's current follows
+// its design equation, with the rppd unit and V(R_P) over UT fitted from block runs
+// and the unit counts and copy gains at their design values. Each ring's period is
+// (a + b ln(I / 1 uA)) / I + d, with a, b and d fitted at three temperatures. The
+// rings start when en_a rises, their currents settle exponentially, and both stop
+// low when en_a falls.
+
+`timescale 1ns / 1fs
+
+// The defaults are the fit of the model bench at the typical corner.
+module fentherm_model #(
+    // Resistor strings of one rppd unit, R(T) = R0 (1 + TC1 dT + TC2 dT^2) about 27 C
+    parameter int  PTAT_UNITS = 5,
+    parameter int  REFERENCE_UNITS = 21,
+    parameter real UNIT_OHMS = 34671.2,
+    parameter real UNIT_TC1 = 1.6549e-4,
+    parameter real UNIT_TC2 = 3.983e-7,
+
+    // PTAT core: V(R_P) over UT against dT, and the output's copy of the R_P current
+    parameter real VRP_UT = 3.00455,
+    parameter real VRP_UT_TC1 = -6.7166e-4,
+    parameter real VRP_UT_TC2 = 2.2547e-6,
+    parameter real PTAT_COPY = 2.0,
+
+    // Reference generator
+    parameter real VREF = 0.3,
+    parameter real REFERENCE_COPY = 1.0,
+
+    // Ring period coefficients at three temperatures, in seconds times amps,
+    // seconds times amps, and seconds
+    parameter real RING_COLD_C = -40.0,
+    parameter real RING_MIDDLE_C = 40.0,
+    parameter real RING_HOT_C = 125.0,
+    parameter real RING_A_COLD = 2.49882e-13,
+    parameter real RING_A_MIDDLE = 2.70291e-13,
+    parameter real RING_A_HOT = 3.01243e-13,
+    parameter real RING_B_COLD = -1.79931e-14,
+    parameter real RING_B_MIDDLE = -2.17041e-14,
+    parameter real RING_B_HOT = -2.04015e-14,
+    parameter real RING_D_COLD = -1.06696e-9,
+    parameter real RING_D_MIDDLE = -5.97456e-9,
+    parameter real RING_D_HOT = -1.40104e-8,
+
+    // Time for both currents to come within 1% after en_a rises
+    parameter real SETTLE_SECONDS = 10.47e-6
+) (
+    input  real  temperature,
+    input  logic en_a,
+    output logic clk_ref,
+    output logic clk_ptat
+);
+
+  localparam real BOLTZMANN = 1.380649e-23;
+  localparam real CHARGE = 1.602176634e-19;
+  localparam real ZERO_CELSIUS = 273.15;
+  localparam real NOMINAL_C = 27.0;
+  localparam real MICROAMP = 1e-6;
+
+  // Slowest start: a ring's current begins at this fraction of its final value
+  localparam real FIRST_FRACTION = 0.05;
+
+  // Generator equations
+
+  function automatic real thermal_voltage(input real celsius);
+    return BOLTZMANN * (celsius + ZERO_CELSIUS) / CHARGE;
+  endfunction
+
+  function automatic real unit_resistance(input real celsius);
+    real delta;
+    delta = celsius - NOMINAL_C;
+    return UNIT_OHMS * (1.0 + UNIT_TC1 * delta + UNIT_TC2 * delta * delta);
+  endfunction
+
+  function automatic real ptat_voltage(input real celsius);
+    real delta;
+    delta = celsius - NOMINAL_C;
+    return thermal_voltage(celsius) * (VRP_UT + VRP_UT_TC1 * delta + VRP_UT_TC2 * delta * delta);
+  endfunction
+
+  // I_ptat = copy * UT x(T) / R_P
+  function automatic real ptat_current(input real celsius);
+    return PTAT_COPY * ptat_voltage(celsius) / (PTAT_UNITS * unit_resistance(celsius));
+  endfunction
+
+  // I_ref = copy * V_REF / R_R
+  function automatic real reference_current(input real celsius);
+    return REFERENCE_COPY * VREF / (REFERENCE_UNITS * unit_resistance(celsius));
+  endfunction
+
+  // Ring equation
+
+  // Quadratic through the three ring temperatures
+  function automatic real across_temperature(input real celsius, input real cold, input real middle,
+                                             input real hot);
+    real to_cold, to_middle, to_hot;
+    to_cold = celsius - RING_COLD_C;
+    to_middle = celsius - RING_MIDDLE_C;
+    to_hot = celsius - RING_HOT_C;
+    return cold * to_middle * to_hot / ((RING_COLD_C - RING_MIDDLE_C) * (RING_COLD_C - RING_HOT_C))
+         + middle * to_cold * to_hot / ((RING_MIDDLE_C - RING_COLD_C) * (RING_MIDDLE_C - RING_HOT_C))
+         + hot * to_cold * to_middle / ((RING_HOT_C - RING_COLD_C) * (RING_HOT_C - RING_MIDDLE_C));
+  endfunction
+
+  // period = (a + b ln(I / 1 uA)) / I + d
+  function automatic real ring_period(input real current, input real celsius);
+    real a, b, d;
+    a = across_temperature(celsius, RING_A_COLD, RING_A_MIDDLE, RING_A_HOT);
+    b = across_temperature(celsius, RING_B_COLD, RING_B_MIDDLE, RING_B_HOT);
+    d = across_temperature(celsius, RING_D_COLD, RING_D_MIDDLE, RING_D_HOT);
+    return (a + b * $ln(current / MICROAMP)) / current + d;
+  endfunction
+
+  // Settled frequency ratio, f_ptat / f_ref
+  function automatic real frequency_ratio(input real celsius);
+    return ring_period(reference_current(celsius), celsius) / ring_period(ptat_current(celsius), celsius);
+  endfunction
+
+  // Enable and settling
+
+  // Fraction of the final current reached, 99% after SETTLE_SECONDS
+  function automatic real settled_fraction(input realtime enabled_at);
+    real seconds;
+    seconds = ($realtime - enabled_at) * 1e-9;
+    return 1.0 - (1.0 - FIRST_FRACTION) * $exp(-seconds * $ln(100.0) / SETTLE_SECONDS);
+  endfunction
+
+  // Rings
+
+  initial begin
+    clk_ref = 1'b0;
+    clk_ptat = 1'b0;
+  end
+
+  always begin : ref_ring
+    realtime enabled_at;
+    wait (en_a === 1'b1);
+    enabled_at = $realtime;
+    while (en_a === 1'b1) begin
+      #(0.5e9 * ring_period(settled_fraction(enabled_at) * reference_current(temperature), temperature));
+      clk_ref = en_a === 1'b1 ? !clk_ref : 1'b0;
+    end
+    clk_ref = 1'b0;
+  end
+
+  always begin : ptat_ring
+    realtime enabled_at;
+    wait (en_a === 1'b1);
+    enabled_at = $realtime;
+    while (en_a === 1'b1) begin
+      #(0.5e9 * ring_period(settled_fraction(enabled_at) * ptat_current(temperature), temperature));
+      clk_ptat = en_a === 1'b1 ? !clk_ptat : 1'b0;
+    end
+    clk_ptat = 1'b0;
+  end
+
+endmodule

@@ -1,0 +1,21 @@
+# Test sheet
+
+The error after trim is at most 2.65 degC at slow_cold (schematic), at slow_cold on the schematic netlist, against at most 3.
+
+Start-up takes 4.0 us at tt, -40 °C. The spread is 12.4 at tt, 3sigma of 30 samples.
+
+At slow_cold the error at 125 °C is 1.240 °C and the ratio at -40 °C is 1.494. At tt the unity gain is 88710 Hz, and post.log gives 3.00 us.
+
+| Parameter | Limit | Worst | Unit | At | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| worst reading error after two-point trim at 0 and 100 degC | at most 3 | 2.65 | degC | slow_cold | 1.01 | 2.65 | met on the schematic |
+| supply power of every analog block while converting | at most 20 | 10.035 | uW | tt, 27 °C, 1.2 V | 10.035 | 10.035 | met on the schematic |
+| time from enable until both currents stay within 1% of final | at most 50 | 4 | us | tt, -40 °C | 3 | 4 | met on the schematic |
+| phase margin of the reference generator's OTA loop | at least 55 | 82.484 | deg | fast_hot | 82.484 | 83.327 | met on the schematic |
+| worst difference of the model's frequency ratio from the transistors' | at most 1 | not measured | % | – | – | – | not measured |
+| untrimmed reading error at 27 degC, three sigma under mismatch | at least -8, at most 8 | 12.4 | degC | tt, 3sigma of 30 samples | 12.4 | 12.4 | missed on the schematic (stretch) |
+
+![error](datasheet_trim_error.png)
+![ratio](datasheet_trim_ratio.png)
+![startup](datasheet_startup.png)
+![loop](datasheet_loop.png)
