@@ -82,7 +82,7 @@ typ: netlists cosim layout
 
 # Real-number model fitted from the block runs at tt, its conversion sweep and its
 # agreement with the transistors, about seven minutes of CPU
-model: netlists cosim layout
+model: netlists layout
 	signoff sim signoff/fentherm.toml model --corner tt
 
 # Trim residual with each resistor type, about 30 minutes of CPU a corner

@@ -41,7 +41,7 @@ Two readings of the plan against the specification and the kit's models found th
      - A starved stage's switch takes over at a gate voltage that moves with ln(I).
      - high
      - The first cut drove every switch through a sharpener. The present ring drops it, because a sharpened ring stopped ngspice with a timestep too small at fast_hot and cost three times the Newton iterations (doc/failures/ring-fixed-delay.md). The ln(I) term is therefore in the ring again and is what ring_curvature and ring_supply measure.
-     - own rows ring_curvature and ring_supply (ring_sweep bench); doc/ring.md
+     - own rows ring_curvature and ring_supply (ring_sweep bench); the model bench's ring sweep at -40, 40 and 125 C, whose ln(I) term is in the model (doc/model.md); doc/ring.md
    * - DR7
      - The PTAT voltage is UT ln K, not n UT ln K, with bulks on vss.
      - medium
@@ -61,7 +61,7 @@ Two readings of the plan against the specification and the kit's models found th
      - The error budget's terms add to 2.0 C.
      - medium
      - Budgets are linear sums with a 1.8 C target.
-     - datasheet (not built yet)
+     - doc/datasheet.md, section Error budget (make datasheet)
    * - DR11
      - A stopped ring leaves data_valid low forever, or reads -273 C.
      - medium

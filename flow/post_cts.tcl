@@ -1,6 +1,6 @@
 # Timing repair after the clock tree
-# The port budgets in the SDC count from the tree's mean arrival, so we read it
-# again now that the tree is built and repair against that.
+# The SDC's port budgets hold against the propagated clocks, so we read it again
+# now that the tree is built and repair against that.
 set ::clock_tree_built 1
 source $::env(FENTHERM_SDC)
 estimate_parasitics -placement

@@ -1,4 +1,4 @@
-# Writes doc/ptat_core_layout.png from build/layout/ptat_core.gds with the kit's layer colours
+# PNG of a drawn cell from its GDS, with the kit's layer colours (the PTAT core, or the routed controller)
 
 import os
 import sys

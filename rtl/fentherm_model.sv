@@ -124,33 +124,30 @@ module fentherm_model #(
     return 1.0 - (1.0 - FIRST_FRACTION) * $exp(-seconds * $ln(100.0) / SETTLE_SECONDS);
   endfunction
 
-  // Rings
+  // Rings, 0 the reference ring and 1 the PTAT ring
 
-  initial begin
-    clk_ref = 1'b0;
-    clk_ptat = 1'b0;
-  end
+  logic ring_clocks[2];
 
-  always begin : ref_ring
-    realtime enabled_at;
-    wait (en_a === 1'b1);
-    enabled_at = $realtime;
-    while (en_a === 1'b1) begin
-      #(0.5e9 * ring_period(settled_fraction(enabled_at) * reference_current(temperature), temperature));
-      clk_ref = en_a === 1'b1 ? !clk_ref : 1'b0;
+  function automatic real ring_current(input int ring, input real celsius);
+    return ring == 0 ? reference_current(celsius) : ptat_current(celsius);
+  endfunction
+
+  for (genvar ring = 0; ring < 2; ring++) begin : rings
+    initial ring_clocks[ring] = 1'b0;
+
+    always begin : run
+      realtime enabled_at;
+      wait (en_a === 1'b1);
+      enabled_at = $realtime;
+      while (en_a === 1'b1) begin
+        #(0.5e9 * ring_period(settled_fraction(enabled_at) * ring_current(ring, temperature), temperature));
+        ring_clocks[ring] = en_a === 1'b1 ? !ring_clocks[ring] : 1'b0;
+      end
+      ring_clocks[ring] = 1'b0;
     end
-    clk_ref = 1'b0;
   end
 
-  always begin : ptat_ring
-    realtime enabled_at;
-    wait (en_a === 1'b1);
-    enabled_at = $realtime;
-    while (en_a === 1'b1) begin
-      #(0.5e9 * ring_period(settled_fraction(enabled_at) * ptat_current(temperature), temperature));
-      clk_ptat = en_a === 1'b1 ? !clk_ptat : 1'b0;
-    end
-    clk_ptat = 1'b0;
-  end
+  assign clk_ref = ring_clocks[0];
+  assign clk_ptat = ring_clocks[1];
 
 endmodule

@@ -9,9 +9,9 @@ namespace eval ::datasheet {
 
     # signoff's words for the netlist of a row, and ours
     # signoff writes configured for a run in a models configuration that took no
-    # cell from a schematic. In this project that is a bench with no transistor
-    # cell, as the real-number model's will be.
-    variable netlist_words {schematic schematic layout extracted configured model}
+    # cell from a schematic. In this project those are the controller's benches,
+    # on its RTL and its routed netlist.
+    variable netlist_words {schematic schematic layout extracted configured {no transistors}}
 
     variable plots {trim_error trim_ratio model_error startup loop}
 }

@@ -22,7 +22,7 @@ The reference generator departs from the plan's drive of the pass device. The OT
 
 ## Results
 
-The PTAT core is drawn (layout/ptat_core.tcl), and every bench simulates its extracted netlist, capacitance only, with the drawn units merged into multiple devices. The other cells run as schematics with estimated wire loads. No figure comes from the model, which is not built yet. The figures come from `make test` in .ci/run on a clean clone of the commit "Loop bench copy with the drawn core's final wiring, results from the CI run with the drawn core, layout fault that LVS catches". Each figure is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and the row's temperatures.
+The PTAT core is drawn (layout/ptat_core.tcl), and every bench simulates its extracted netlist, capacitance only, with the drawn units merged into multiple devices. The other cells run as schematics with estimated wire loads. The rows model_agreement and trim_error_model come from the real-number model (rtl/fentherm_model.sv, doc/model.md), fitted from block runs of the same cells at tt, and the flow rows from the routed controller (doc/controller_flow.md). The figures come from `make test` in .ci/run on a clean clone of the commit "Real-number model with its fit from block runs, model bench and its planted fault, controller through the stock OpenROAD flow, datasheet generator and template, controller bench on the model". Each figure is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and the row's temperatures. doc/datasheet.md, with its error budget and plots, was written by `make datasheet` from the run folders of the same CI run.
 
 | row | limit | figure (tt, slow_cold, fast_hot) | status | bench |
 |---|---|---|---|---|
@@ -43,12 +43,13 @@ The PTAT core is drawn (layout/ptat_core.tcl), and every bench simulates its ext
 | ref_frequency_passives (own, passives) | 0.8 to 2.5 MHz | 0.84 MHz at ff 1.32 V 125 C with wcs passives, 2.38 MHz at ss 1.08 V -40 C with bcs passives | met | fref |
 | vrp (own, ptat_core) | 2.95 to 3.06 UT | 3.005, 2.971, 3.018 UT | met | ptat |
 | vrp_mismatch (own, ptat_core, stretch) | at most 0.0063 | 0.0091 at tt | not met | ptat |
-| model_agreement, trim_error_model | 1%, 1.5 C | the model is not built yet | not measured | model |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | the flow is not built yet | not measured | flow |
+| model_agreement | within 1% | 0.29% at tt, model against transistors at -40, 27 and 125 C | met | model |
+| trim_error_model (stretch) | within 1.5 C | 1.66 C at tt, model | not met | model |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0 markers, 9.453 ns, 0.106 ns | met | flow |
 
-In the same run the planted start-up fault (tests/faults/no_startup.patch, in the schematic and the layout alike) left the core unstarted at -40 C at every corner, which the startup bench reports as 68 us, so the row catches it. The planted layout fault (tests/faults/m5_source_open.patch, one M5 unit left off its source strap) fails LVS in the ptat_core configuration.
+In the same run the planted model fault (tests/faults/reference_unit_short.patch, the R_R string one unit short) moved the model's agreement to 5.27%, so model_agreement catches it, and the planted logic fault still fails logic_bench. The planted start-up fault (tests/faults/no_startup.patch, in the schematic and the layout alike) left the core unstarted at -40 C at every corner, which the startup bench reports as 68 us, so the row catches it. The planted layout fault (tests/faults/m5_source_open.patch, one M5 unit left off its source strap) fails LVS in the ptat_core configuration.
 
-The whole conversion runs at every corner with the controller in d_cosim, and its count lies within 0.57 of 128 times the ratio measured on the ring outputs. It costs 10 to 14 minutes of CPU a corner (654, 578 and 820 s), and the whole CI run took 27 minutes on eight cores (doc/simulation.md). What is left is the rings' accuracy. The rings are plain self-cascoded current-starved stages, whose switches take over at a gate voltage that moves with ln(I). The two rings run at currents about 2 to 1 apart, so that term bends the ratio with temperature and moves it with the supply, most of all at slow_cold, where vdd less the switch threshold is smallest (doc/ring.md, doc/failures/ring-fixed-delay.md). A sharpened stage was better but stopped ngspice. The trim and supply figures also carry the numerical error of a 5 ns step limit, and moved by up to 1.3 C at slow_cold between two CI runs whose circuits were the same and whose numerics differed (integration method, node shunts and run length, design review DR28). The untrimmed spread under mismatch is ten times its stretch limit, and the rings' weak-inversion mirrors set most of it (doc/spread.md). signoff/pending lists every open row and part.
+The whole conversion runs at every corner with the controller in d_cosim, and its count lies within 0.57 of 128 times the ratio measured on the ring outputs. It costs 10 to 13 minutes of CPU a corner (629, 571 and 778 s), and the whole CI run took 28 minutes on eight cores (doc/simulation.md). What is left is the rings' accuracy. The rings are plain self-cascoded current-starved stages, whose switches take over at a gate voltage that moves with ln(I). The two rings run at currents about 2 to 1 apart, so that term bends the ratio with temperature and moves it with the supply, most of all at slow_cold, where vdd less the switch threshold is smallest (doc/ring.md, doc/failures/ring-fixed-delay.md). A sharpened stage was better but stopped ngspice. The trim and supply figures also carry the numerical error of a 5 ns step limit, and moved by up to 1.3 C at slow_cold between two CI runs whose circuits were the same and whose numerics differed (integration method, node shunts and run length, design review DR28). The untrimmed spread under mismatch is ten times its stretch limit, and the rings' weak-inversion mirrors set most of it (doc/spread.md). signoff/pending lists every open row and part.
 
 ## Drawn PTAT core
 
@@ -104,7 +105,7 @@ make netlists cosim layout
 make test
 ```
 
-`make test` is the test command. It runs the measurement scripts' tcltest cases, then `signoff run` on each configuration in signoff/, then prints the open items in signoff/pending. The configurations are fentherm (every row of the specification and the project's own rows), ptat_core (the drawn PTAT core, kind analog) and passives (the reference frequency where the passives run against the transistors).
+`make test` is the test command, and .ci/run runs `make datasheet` after it on the run folders that it leaves. It runs the measurement scripts' tcltest cases, then `signoff run` on each configuration in signoff/, then prints the open items in signoff/pending. The configurations are fentherm (every row of the specification and the project's own rows), ptat_core (the drawn PTAT core, kind analog) and passives (the reference frequency where the passives run against the transistors).
 
 | target | what it does |
 |---|---|
@@ -116,6 +117,10 @@ make test
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md) |
 | `make noise` | the noise estimate from .noise, outside CI (doc/noise.md) |
 | `make resistors` | the trim residual with rsil, rppd and rhigh, outside CI (doc/resistors.md) |
+| `make model` | the real-number model's bench at tt: block runs, fit, 1024-cycle conversions from -40 to 125 C and the agreement with the transistors (doc/model.md) |
+| `make flow` | the controller through OpenROAD's stock flow on sg13g2_stdcell, timed at the slow and fast corners (doc/controller_flow.md) |
+| `make flow_plot` | redraws doc/fentherm_ctrl_layout.png from the last `make flow` |
+| `make datasheet` | writes doc/datasheet.md and its plots from the run folders that `make test` leaves in build/signoff |
 
 ## Tools
 
@@ -125,7 +130,9 @@ make test
 | ngspice 45 with the kit's OSDI models | every bench |
 | xschem | netlists of the leaf cells |
 | Verilator | the controller as a d_cosim library for ngspice, and lint |
-| Icarus Verilog | the controller's self-checking bench and reset test |
+| Icarus Verilog | the controller's self-checking bench and reset test, and the model's conversion sweep |
+| OpenROAD-flow-scripts under $FLOW_HOME, with OpenROAD and Yosys | the controller's stock flow on ihp-sg13g2 |
+| gnuplot (Debian's gnuplot-nox) | the datasheet's plots |
 | Yosys with read_slang | synthesis check of the controller |
 | tclsh 8.6 with tcltest | measurement scripts and their tests |
 | Magic and netgen | the PTAT core's layout, its extraction and LVS (through signoff) |
@@ -141,7 +148,8 @@ make test
 | netlist/ | hand-written SPICE above them: ref_gen, fentherm_analog |
 | benches/ | ngspice decks |
 | scripts/ | Tcl measurement and command benches |
-| rtl/, tb/ | controller, its d_cosim wrapper and its benches |
+| rtl/, tb/ | controller, its d_cosim wrapper, the real-number model and their benches |
+| flow/ | the controller's flow settings, constraints and timing script |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest cases, their inputs and the planted faults |
 | doc/ | block notes, the design review table, the simulation cost and the notes on design failures |
@@ -155,9 +163,8 @@ These checks are not done yet, or not done here. The open rows and parts are als
 | LU.b and the wide-metal spacing rules of the kit | The specification asks for an own script measuring these two rules. signoff's drc runs the kit's own deck, which holds exactly these rules, on the drawn PTAT core with no violation, so the project writes no second copy of that check. |
 | layout of ref_gen, ring_bias, ring5 and ota5t | Only the PTAT core is drawn. The other cells run as schematics with estimated wire loads. |
 | the PTAT loop's margin on the extracted core | ptat_loop opens the loop inside a bench copy of the cell, which cannot be extracted. The copy carries the extracted netlist's capacitance on each net as wire loads. |
-| real-number model, its agreement and its trimmed error | not built yet |
-| controller through the stock OpenROAD flow | not built yet |
-| datasheet | not built yet |
+| the model's error after trim within 1.5 C (stretch) | missed at tt, from the rings' curvature (doc/model.md) |
+| the model at slow_cold and fast_hot | the specification judges the model at tt alone, and its bench has not been run at the other corners |
 | the PTAT loop's margin at ff 1.08 V 125 C with bcs passives | the ptat_loop bench gives no margin there, because the loop's DC gain of 13 dB is under the bench's 20 dB (doc/crossings.md) |
 | noise in the conversion | ngspice's devices are silent in transient, so the reading's noise is an estimate from .noise (doc/noise.md) |
 | supply shift and spread with rsil and rhigh | the resistor study compared the trim residual only (doc/resistors.md) |

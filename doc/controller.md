@@ -130,11 +130,13 @@ The logic bench tb/fentherm_ctrl_tb.sv drives the controller with ring clocks of
 | rst_n released with en held high while idle | nothing starts while en stays high, then a full conversion |
 | a one-cycle en pulse at each clk edge from two before to four after done reaches the first synchroniser flop | a full conversion after the pulse |
 
+The same bench also runs both windows on the real-number model of the analog core (rtl/fentherm_model.sv, doc/model.md) at -40, 27 and 125 °C, with the model's default parameters, the fit at tt. Its rings start with en_a, settle and stop, and the count must again equal the PTAT edges in the window and lie within one of the model's settled ratio times the window.
+
 The reset test tb/fentherm_reset_tb.sv holds rst_n low with the inputs at 0 and then at X, releases it with idle inputs, asserts it again with the clock running, and counts output bits that were ever X or Z.
 
 | run | result |
 |---|---|
-| make logic | failures = 0, reset_unknowns = 0, 7.4 s |
+| make logic | failures = 0, reset_unknowns = 0, 13 s |
 | make lint | clean, both crossings found with one flop each, 0.6 s |
 | make cosim | 6.9 s |
 | make cosim-smoke | count = 261, expected 260.736, 1.5 s |

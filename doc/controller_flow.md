@@ -34,6 +34,8 @@ en, win_sel and rst_n have input delays against clk, and count, data_valid and e
 
 The port delays count from the clk port, so the clock tree's insertion delay comes out of the controller's 60%. It is about 0.4 ns at the slow corner, against 12 ns. Before the tree exists the clocks are ideal, so the flow reads the SDC again once the tree is built and repairs timing against the real arrival times then.
 
+The Liberty files are the stock flow's own copies in its ihp-sg13g2 platform (revision 0.1.3 of sg13g2_stdcell). The kit under $PDK_ROOT holds revision 0.1.4, whose tables and footprints differ, and the flow has not been run on that revision.
+
 ## Flow settings
 
 flow/config.mk keeps the stock flow and changes only what this block or this machine needs.

@@ -30,16 +30,18 @@ scripts/model.tcl runs three decks through the bench's header and netlist. Its m
 
 R(T) and x(T) are least-squares quadratics. The ring's coefficients are fitted at each temperature by least squares in relative error, on period times current against 1, ln I and I. At a fixed current the period bends with temperature, so a straight line between -40 and 125 °C would not follow it, and the ring gets a third temperature between the ends. The comparison at 27 °C, which is none of the ring's temperatures, checks the interpolation.
 
-The model then sweeps 1024-cycle conversions every 5 °C in tb/fentherm_model_sweep.sv, with its parameters written into model_fit.svh, and trims the counts at 0 and 100 °C. agreement_pct is the worst difference of its settled ratio from the transistors' at -40, 27 and 125 °C.
+The model then sweeps 1024-cycle conversions every 5 °C in tb/fentherm_model_sweep.sv, with its parameters written into model_fit.svh, and trims the counts at 0 and 100 °C. agreement_pct is the worst difference of its settled ratio from the transistors' at -40, 27 and 125 °C. For the error budget the bench also trims the model's settled ratio, which leaves out the counts' quantisation, and the ratio of the two currents alone, as if each ring's frequency followed its current exactly.
 
 ## Results
 
-From `make model` (`signoff sim signoff/fentherm.toml model --corner tt`), PTAT core extracted and the other cells schematic. The error after trim is the model's.
+From the model bench in the CI run of .ci/run on a clean clone of the commit "Real-number model with its fit from block runs, model bench and its planted fault, controller through the stock OpenROAD flow, datasheet generator and template, controller bench on the model". `make model` runs the same bench. Its block runs simulate the PTAT core extracted and the other cells as schematics, and the errors after trim are the model's.
 
 | figure | value |
 |---|---|
 | agreement_pct | 0.29% (at most 1) |
 | trim_error_degc | 1.66 °C at -40 °C (stretch, at most 1.5) |
+| settled_error_degc, the settled ratio without the counts | 1.54 °C |
+| generators_error_degc, the currents' ratio alone | 0.37 °C |
 | model and transistor ratio at -40 °C | 1.7893 and 1.7944 |
 | model and transistor ratio at 27 °C | 2.3331 and 2.3357 |
 | model and transistor ratio at 125 °C | 3.1639 and 3.1731 |
@@ -47,10 +49,10 @@ From `make model` (`signoff sim signoff/fentherm.toml model --corner tt`), PTAT 
 | reference current against its equation | 0.18% low on average, 0.27% at worst |
 | ring fit, worst point | 0.09% |
 | settling time t_s | 10.5 µs |
-| CPU | about 5 minutes, a third of it in the three transistor runs |
+| time | about 6 minutes on one core, a third of it in the three transistor runs |
 
 At 1024 cycles a count is about 0.15 °C, and the trimmed error carries the quantisation of three counts, the reading and both trim points, so it can move by a few tenths of a degree with small changes of the fit. The transistor trim bench gives 2.24 °C at tt on the same circuits. Its ratios come from six reference cycles at a 5 ns step limit and carry a few tenths of a degree of numerical error (design review DR28), and the model's ratio lies within 0.29% of the same kind of run, which is about 0.9 °C at -40 °C. Both put most of the error on the rings.
 
 ## Planted fault
 
-tests/faults/reference_unit_short.patch ends the R_R string one unit early. The reference current rises by 5%, the fit of the generator runs sees it, and the model, which keeps the design's 21 units, disagrees with the transistors by 5.25% at tt, so model_agreement catches it. A fault that keeps to the equations, such as a different unit length in both strings, would not move the agreement.
+tests/faults/reference_unit_short.patch ends the R_R string one unit early. The reference current rises by 5%, the fit of the generator runs sees it, and the model, which keeps the design's 21 units, disagrees with the transistors by 5.27% at tt in the same CI run, so model_agreement catches it. A fault that keeps to the equations, such as a different unit length in both strings, would not move the agreement.

@@ -34,17 +34,17 @@ The trapezoidal rule does not damp a node whose time constant is far shorter tha
 
 ## Cost in CI
 
-Figures from the conversion bench in the CI run of .ci/run on a clean clone of the commit "Loop bench copy with the drawn core's final wiring, results from the CI run with the drawn core, layout fault that LVS catches", with the extracted core. Up to eight benches shared the machine's eight cores while these ran.
+Figures from the conversion bench in the CI run of .ci/run on a clean clone of the commit "Real-number model with its fit from block runs, model bench and its planted fault, controller through the stock OpenROAD flow, datasheet generator and template, controller bench on the model", with the extracted core. Up to eight benches shared the machine's eight cores while these ran.
 
 | corner | data_valid at | CPU | accepted points | Newton iterations |
 |---|---|---|---|---|
-| tt | 146.5 us | 654 s | 48443 | 289766 |
-| slow_cold | 138.7 us | 578 s | 45500 | 260056 |
-| fast_hot | 167.4 us | 820 s | 60695 | 395296 |
+| tt | 146.5 us | 629 s | 48443 | 289766 |
+| slow_cold | 138.7 us | 571 s | 45500 | 260056 |
+| fast_hot | 167.4 us | 778 s | 60695 | 395296 |
 
-The budget is 20 minutes (1200 s) of CPU a corner, and every corner meets it. In the CI run of the commit "Trapezoidal rule with 1 TOhm node shunts, conversion, start-up and spread at reltol 1e-3, start-up deck with the board's decoupling, trim and supply runs sized for 1.2 MHz first", with the schematic core and the first ring load of 35 fF, the same bench took 679, 627 and 957 s. The same bench in the CI run of the commit "Ring sweep at reltol 1e-5, hold and pull-off devices 4 um long, conversion clock as a digital oscillator, start-up settling on a 2 us average, review rows DR17 to DR31", with gear at 1e-4 and ngspice's own 10 ns step limit, took 1806, 1283 and 2274 s and 913142, 650213 and 1162763 iterations.
+The budget is 20 minutes (1200 s) of CPU a corner, and every corner meets it. The iteration counts equal those of the CI run of the commit "Loop bench copy with the drawn core's final wiring, results from the CI run with the drawn core, layout fault that LVS catches", on the same circuits, which took 654, 578 and 820 s of CPU, so the machine's load makes the difference. In the CI run of the commit "Trapezoidal rule with 1 TOhm node shunts, conversion, start-up and spread at reltol 1e-3, start-up deck with the board's decoupling, trim and supply runs sized for 1.2 MHz first", with the schematic core and the first ring load of 35 fF, the same bench took 679, 627 and 957 s. The same bench in the CI run of the commit "Ring sweep at reltol 1e-5, hold and pull-off devices 4 um long, conversion clock as a digital oscillator, start-up settling on a 2 us average, review rows DR17 to DR31", with gear at 1e-4 and ngspice's own 10 ns step limit, took 1806, 1283 and 2274 s and 913142, 650213 and 1162763 iterations.
 
-The whole CI run took 1645 s. In fentherm the specification's benches took 1287 s and the planted faults 205 s, and the passives and ptat_core configurations took a few minutes more. The three conversions start some minutes in, because signoff starts the benches in the order of the specification's rows that use them, and they run alone for the last minutes.
+The whole CI run took 1693 s, with 9446 s of CPU. In fentherm the model bench took about 6 minutes at tt (block runs 238 s of ngspice analysis, the three transistor runs about 2 minutes, the Icarus sweep 21 s), the stock flow of the controller 3 minutes, and the planted faults 286 s, of which the model's fault took 4.6 minutes. The three conversions start some minutes in, because signoff starts the benches in the order of the specification's rows that use them, and they run alone for the last minutes.
 
 ## Still open
 
