@@ -38,7 +38,6 @@ include rtl/rtl.mk
 
 # Controller through the stock ORFS flow, about three minutes
 # The run empties build/flow first and prints violations, setup_slack_ns and hold_slack_ns.
-.PHONY: flow
 flow:
 	tclsh scripts/flow.tcl
 
@@ -81,7 +80,7 @@ typ: netlists cosim layout
 	signoff sim signoff/fentherm.toml conversion --corner tt
 
 # Real-number model fitted from the block runs at tt, its conversion sweep and its
-# agreement with the transistors, about seven minutes of CPU
+# agreement with the transistors, about six minutes of CPU
 model: netlists layout
 	signoff sim signoff/fentherm.toml model --corner tt
 

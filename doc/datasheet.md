@@ -10,7 +10,7 @@ Every figure below comes from the `signoff run` of each configuration that `make
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| vref | analog in | 0.3 V reference, through up to 10 kΩ |
+| vref | analog in | 0.3 V reference, which the benches drive through 10 kΩ |
 | clk | in | interface clock, 50 MHz at most |
 | rst_n | in | asynchronous reset, low active, released in step with each clock domain |
 | en | in | a rise starts a conversion, low powers the analog core down and clears data_valid |
