@@ -4,7 +4,6 @@ source [file join [file dirname [info script]] trim.tcl]
 
 namespace eval ::datasheet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable plot_limit 61440
 
     # signoff's words for the netlist of a row, and ours
@@ -90,7 +89,7 @@ proc ::datasheet::csv_fields {line} {
 # values.csv
 # Returns {row {values {{value where} ...} unit U netlist N}} in the file's order.
 proc ::datasheet::read_values {path} {
-    variable number
+    upvar #0 ::measure::number number
     variable netlist_words
     set lines [split [string trimright [read_text $path] \n] \n]
     if {[string trimright [lindex $lines 0] \r] ne "row,where,value,unit,netlist"} {
@@ -235,7 +234,7 @@ proc ::datasheet::formatted {value form} {
 # reads it, and a name printed twice must print the same number.
 proc ::datasheet::figures {state config bench point} {
     upvar 1 $state run
-    variable number
+    upvar #0 ::measure::number number
     set folder [run_folder run $config $bench $point]
     if {[dict exists $run figures $folder]} {
         return [dict get $run figures $folder]

@@ -5,6 +5,9 @@ package provide fentherm::measure 1.0
 
 namespace eval ::measure {
     namespace export read_text read_table rising_edges clock_edges frequency ratio_over trim_error worst settle_time
+
+    # A number as ngspice and the benches print it
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # Whole text of a file that a bench wrote; a missing file fails with the reader's name
@@ -26,7 +29,7 @@ proc ::measure::read_table {path {columns 0}} {
 
     set rows {}
     set width 0
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable number
     set line_number 0
     foreach line [split $text \n] {
         incr line_number

@@ -89,7 +89,6 @@ proc ::model::quadratic {coefficients celsius} {
 
 # Lines "tag value value ..." of a log, with every value a number
 proc ::model::records {output tag width} {
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set records {}
     foreach line [split $output \n] {
         if {[lindex $line 0] ne $tag} continue
@@ -98,7 +97,7 @@ proc ::model::records {output tag width} {
             error "model: $tag line with [llength $values] values, not $width: $line"
         }
         foreach value $values {
-            if {![regexp $number $value]} {
+            if {![regexp $measure::number $value]} {
                 error "model: $tag line is not numeric: $line"
             }
         }
