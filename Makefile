@@ -7,14 +7,14 @@ PDK ?= ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD := build
-CELLS := ptat_core ota5t ring_bias ring5
+CELLS := ptat_core ota5t ring_bias ring_stage ring5
 # Bench copies of a cell, netlisted beside it but never listed as a cell
 BENCH_CELLS := ptat_core_loop
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice) $(BENCH_CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists schematics typ test unit corners pending resistors crossings noise layout extract layout_plot model flow flow_plot datasheet
+.PHONY: all netlists schematics typ test unit corners pending resistors crossings numerics noise layout extract layout_plot model flow flow_plot datasheet
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -28,15 +28,20 @@ schematics:
 
 # Schematic netlists
 # xschem needs a HOME with an .xschem folder, or it may exit without a netlist.
+# The kit's xschemrc adds XSCHEM_USER_LIBRARY_PATH to the symbol search, which is
+# how ring5 finds the ring stage's symbol.
 $(BUILD)/xschem/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	XSCHEM_USER_LIBRARY_PATH=$(abspath cells) xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(abspath $(@D)) -N $(@F) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat $(@D)/$*.log; echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
+# ring5's netlist carries the ring stage's subcircuit
+$(BUILD)/xschem/ring5.spice: cells/ring_stage.sch cells/ring_stage.sym
+
 include rtl/rtl.mk
 
-# Controller through the stock ORFS flow, about three minutes
+# Controller through the stock ORFS flow, a few minutes
 # The run empties build/flow first and prints violations, setup_slack_ns and hold_slack_ns.
 flow:
 	tclsh scripts/flow.tcl
@@ -104,6 +109,14 @@ crossings: netlists layout
 	@mkdir -p $(BUILD)
 	@set -o pipefail; signoff sim crossings/fentherm_crossings.toml fref loop ptat_loop startup \
 	    --corner $(CROSSING_CORNERS) -j 3 --out $(BUILD)/crossings 2>&1 | tee $(BUILD)/crossings.txt
+
+# Numerical error of the ratio figures at slow_cold, once outside CI
+# Each bench runs as in CI and again at half the step limit and a tenth of the
+# tolerance (numerics/fentherm_numerics.toml). The figures stay in build/numerics.txt.
+numerics: netlists layout
+	@mkdir -p $(BUILD)
+	@set -o pipefail; signoff sim numerics/fentherm_numerics.toml trim trim_fine supply supply_fine ring_sweep ring_sweep_fine \
+	    --corner slow_cold -j 6 --out $(BUILD)/numerics 2>&1 | tee $(BUILD)/numerics.txt
 
 # Noise estimate from .noise of the generators and ring stages, outside CI
 # The schematic keeps the device names that the contributors are reported by.

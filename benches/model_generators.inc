@@ -22,6 +22,8 @@ xwbpc bpc 0 cparasitic C=10f
 xwip iptat 0 cparasitic C=8f
 xwir iref 0 cparasitic C=8f
 
-* one unit of the resistor strings, at the drop across a unit of R_R
+* one rppd unit of the resistor strings, at the drop across a unit of R_R
+* The unit gives the model's currents their shape in temperature. Each generator's
+* gain is fitted against it, so its bias and size drop out of the model's currents.
 vunit unit 0 {vref / 21}
 xunit unit 0 0 rppd w=0.5e-6 l=68e-6 b=0 m=1

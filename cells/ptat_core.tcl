@@ -52,16 +52,16 @@ proc draw {title cell ports ma_gate mu_gate wires} {
     # The loop amplifier senses y4 and drives n4, so y4 can sit one cascode above x4
     schematic::mos "M4 loop amplifier" [list \
         [list MA pmos a $ma_gate vdd vdd 0.15u 8u 1 "strong inversion, holds y4 about 0.6 V below vdd"] \
-        {MDA nmos a a vss vss 4u 4u 1 "mirror input, two units of W/L 1, long for matching, so that a sits near n4" 2} \
-        {MD nmos n4 a vss vss 4u 4u 1 "pulls n4 down, may sit in triode, two units as MDA" 2} \
+        {MDA nmos a a vss vss 4u 6u 1 "mirror input, two units of W/L 2/3, so that a sits at n4 where both are in triode" 2} \
+        {MD nmos n4 a vss vss 4u 6u 1 "pulls n4 down, may sit in triode, two units as MDA" 2} \
     ]
 
-    # MU pulls n4 up with six copies of MBP and MUA feeds five of them into MDA, so MA
-    # keeps one copy and a change of bpc reaches n4 through one copy only. That holds
+    # MU pulls n4 up with eight copies of MBP and MUA feeds seven of them into MDA, so MA
+    # keeps one copy and a change of bpc reaches n4 through one copy of eight. That holds
     # the positive loop from n4 through bp and bpc back to n4 under a gain of 1.
     set pullup [list \
-        [list MU pmos n4 $mu_gate vdd vdd 0.35u 64u 1 "six copies of MBP, pull-up on n4" 6] \
-        [list MUA pmos a $mu_gate vdd vdd 0.35u 64u 1 "five copies of MBP, into MDA" 5] \
+        [list MU pmos n4 $mu_gate vdd vdd 0.35u 64u 1 "eight copies of MBP, pull-up on n4" 8] \
+        [list MUA pmos a $mu_gate vdd vdd 0.35u 64u 1 "seven copies of MBP, into MDA" 7] \
     ]
     schematic::mos "n4 pull-up" $pullup
 
@@ -118,6 +118,8 @@ proc draw {title cell ports ma_gate mu_gate wires} {
     }
     schematic::passives 0 "R_P, five units" "R_P returns to q, the common source of M4 and R_P" $resistors
 
+    # Two units only. At ff 1.08 V 125 C bp leaves the R_P branch no room for a higher q,
+    # and a third unit starves MA there and drops the PTAT current by 10%.
     schematic::passives 1 "R_Q, two units" "lifts q so that n4 stays above vss at ff 125 C, where M4 needs a gate below its source" \
         [list [list RQ1 rppd q rq1 $unit] [list RQ2 rppd rq1 qs $unit]]
 
@@ -130,7 +132,7 @@ proc draw {title cell ports ma_gate mu_gate wires} {
     schematic::passives 2 "R_B, sixteen units" "MBN and MBS currents make about 8 UT across R_B, so Vds of M4 and M5 is about 9.5 UT" $resistors
 
     schematic::passives 3 "Capacitors" "CC splits the poles of the M4 loop, CK lifts st at the rise of en" {
-        {CC cap_cmim n4 y4 {10e-6 10e-6}}
+        {CC cap_cmim n4 y4 {12e-6 12e-6}}
         {CK cap_cmim en st {8e-6 8e-6}}
     }
 
@@ -146,18 +148,18 @@ proc draw {title cell ports ma_gate mu_gate wires} {
 # benches simulate its extracted netlist. The loop bench's copy cannot be extracted,
 # and carries the totals of the extracted netlist of `make extract`, rounded to 1 fF.
 set extracted_wires {
-    {C1 cap_cpara bp vss {261f}}
-    {C2 cap_cpara bpc vss {309f}}
-    {C3 cap_cpara y4 vss {74f}}
+    {C1 cap_cpara bp vss {262f}}
+    {C2 cap_cpara bpc vss {385f}}
+    {C3 cap_cpara y4 vss {76f}}
     {C4 cap_cpara x4 vss {10f}}
-    {C5 cap_cpara n4 vss {117f}}
+    {C5 cap_cpara n4 vss {121f}}
     {C6 cap_cpara d5 vss {161f}}
-    {C7 cap_cpara s5 vss {97f}}
-    {C8 cap_cpara q vss {34f}}
-    {C9 cap_cpara bnc vss {106f}}
+    {C7 cap_cpara s5 vss {98f}}
+    {C8 cap_cpara q vss {35f}}
+    {C9 cap_cpara bnc vss {109f}}
     {C10 cap_cpara iout vss {29f}}
-    {C11 cap_cpara st vss {67f}}
-    {C12 cap_cpara a vss {54f}}
+    {C11 cap_cpara st vss {72f}}
+    {C12 cap_cpara a vss {64f}}
 }
 
 draw "Subthreshold PTAT core, bulk-referenced pair M4 and M5" ptat_core $ports y4 bpc {}

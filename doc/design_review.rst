@@ -1,7 +1,9 @@
 Design review
 =============
 
-Two readings of the plan against the specification and the kit's models found the cases below. The table keeps each finding with its failing case, its severity, what we changed and the bench or run that covers it. DR1 to DR13 come from the first review, DR14 to DR16 from the second and DR17 to DR25 from the review of the first circuit. DR26 to DR31 come from a reading of the proposed self-cascoded, sharpened ring stage before it was built, by a reviewer who had only the specification, the plan and the proposal. The built stage later dropped the sharpeners, and each row says how it applies. "Not built yet" means the part that the fix belongs to is on the pending list.
+Five reviews found the cases below. Two readings of the plan against the specification and the kit's models gave DR1 to DR13 and DR14 to DR16, and the review of the first circuit gave DR17 to DR25. DR26 to DR31 come from a reading of the proposed self-cascoded, sharpened ring stage before it was built, by a reviewer who had only the specification, the plan and the proposal. The built stage later dropped the sharpeners, and each row says how it applies. DR32 to DR41 come from the review of the whole built circuit at commit 386dfba. It read the cells, netlists, benches, scripts, flow and documents, ran short ngspice runs of ring copies at ss 1.08 V with wcs passives, and checked the reading trimmed at 0 and 100 C at 1.2 V at other temperatures and supplies. Those runs were made outside the project, so the covering benches must reproduce their figures.
+
+The table keeps each finding with its failing case, its severity, what we changed and the bench or run that covers it. "Not built yet" means the part that the fix belongs to is on the pending list. "Open" means the fix or its covering run at every corner is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +157,8 @@ Two readings of the plan against the specification and the kit's models found th
    * - DR29
      - The ratio's shift over the supply is not monotonic, so the two end points alone understate it.
      - medium
-     - Not fixed yet. ring_sweep and supply still take 1.08 and 1.32 V only.
-     - ring_supply, supply_shift (open)
+     - The supply bench reads the trimmed reading at five supplies from 1.08 to 1.32 V and takes the largest minus the smallest. ring_sweep still takes 1.08 and 1.32 V only.
+     - supply_shift and supply_shift_extremes at every corner (open); ring_supply (open)
    * - DR30
      - The sharpeners draw about 0.2 uA each, 20 times the plan's 10 nA.
      - medium
@@ -167,3 +169,53 @@ Two readings of the plan against the specification and the kit's models found th
      - low
      - The hold devices and the stacked pull-offs are 4 um long.
      - ring_sweep and trim at fast_hot
+   * - DR32
+     - At ss 1.08 V the plain stage changes regime inside the range. At -40 C the next stage's two switch trip points add to more than vdd and leave a dead zone with a positive fixed delay (delta of +0.77% at 0.4 uA), and at 27 C they overlap (delta of -1.4%). The change of sign makes ring_curvature 5.1 C, and an effective swing of about 0.86 V makes ring_supply 3.1%, which is the 9.15 C of supply_shift.
+     - high
+     - Open. Every stage is to drive the next through an unstarved sharpener of two plain inverters, so that the threshold is one inverter threshold in both directions and the swing is vdd, which cancels in the ratio. Each edge's fixed delay is to stay within 0.35 ns, with the first inverter sized for the slowest ramp at ss -40 C and at most 1 uA of crowbar current a ring at tt.
+     - ring_curvature and ring_supply at every corner, ring_sweep bench (open)
+   * - DR33
+     - With a sharpener the rings still add +1.8 C at ss -40 C, and +1.97 C with ideal bn and bp, because the stage current over iin moves with the current. The sources sit at an inversion coefficient of 1 to 3, and the replica drain sits at 0.34 V while the stage drain ramps over 0.54 to 1.08 V under short self cascodes.
+     - high
+     - Open. The replica drains are to be held at the stage's mean drain voltage during the ramp, with longer self cascodes and the sources in strong inversion. ring_sweep is to print the stage current over iin at 0.4 and 1.06 uA, at -40 and 125 C.
+     - the copy ratio printed by ring_sweep; ring_curvature at every corner (open)
+   * - DR34
+     - ring_sweep feeds iin from an ideal current source, which drives iin to 4.81 V at tt while en is low. That is the likely cause of the timestep too small that stopped the sharpened ring.
+     - high
+     - Open. iin is to be fed through a bench copy of the generators' cascoded PMOS output from vdd, so that no bench node leaves the rails, and ring_sweep is to print the highest v(iin).
+     - ring_sweep at every corner without a stop (open)
+   * - DR35
+     - Trimmed at 0 and 100 C at 1.2 V, the reading at tt 125 C moves 7.1 C from 1.08 to 1.32 V, against 0.65 C at 27 C. The supply row at 27 C alone hides the supply shift near thermal shutdown, where firmware derates.
+     - high
+     - The supply bench reads the trimmed reading at five supplies from 1.08 to 1.32 V at 27, -40 and 125 C. The own row supply_shift_extremes holds the larger shift at -40 and 125 C to the specification's 1.5 C. A supply sweep of the rings alone at both temperatures, which would split their share from the generators', is still to come.
+     - supply_shift and supply_shift_extremes at every corner, supply bench (open)
+   * - DR36
+     - At ff 1.08 V 125 C with bcs passives the PTAT loop's DC gain is 13 dB, with MD in deep triode and n4 at 92 mV. The core current is 0.7% above its design value there, about 2.8 C at 125 C after trim, and no trim run covers that crossing.
+     - medium
+     - Open. q is to be lifted through R_Q so that n4 keeps 8 UT at that crossing, and the trim bench is to run once at ff 1.08 V 125 C with bcs passives.
+     - ptat_loop and trim at the crossing (doc/crossings.md, open)
+   * - DR37
+     - The controller was timed with ideal clocks. flow/sta.tcl set a variable that the SDC never read, and no set_propagated_clock followed the built tree.
+     - high
+     - flow/post_cts.tcl and flow/sta.tcl propagate the clocks after reading the SDC, and a timing report that shows an ideal clock, or no propagated clock, stops the flow bench. With propagated clocks the slacks are 9.835 ns for setup and 0.109 ns for hold, from make flow (doc/controller_flow.md).
+     - flow_setup and flow_hold
+   * - DR38
+     - make lint, with Verilator -Wall, the latch check and the crossing check after synthesis, never ran in CI, though the SDC's asynchronous clock groups rely on the crossing check.
+     - medium
+     - make logic runs make lint first and stops when it fails, so the logic bench fails with it.
+     - logic_bench
+   * - DR39
+     - The model held the reference copy gain and R_R's unit count at design values while its own block run measured them, so the planted R_R fault was caught only because the model ignored its block run.
+     - medium
+     - Every model parameter comes from the block runs at the same corner. The planted model fault is now a wrong connection between blocks that block runs cannot see, the two ring biases of netlist/fentherm_analog.spice taking each other's generator output.
+     - model_agreement with its fault ring_bias_inputs_swapped (the fault's CI run is open)
+   * - DR40
+     - Several documents made claims that no run bore out. doc/model.md gave about 0.9 C at -40 C where its own ratios give 0.6 C, doc/controller.md reported mutant counts with no committed patch or run and called the reset test "ever X or Z", doc/datasheet.md named no run, doc/crossings.md and doc/spread.md named "the commit that brought this note" after later edits, the generated symbols in cells/ did not say so, scripts/flow.tcl and doc/controller_flow.md named a temporary folder of the machine, and this table said two readings and listed four.
+     - low
+     - Each statement is to be made true. The README's flow figures are now the run with propagated clocks, doc/controller.md drops the mutant counts and lists the reset test's checkpoints, scripts/schematic.tcl writes a generated note into each symbol (ptat_core and ptat_core_loop written again), scripts/flow.tcl and .ci/run name no folder of the machine, and this table counts its reviews. ring5 and ring_bias get the note when they are next written, and doc/model.md, doc/datasheet.md, doc/crossings.md and doc/spread.md are still to repair.
+     - read at the next review (open for the notes still to repair)
+   * - DR41
+     - spread (stretch, 8 C) cannot be met through the rings alone. Without them the PTAT core and ref_gen already give 3.2 and 3.6 C at one sigma, about 14.5 C at three, and the rings' weak-inversion sources give 5.8% of ratio sigma.
+     - medium
+     - Open. The ring sources are to go into strong inversion with about ten times the area (DR33), and then the generators' matching follows the spread_share split.
+     - spread (stretch) and spread_share (open)

@@ -7,8 +7,9 @@ read_db [file join $::env(FLOW_RESULTS) 6_final.odb]
 read_spef [file join $::env(FLOW_RESULTS) 6_final.spef]
 
 # Constraints with the built tree
-set ::clock_tree_built 1
+# The SDC creates ideal clocks, so they are propagated through the tree after it.
 source $::env(FENTHERM_SDC)
+set_propagated_clock [all_clocks]
 
 # The SDC sets the same derate. We set it again so that the figures keep it
 # whatever becomes of the SDC.

@@ -199,7 +199,7 @@ proc ring_feed {net x y} {
 
 # Kinds
 mos unit sg13_lv_nmos 20 1
-mos mirror_n sg13_lv_nmos 4 4
+mos mirror_n sg13_lv_nmos 4 6
 mos diode_n sg13_lv_nmos 2 1
 mos quarter_n sg13_lv_nmos 0.5 1
 mos clear_n sg13_lv_nmos 0.3 1
@@ -217,7 +217,7 @@ mos weak_p sg13_lv_pmos 0.15 100
 mos narrow_p sg13_lv_pmos 0.15 0.13
 mos switch_p sg13_lv_pmos 0.3 0.13
 kind resistor {R1 R2} rppd w 0.5 l 68 m 1 nx 1 bar 0 guard 0
-kind cap_c {C1 C2} cap_cmim w 10 l 10
+kind cap_c {C1 C2} cap_cmim w 12 l 12
 kind cap_k {C1 C2} cap_cmim w 8 l 8
 
 # NMOS region
@@ -423,8 +423,8 @@ foreach slots $mirror_rows {
 
 # Long PMOS, MU, MUA and MBP in pairs of rows that share their source and drain channel
 set pairs {
-    {MU MU_1 n4 n4} {MU_2 MU_3 n4 n4} {MU_4 MU_5 n4 n4}
-    {MUA MUA_1 a a} {MUA_2 MUA_3 a a} {MUA_4 MBP a bpc}
+    {MU MU_1 n4 n4} {MU_2 MU_3 n4 n4} {MU_4 MU_5 n4 n4} {MU_6 MU_7 n4 n4}
+    {MUA MUA_1 a a} {MUA_2 MUA_3 a a} {MUA_4 MUA_5 a a} {MUA_6 MBP a bpc}
 }
 set xl [expr {$x0 + 1.0 + 32.65}]
 set low_gate $gate_channel
@@ -551,7 +551,7 @@ proc capacitor {instance kind x y size top bottom} {
     via 4 $xt [expr {$edge + 2.8}]
     lappend ::reach($top) [expr {$edge + 2.8}]
 }
-capacitor CC cap_c 7.4 [expr {$ya - 2.0}] 10 n4 y4
+capacitor CC cap_c 7.4 [expr {$ya - 3.0}] 12 n4 y4
 capacitor CK cap_k 7.4 [expr {$ya + 14.0}] 8 en st
 
 finish_tracks

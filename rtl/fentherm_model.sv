@@ -1,6 +1,6 @@
-// Real-number model of the Fentherm analog core. Each generator's current follows
-// its design equation, with the rppd unit and V(R_P) over UT fitted from block runs
-// and the unit counts and copy gains at their design values. Each ring's period is
+// Real-number model of the Fentherm analog core. Each generator's current is a gain
+// times UT or V_REF over one rppd unit, with the gains and the unit fitted from block
+// runs, so no unit count or copy ratio of the design enters it. Each ring's period is
 // (a + b ln(I / 1 uA)) / I + d, with a, b and d fitted at three temperatures. The
 // rings start when en_a rises, their currents settle exponentially, and both stop
 // low when en_a falls.
@@ -9,22 +9,21 @@
 
 // The defaults are the fit of the model bench at the typical corner.
 module fentherm_model #(
-    // Resistor strings of one rppd unit, R(T) = R0 (1 + TC1 dT + TC2 dT^2) about 27 C
-    parameter int  PTAT_UNITS = 5,
-    parameter int  REFERENCE_UNITS = 21,
+    // One rppd unit, R(T) = R0 (1 + TC1 dT + TC2 dT^2) about 27 C
     parameter real UNIT_OHMS = 34671.2,
     parameter real UNIT_TC1 = 1.6549e-4,
     parameter real UNIT_TC2 = 3.983e-7,
 
-    // PTAT core: V(R_P) over UT against dT, and the output's copy of the R_P current
-    parameter real VRP_UT = 3.00455,
-    parameter real VRP_UT_TC1 = -6.7166e-4,
-    parameter real VRP_UT_TC2 = 2.2547e-6,
-    parameter real PTAT_COPY = 2.0,
+    // PTAT core, I = G (1 + TC1 dT + TC2 dT^2) UT / R(T)
+    parameter real PTAT_GAIN = 1.19959,
+    parameter real PTAT_GAIN_TC1 = -2.17949e-4,
+    parameter real PTAT_GAIN_TC2 = 8.79393e-7,
 
-    // Reference generator
+    // Reference generator, I = G (1 + TC1 dT + TC2 dT^2) V_REF / R(T)
     parameter real VREF = 0.3,
-    parameter real REFERENCE_COPY = 1.0,
+    parameter real REFERENCE_GAIN = 0.0475244,
+    parameter real REFERENCE_GAIN_TC1 = 1.13005e-5,
+    parameter real REFERENCE_GAIN_TC2 = 1.00443e-8,
 
     // Ring period coefficients at three temperatures, in seconds times amps,
     // seconds times amps, and seconds
@@ -65,26 +64,25 @@ module fentherm_model #(
     return BOLTZMANN * (celsius + ZERO_CELSIUS) / CHARGE;
   endfunction
 
+  // value (1 + tc1 dT + tc2 dT^2) about 27 C
+  function automatic real relative(input real value, input real tc1, input real tc2, input real celsius);
+    real delta;
+    delta = celsius - NOMINAL_C;
+    return value * (1.0 + tc1 * delta + tc2 * delta * delta);
+  endfunction
+
   function automatic real unit_resistance(input real celsius);
-    real delta;
-    delta = celsius - NOMINAL_C;
-    return UNIT_OHMS * (1.0 + UNIT_TC1 * delta + UNIT_TC2 * delta * delta);
+    return relative(UNIT_OHMS, UNIT_TC1, UNIT_TC2, celsius);
   endfunction
 
-  function automatic real ptat_voltage(input real celsius);
-    real delta;
-    delta = celsius - NOMINAL_C;
-    return thermal_voltage(celsius) * (VRP_UT + VRP_UT_TC1 * delta + VRP_UT_TC2 * delta * delta);
-  endfunction
-
-  // I_ptat = copy * UT x(T) / R_P
   function automatic real ptat_current(input real celsius);
-    return PTAT_COPY * ptat_voltage(celsius) / (PTAT_UNITS * unit_resistance(celsius));
+    return relative(PTAT_GAIN, PTAT_GAIN_TC1, PTAT_GAIN_TC2, celsius) * thermal_voltage(celsius)
+         / unit_resistance(celsius);
   endfunction
 
-  // I_ref = copy * V_REF / R_R
   function automatic real reference_current(input real celsius);
-    return REFERENCE_COPY * VREF / (REFERENCE_UNITS * unit_resistance(celsius));
+    return relative(REFERENCE_GAIN, REFERENCE_GAIN_TC1, REFERENCE_GAIN_TC2, celsius) * VREF
+         / unit_resistance(celsius);
   endfunction
 
   // Ring equation

@@ -28,13 +28,14 @@ lint:
 	    'done_sync[0]' clk 'done_sync[1]' gated
 
 # Logic benches
-# A nonzero count is a result, not a tool failure, so only a crash or a
-# missing result line stops make here.
+# Lint runs first and stops the benches when it fails. A nonzero count is a
+# result, not a tool failure, so after lint only a crash or a missing result
+# line stops make here.
 $(LOGIC_DIR)/%.vvp: tb/%.sv $(RTL_CTRL) $(RTL_MODEL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ -s $* $< $(RTL_CTRL) $(RTL_MODEL)
 
-logic: $(LOGIC_DIR)/fentherm_ctrl_tb.vvp $(LOGIC_DIR)/fentherm_reset_tb.vvp
+logic: lint $(LOGIC_DIR)/fentherm_ctrl_tb.vvp $(LOGIC_DIR)/fentherm_reset_tb.vvp
 	vvp -n $(LOGIC_DIR)/fentherm_ctrl_tb.vvp > $(LOGIC_DIR)/fentherm_ctrl_tb.log || { cat $(LOGIC_DIR)/fentherm_ctrl_tb.log; exit 1; }
 	@cat $(LOGIC_DIR)/fentherm_ctrl_tb.log
 	@grep -q '^failures = [0-9][0-9]*$$' $(LOGIC_DIR)/fentherm_ctrl_tb.log || { echo "logic bench printed no failures line"; exit 1; }

@@ -570,6 +570,12 @@ proc ::datasheet::fill {state words} {
             }
             return [characteristics run [lindex $arguments 0]]
         }
+        source {
+            if {[llength $arguments] != 0 || $form ne ""} {
+                fail "source takes nothing"
+            }
+            return [source_commit]
+        }
         plot {
             if {[llength $arguments] < 3 || $form ne ""} {
                 fail "plot takes KIND CONFIG RUN..."
@@ -580,6 +586,22 @@ proc ::datasheet::fill {state words} {
             fail "unknown placeholder [lindex $words 0]"
         }
     }
+}
+
+# The commit that the run folders were made from, as git names it in the project
+# An uncommitted change in the tree is said, since the figures then belong to no commit.
+proc ::datasheet::source_commit {} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short=12 HEAD} commit]} {
+        fail "source: git names no commit in $root"
+    }
+    if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes]} {
+        fail "source: git status failed in $root"
+    }
+    if {[string trim $changes] ne ""} {
+        return "commit $commit with uncommitted changes"
+    }
+    return "commit $commit"
 }
 
 proc ::datasheet::strip_comments {text} {

@@ -88,12 +88,23 @@ proc ::flow::read_report {what text closing names pattern} {
     return $values
 }
 
+# Slacks of one corner, taken through the built clock tree
+# A path that starts from an ideal clock leaves the tree's skew out of its
+# slack, so one such line fails the report, and a report must show at least one
+# propagated clock.
 proc ::flow::read_timing {corner text} {
     if {![regexp -line "^corner = $corner$" $text]} {
         error "flow: the timing report is not for the $corner corner"
     }
-    return [read_report "$corner timing report" $text "end of timing report" \
+    if {[regexp -line {^.*clock network delay \(ideal\).*$} $text line]} {
+        error "flow: the $corner timing report times an ideal clock: [regsub -all {\s+} [string trim $line] " "]"
+    }
+    set slacks [read_report "$corner timing report" $text "end of timing report" \
         {setup_slack_ns hold_slack_ns} {^-?\d+\.\d+$}]
+    if {![regexp -line {clock network delay \(propagated\)} $text]} {
+        error "flow: the $corner timing report shows no propagated clock"
+    }
+    return $slacks
 }
 
 proc ::flow::read_antennas {text} {
@@ -140,6 +151,14 @@ proc ::flow::run {minutes log args} {
     return [read_file $log]
 }
 
+# The folder that Tcl falls back on for temporary files when TMPDIR is unset
+proc ::flow::system_tmpdir {} {
+    unset -nocomplain ::env(TMPDIR)
+    close [file tempfile path]
+    file delete $path
+    return [file dirname $path]
+}
+
 proc ::flow::settings {orfs names log} {
     variable work
     set targets [lmap name $names {string cat print- $name}]
@@ -164,9 +183,9 @@ proc ::flow::main {} {
     }
 
     # Yosys's abc hangs with a long TMPDIR where TERM is unset or dumb, so we
-    # give it /tmp. The outer make's flags and variables would reach ORFS's
-    # make through the environment, so we clear them.
-    set ::env(TMPDIR) /tmp
+    # give it the system's own temporary folder. The outer make's flags and
+    # variables would reach ORFS's make through the environment, so we clear them.
+    set ::env(TMPDIR) [system_tmpdir]
     foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
         unset -nocomplain ::env($name)
     }

@@ -3,7 +3,6 @@
 # transistors'
 
 source [file join [file dirname [info script]] sim.tcl]
-source [file join [file dirname [info script]] design.tcl]
 
 namespace eval ::model {
     variable generator_temperatures {-40 0 40 80 125}
@@ -12,6 +11,7 @@ namespace eval ::model {
     variable ring_temperatures {-40 40 125}
     variable ring_currents {0.3e-6 0.4e-6 0.5e-6 0.7e-6 0.9e-6 1.1e-6 1.3e-6}
     variable compare_temperatures {-40 27 125}
+    variable ratio_cycles 6
     variable nominal 27.0
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
@@ -79,14 +79,6 @@ proc ::model::thermal_voltage {celsius} {
     return [expr {$boltzmann * ($celsius + 273.15) / $charge}]
 }
 
-# Polynomial of the temperature step from 27 C
-proc ::model::quadratic {coefficients celsius} {
-    variable nominal
-    lassign $coefficients c0 c1 c2
-    set delta [expr {$celsius - $nominal}]
-    return [expr {$c0 + $c1 * $delta + $c2 * $delta * $delta}]
-}
-
 # Lines "tag value value ..." of a log, with every value a number
 proc ::model::records {output tag width} {
     set records {}
@@ -106,9 +98,18 @@ proc ::model::records {output tag width} {
     return $records
 }
 
+# The records of one block run, as many as the run was asked for
+proc ::model::run_records {output name tag width count} {
+    set found [records $output $tag $width]
+    if {[llength $found] != $count} {
+        error "model: [llength $found] $name runs of $count"
+    }
+    return $found
+}
+
 # Block runs
 
-# One deck of a block's bench in benches/, with its records counted
+# One deck of a block's bench in benches/
 proc ::model::block_run {name title include vdd control tag width count} {
     set deck [join [list \
         "* $title" \
@@ -116,11 +117,7 @@ proc ::model::block_run {name title include vdd control tag width count} {
         ".include [sim::environment SIGNOFF_NETLIST]" \
         ".include [file join $sim::root benches $include]" \
         ".control" {*}$control ".endc" ".end"] \n]
-    set found [records [sim::run $name $deck] $tag $width]
-    if {[llength $found] != $count} {
-        error "model: [llength $found] $name runs of $count"
-    }
-    return $found
+    return [run_records [sim::run $name $deck] $name $tag $width $count]
 }
 
 # Generators alone, each output into its ring bias, and one resistor unit
@@ -132,24 +129,22 @@ proc ::model::generator_run {vdd} {
     variable average_seconds
     set from [expr {$run_seconds - $average_seconds}]
     set control [list \
-        "save i(vprobe_ptat) i(vprobe_ref) v(xptat.s5) v(xptat.q) v(unit) i(vunit)" \
+        "save i(vprobe_ptat) i(vprobe_ref) v(unit) i(vunit)" \
         "set wr_singlescale" \
         "foreach t $generator_temperatures" \
         "  option temp = \$t" \
         "  tran 10n $run_seconds" \
-        "  let vrp = v(xptat.s5) - v(xptat.q)" \
         "  let unit_ohms = -v(unit) / i(vunit)" \
         "  meas tran ptat avg i(vprobe_ptat) from=$from to=$run_seconds" \
         "  meas tran reference avg i(vprobe_ref) from=$from to=$run_seconds" \
-        "  meas tran vrp_mean avg vrp from=$from to=$run_seconds" \
         "  meas tran unit_mean avg unit_ohms from=$from to=$run_seconds" \
-        {  echo "generator $t $&ptat $&reference $&vrp_mean $&unit_mean"} \
+        {  echo "generator $t $&ptat $&reference $&unit_mean"} \
         "  wrdata [file join [sim::environment SIGNOFF_DIR] generators_]{\$t}.txt i(vprobe_ptat) i(vprobe_ref)" \
         "  destroy all" \
         "end" \
         "rusage time"]
     return [block_run generators "Fentherm generators for the model" model_generators.inc \
-        $vdd $control generator 5 [llength $generator_temperatures]]
+        $vdd $control generator 4 [llength $generator_temperatures]]
 }
 
 # One ring bias and ring, fed with a swept current
@@ -180,62 +175,85 @@ proc ::model::ring_run {vdd} {
 
 # Fits
 
-# Unit resistance R0 (1 + TC1 dT + TC2 dT^2) and V(R_P)/UT as a quadratic
-# The copy gains and unit counts stay at their design values, so a generator that
-# departs from its equation shows in the model's agreement with the transistors.
-proc ::model::fit_generators {records} {
+# Quadratic V0 (1 + TC1 dT + TC2 dT^2) through pairs {celsius value}
+# The rows are weighted by their own size, so the fit minimises relative error.
+proc ::model::fit_relative {pairs} {
     variable nominal
-    set resistor_rows {}
-    set voltage_rows {}
-    foreach record $records {
-        lassign $record celsius ptat reference vrp unit_ohms
+    set rows {}
+    foreach pair $pairs {
+        lassign $pair celsius value
         set delta [expr {$celsius - $nominal}]
-        lappend resistor_rows [list [expr {1.0 / $unit_ohms}] $unit_ohms 1.0 $delta [expr {$delta * $delta}]]
-        set ratio [expr {$vrp / [thermal_voltage $celsius]}]
-        lappend voltage_rows [list [expr {1.0 / $ratio}] $ratio 1.0 $delta [expr {$delta * $delta}]]
+        lappend rows [list [expr {1.0 / $value}] $value 1.0 $delta [expr {$delta * $delta}]]
     }
-    lassign [least_squares $resistor_rows] r0 r1 r2
-    lassign [least_squares $voltage_rows] x0 x1 x2
-    return [dict create \
-        PTAT_UNITS $::design::units_ptat REFERENCE_UNITS $::design::units_reference \
-        UNIT_OHMS $r0 UNIT_TC1 [expr {$r1 / $r0}] UNIT_TC2 [expr {$r2 / $r0}] \
-        VRP_UT $x0 VRP_UT_TC1 $x1 VRP_UT_TC2 $x2 \
-        PTAT_COPY $::design::ptat_copy REFERENCE_COPY 1.0]
+    lassign [least_squares $rows] c0 c1 c2
+    return [list $c0 [expr {$c1 / $c0}] [expr {$c2 / $c0}]]
 }
 
-# The generator equations of rtl/fentherm_model.sv, for the fit residuals
-proc ::model::unit_resistance {fit celsius} {
+# Generator fit
+# The unit resistance R(T) comes from the unit beside the generators. Each
+# generator's gain is its output current, as its ring bias takes it, over UT / R(T)
+# or V_REF / R(T). No unit count or copy ratio enters: a generator that departs from
+# its design is followed, and the comparison with the whole core checks how the
+# blocks are joined.
+proc ::model::fit_generators {records vref} {
+    set units {}
+    foreach record $records {
+        lassign $record celsius ptat reference unit_ohms
+        lappend units [list $celsius $unit_ohms]
+    }
+    lassign [fit_relative $units] r0 r1 r2
+    set fit [dict create UNIT_OHMS $r0 UNIT_TC1 $r1 UNIT_TC2 $r2 VREF $vref]
+
+    set ptat_gains {}
+    set reference_gains {}
+    foreach record $records {
+        lassign $record celsius ptat reference
+        set ohms [unit_resistance $fit $celsius]
+        lappend ptat_gains [list $celsius [expr {$ptat * $ohms / [thermal_voltage $celsius]}]]
+        lappend reference_gains [list $celsius [expr {$reference * $ohms / $vref}]]
+    }
+    lassign [fit_relative $ptat_gains] p0 p1 p2
+    lassign [fit_relative $reference_gains] g0 g1 g2
+    return [dict merge $fit [dict create \
+        PTAT_GAIN $p0 PTAT_GAIN_TC1 $p1 PTAT_GAIN_TC2 $p2 \
+        REFERENCE_GAIN $g0 REFERENCE_GAIN_TC1 $g1 REFERENCE_GAIN_TC2 $g2]]
+}
+
+# The generator equations of rtl/fentherm_model.sv
+
+proc ::model::relative {value tc1 tc2 celsius} {
     variable nominal
     set delta [expr {$celsius - $nominal}]
-    return [expr {[dict get $fit UNIT_OHMS] * (1.0 + [dict get $fit UNIT_TC1] * $delta \
-        + [dict get $fit UNIT_TC2] * $delta * $delta)}]
+    return [expr {$value * (1.0 + $tc1 * $delta + $tc2 * $delta * $delta)}]
+}
+
+proc ::model::unit_resistance {fit celsius} {
+    return [relative [dict get $fit UNIT_OHMS] [dict get $fit UNIT_TC1] [dict get $fit UNIT_TC2] $celsius]
 }
 
 proc ::model::ptat_current {fit celsius} {
-    set ratio [quadratic [list [dict get $fit VRP_UT] [dict get $fit VRP_UT_TC1] [dict get $fit VRP_UT_TC2]] $celsius]
-    return [expr {[dict get $fit PTAT_COPY] * [thermal_voltage $celsius] * $ratio \
-        / ([dict get $fit PTAT_UNITS] * [unit_resistance $fit $celsius])}]
+    set gain [relative [dict get $fit PTAT_GAIN] [dict get $fit PTAT_GAIN_TC1] [dict get $fit PTAT_GAIN_TC2] $celsius]
+    return [expr {$gain * [thermal_voltage $celsius] / [unit_resistance $fit $celsius]}]
 }
 
 proc ::model::reference_current {fit celsius} {
-    return [expr {[dict get $fit REFERENCE_COPY] * [sim::environment SIGNOFF_VREF] \
-        / ([dict get $fit REFERENCE_UNITS] * [unit_resistance $fit $celsius])}]
+    set gain [relative [dict get $fit REFERENCE_GAIN] [dict get $fit REFERENCE_GAIN_TC1] \
+        [dict get $fit REFERENCE_GAIN_TC2] $celsius]
+    return [expr {$gain * [dict get $fit VREF] / [unit_resistance $fit $celsius]}]
 }
 
-# Each generator's run against its equation: the mean ratio, which is the measured
-# copy gain over its design value, and the worst difference in percent
+# Worst difference in percent of each generator's run from its fitted equation,
+# PTAT then reference
 proc ::model::generator_residuals {fit records} {
     set residuals {}
     foreach column {1 2} equation {ptat_current reference_current} {
-        set sum 0.0
         set worst 0.0
         foreach record $records {
             set celsius [lindex $record 0]
             set ratio [expr {[lindex $record $column] / [$equation $fit $celsius]}]
-            set sum [expr {$sum + $ratio}]
             set worst [expr {max($worst, abs($ratio - 1))}]
         }
-        lappend residuals [expr {$sum / [llength $records]}] [expr {100 * $worst}]
+        lappend residuals [expr {100 * $worst}]
     }
     return $residuals
 }
@@ -284,6 +302,47 @@ proc ::model::settle_seconds {fit} {
         }
     }
     return $worst
+}
+
+# Whole core
+
+# Frequency ratio of the whole core over six reference cycles, as sim::ratio takes it
+# sim::ratio ends its window one reference edge before the last and needs a PTAT edge
+# after that, which a core whose PTAT ring runs slower than its reference ring may
+# lack, as one with its ring biases swapped does. Our window ends at the last
+# reference edge before the last PTAT edge, the same edge whenever the PTAT ring is
+# the faster, so such a core gives its ratio and fails the agreement instead of
+# stopping the bench. The first run is long enough for a reference ring at 1.2 MHz
+# and the second for 0.8 MHz, the slowest that the specification accepts.
+proc ::model::transistor_ratio {name celsius vdd} {
+    variable ratio_cycles
+    set table_file [file join [sim::environment SIGNOFF_DIR] clocks_$name.txt]
+    foreach slowest {1.2e6 0.8e6} {
+        set stop [expr {0.5e-6 + ($ratio_cycles + 2) / $slowest}]
+        set control [list "save clk_ref clk_ptat" "tran 10n $stop 0 5n" "set wr_singlescale" \
+            "wrdata $table_file clk_ref clk_ptat" "rusage time"]
+        sim::run $name [sim::core_deck $celsius $vdd $control]
+        lassign [measure::clock_edges [measure::read_table $table_file 3] [expr {$vdd / 2.0}]] reference ptat
+        set ends [window_ends $reference $ptat]
+        if {[llength $ends] > $ratio_cycles} {
+            return [measure::ratio_over $reference $ptat $ratio_cycles [lindex $ends end]]
+        }
+    }
+    error "model: [llength $ends] reference edges before the last PTAT edge in $table_file,\
+        [expr {$ratio_cycles + 1}] needed"
+}
+
+# Reference edges that can end a ratio window: all but the last, and each before
+# the last PTAT edge
+proc ::model::window_ends {reference ptat} {
+    if {![llength $ptat]} {
+        return {}
+    }
+    set last [lindex $ptat end]
+    return [lmap edge [lrange $reference 0 end-1] {
+        if {$edge >= $last} break
+        set edge
+    }]
 }
 
 # Model sweep
@@ -340,6 +399,21 @@ proc ::model::worst_error {pairs} {
     return [measure::worst [lmap pair [measure::trim_error $pairs 0 100] {lindex $pair 1}]]
 }
 
+# Each model ratio's distance from the transistors' in degrees, on the transistors'
+# mean slope between the first and last of the triples {celsius transistor model}
+proc ::model::difference_degrees {triples} {
+    lassign [lindex $triples 0] cold cold_ratio
+    lassign [lindex $triples end] hot hot_ratio
+    if {$hot == $cold || $hot_ratio == $cold_ratio} {
+        error "model: no slope between [lindex $triples 0] and [lindex $triples end]"
+    }
+    set slope [expr {($hot_ratio - $cold_ratio) / double($hot - $cold)}]
+    return [lmap triple $triples {
+        lassign $triple celsius ratio model_ratio
+        expr {($model_ratio - $ratio) / $slope}
+    }]
+}
+
 proc ::model::figure_name {celsius} {
     return [string map {- m} "t$celsius"]
 }
@@ -350,12 +424,11 @@ proc ::model::main {} {
 
     # block runs and fits
     set generators [generator_run $vdd]
-    set fit [fit_generators $generators]
+    set fit [fit_generators $generators [sim::environment SIGNOFF_VREF]]
     lassign [fit_ring [ring_run $vdd]] ring_fit ring_residual
     set fit [dict merge $fit $ring_fit]
-    dict set fit VREF [sim::environment SIGNOFF_VREF]
     dict set fit SETTLE_SECONDS [settle_seconds $fit]
-    lassign [generator_residuals $fit $generators] ptat_ratio ptat_residual reference_ratio reference_residual
+    lassign [generator_residuals $fit $generators] ptat_residual reference_residual
 
     # model conversions
     set sweep [sweep $fit]
@@ -370,28 +443,30 @@ proc ::model::main {} {
     # transistors
     set worst 0.0
     set comparison {}
+    set triples {}
     foreach celsius $compare_temperatures {
         set name [figure_name $celsius]
-        lassign [sim::ratio transistors_$name $celsius $vdd] ratio
+        set ratio [transistor_ratio transistors_$name $celsius $vdd]
         set model_ratio [dict get $sweep model_ratio_$name]
         set difference [expr {100 * ($model_ratio / $ratio - 1)}]
         lappend comparison $name $ratio $model_ratio $difference
+        lappend triples [list $celsius $ratio $model_ratio]
         set worst [expr {max($worst, abs($difference))}]
     }
+    set degrees [difference_degrees $triples]
 
     # figures
     dict for {name value} $fit {
         puts "[string tolower $name] = $value"
     }
-    puts "ptat_to_equation = [format %.5f $ptat_ratio]"
     puts "ptat_equation_pct = [format %.4f $ptat_residual]"
-    puts "reference_to_equation = [format %.5f $reference_ratio]"
     puts "reference_equation_pct = [format %.4f $reference_residual]"
     puts "ring_fit_pct = [format %.4f $ring_residual]"
-    foreach {name ratio model_ratio difference} $comparison {
+    foreach {name ratio model_ratio difference} $comparison degc $degrees {
         puts "transistor_ratio_$name = [format %.6f $ratio]"
         puts "model_ratio_$name = [format %.6f $model_ratio]"
         puts "difference_${name}_pct = [format %.4f $difference]"
+        puts "difference_${name}_degc = [format %.3f $degc]"
     }
     foreach pair $pairs error $errors {
         set name [figure_name [lindex $pair 0]]

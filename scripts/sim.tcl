@@ -20,6 +20,31 @@ proc ::sim::read_file {path} {
     return $text
 }
 
+# Step limit and extra options of the ratio runs
+# FENTHERM_NUMERICS=fine halves the step limit and takes a tenth of the header's
+# relative tolerance, for the numerical error of a figure (make numerics).
+proc ::sim::numerics {} {
+    set mode normal
+    if {[info exists ::env(FENTHERM_NUMERICS)] && $::env(FENTHERM_NUMERICS) ne ""} {
+        set mode $::env(FENTHERM_NUMERICS)
+    }
+    switch -- $mode {
+        normal {
+            return [list 5n ""]
+        }
+        fine {
+            set text [read_file [environment SIGNOFF_HEADER]]
+            if {![regexp -line {^\.options? .*\mreltol=(\S+)} $text -> reltol] || ![string is double -strict $reltol]} {
+                error "sim: the header sets no reltol to refine"
+            }
+            return [list 2.5n ".options reltol=[expr {$reltol / 10.0}]"]
+        }
+        default {
+            error "sim: FENTHERM_NUMERICS is $mode, not normal or fine"
+        }
+    }
+}
+
 # Header with its temperature and supply replaced
 proc ::sim::header {temperature vdd} {
     set text [read_file [environment SIGNOFF_HEADER]]
@@ -73,20 +98,34 @@ proc ::sim::core_deck {temperature vdd control {extra ""}} {
         ".end"] \n]
 }
 
+# CPU seconds of a run, from the line that rusage prints
+proc ::sim::cost {name output} {
+    if {![regexp -line {^Total analysis time \(seconds\) = (\S+)$} $output -> seconds]
+        || ![string is double -strict $seconds]} {
+        error "sim: $name printed no rusage line"
+    }
+    return $seconds
+}
+
 # Frequency ratio of the rings, started from the settled operating point
 # The ratio is taken over the last `cycles` reference periods. The first run is
 # long enough for a reference ring at 1.2 MHz. A slower ring leaves too few edges,
 # and the run is repeated long enough for 0.8 MHz, the slowest that the
 # specification accepts, so a ring slower still fails with too few edges. The
-# 5 ns step limit keeps the stage ramps accurate.
+# 5 ns step limit keeps the stage ramps accurate (sim::numerics). The result is the ratio, the
+# reference frequency and the CPU seconds of both runs.
 proc ::sim::ratio {name temperature vdd {cycles 6} {extra ""}} {
     set table_file [file join [environment SIGNOFF_DIR] clocks_$name.txt]
+    set cpu_seconds 0.0
+    lassign [numerics] step options
     foreach slowest {1.2e6 0.8e6} {
         set stop [expr {0.5e-6 + ($cycles + 2) / $slowest}]
-        set control [list "save clk_ref clk_ptat" "tran 10n $stop 0 5n" "set wr_singlescale" "wrdata $table_file clk_ref clk_ptat"]
-        run $name [core_deck $temperature $vdd $control $extra]
+        set control [list "save clk_ref clk_ptat" "tran 10n $stop 0 $step" "set wr_singlescale" \
+            "wrdata $table_file clk_ref clk_ptat" "rusage time"]
+        set output [run $name [core_deck $temperature $vdd $control [join [list $extra $options] \n]]]
+        set cpu_seconds [expr {$cpu_seconds + [cost $name $output]}]
         if {![catch {table_ratio $table_file [expr {$vdd / 2.0}] $cycles} result options]} {
-            return $result
+            return [list {*}$result $cpu_seconds]
         }
         if {[dict get $options -errorcode] ne {SIM EDGES}} {
             return -options $options $result
@@ -124,4 +163,92 @@ proc ::sim::op_values {name temperature vdd control} {
         dict set values $key $value
     }
     return $values
+}
+
+namespace eval ::sim {
+    variable worker [file normalize [info script]]
+}
+
+# Frequency ratios of many runs, at most `jobs` of them at once
+# Each entry of runs is {name temperature vdd}, and the result maps each name to
+# what sim::ratio gives for it. Every run is sim::ratio in a tclsh of its own,
+# so it keeps the retry and the checks of a single run. The worker reads only the
+# environment, so a change made here to sim::root does not reach it. A failed run
+# starts no further runs, and fails once the running ones are done.
+proc ::sim::ratios {runs jobs {cycles 6} {extra ""}} {
+    variable worker
+    variable finished
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "sim: $jobs is not a count of parallel runs"
+    }
+    set waiting $runs
+    set running [dict create]
+    set results [dict create]
+    set failures {}
+    set finished {}
+
+    while {[llength $waiting] || [dict size $running]} {
+        # Start runs up to the count
+        while {![llength $failures] && [llength $waiting] && [dict size $running] < $jobs} {
+            set waiting [lassign $waiting run]
+            lassign $run name temperature vdd
+            set command [list [info nameofexecutable] $worker ratio $name $temperature $vdd $cycles $extra 2>@1]
+            set channel [open |$command r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list ::sim::collect $channel]
+            dict set running $channel $name
+        }
+        if {![dict size $running]} {
+            break
+        }
+
+        # Wait for a run to end
+        vwait ::sim::finished
+        foreach {channel output} $finished {
+            set name [dict get $running $channel]
+            dict unset running $channel
+            fconfigure $channel -blocking 1
+            set status [catch {close $channel}]
+            set output [string trim $output]
+            if {$status || ![string is list $output] || [llength $output] != 3 || ![string is double -strict [lindex $output 0]]} {
+                set reason [lindex [split $output \n] 0]
+                if {$reason eq ""} {
+                    set reason "no ratio printed"
+                }
+                lappend failures "sim: run $name failed, $reason"
+            } else {
+                dict set results $name $output
+            }
+        }
+        set finished {}
+    }
+
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $results
+}
+
+# Output of a run's worker, kept until it ends
+proc ::sim::collect {channel} {
+    variable output
+    append output($channel) [read $channel]
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        lappend ::sim::finished $channel $output($channel)
+        unset output($channel)
+    }
+}
+
+# Worker for sim::ratios, one ratio run printed as sim::ratio returns it
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] != 6 || [lindex $::argv 0] ne "ratio"} {
+        puts stderr "usage: tclsh sim.tcl ratio NAME TEMPERATURE VDD CYCLES EXTRA"
+        exit 2
+    }
+    if {[catch {sim::ratio {*}[lrange $::argv 1 end]} result]} {
+        puts stderr $result
+        exit 1
+    }
+    puts $result
 }

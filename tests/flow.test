@@ -42,6 +42,18 @@ test flow-timing-empty {an empty report fails} -body {
     flow::read_timing fast ""
 } -returnCodes error -match glob -result {*not for the fast corner*}
 
+test flow-timing-propagated {a path through the built tree gives its slacks} -body {
+    flow::read_timing fast [read_case flow_timing_propagated.log]
+} -result {setup_slack_ns 10.808 hold_slack_ns 0.111}
+
+test flow-timing-ideal {a path with an ideal clock fails} -body {
+    flow::read_timing fast [read_case flow_timing_ideal.log]
+} -returnCodes error -match glob -result {*fast timing report times an ideal clock*}
+
+test flow-timing-no-clock {a report without a propagated clock fails} -body {
+    flow::read_timing fast "corner = fast\nsetup_slack_ns = 1.000\nhold_slack_ns = 0.100\nend of timing report\n"
+} -returnCodes error -match glob -result {*shows no propagated clock*}
+
 test flow-worst {each slack is the worse of the two corners} -body {
     flow::worst {slow {setup_slack_ns 9.430 hold_slack_ns 0.328} fast {setup_slack_ns 10.808 hold_slack_ns 0.111}}
 } -result {setup_slack_ns 9.430 hold_slack_ns 0.111}

@@ -1,0 +1,42 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts sim.tcl]
+set cases [file join $here cases]
+
+# Run with FENTHERM_NUMERICS and SIGNOFF_HEADER set, and both restored after
+proc with_numerics {mode header script} {
+    set saved [array get ::env FENTHERM_NUMERICS]
+    lappend saved {*}[array get ::env SIGNOFF_HEADER]
+    if {$mode eq ""} {
+        unset -nocomplain ::env(FENTHERM_NUMERICS)
+    } else {
+        set ::env(FENTHERM_NUMERICS) $mode
+    }
+    set ::env(SIGNOFF_HEADER) $header
+    set status [catch {uplevel 1 $script} result]
+    unset -nocomplain ::env(FENTHERM_NUMERICS) ::env(SIGNOFF_HEADER)
+    array set ::env $saved
+    return -code $status $result
+}
+
+# Numerics of the ratio runs
+
+test sim-numerics-normal {without the variable, the runs keep the 5 ns step limit and the header's tolerance} -body {
+    with_numerics "" [file join $cases sim_header.sp] { sim::numerics }
+} -result {5n {}}
+
+test sim-numerics-fine {fine halves the step limit and takes a tenth of the header's tolerance} -body {
+    with_numerics fine [file join $cases sim_header.sp] { sim::numerics }
+} -result {2.5n {.options reltol=1e-5}}
+
+test sim-numerics-unknown {an unknown mode fails} -body {
+    with_numerics coarse [file join $cases sim_header.sp] { sim::numerics }
+} -returnCodes error -result {sim: FENTHERM_NUMERICS is coarse, not normal or fine}
+
+test sim-numerics-no-reltol {fine fails on a header that sets no tolerance} -body {
+    with_numerics fine [file join $cases sim_header_no_reltol.sp] { sim::numerics }
+} -returnCodes error -result {sim: the header sets no reltol to refine}
+
+cleanupTests

@@ -22,12 +22,13 @@ The reference generator departs from the plan's drive of the pass device. The OT
 
 ## Results
 
-The PTAT core is drawn (layout/ptat_core.tcl), and every bench simulates its extracted netlist, capacitance only, with the drawn units merged into multiple devices. The other cells run as schematics with estimated wire loads. The rows model_agreement and trim_error_model come from the real-number model (rtl/fentherm_model.sv, doc/model.md), fitted from block runs of the same cells at tt, and the flow rows from the routed controller (doc/controller_flow.md). The figures come from `make test` in .ci/run on a clean clone of the commit "Real-number model with its fit from block runs, model bench and its planted fault, controller through the stock OpenROAD flow, datasheet generator and template, controller bench on the model". Each figure is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and the row's temperatures. doc/datasheet.md, with its error budget and plots, was written by `make datasheet` from the run folders of the CI run of the next commit, "Datasheet from the CI run of the model and flow commit, model and flow notes with that run's figures, model rings as one generated pair, flow notes on the library revision", whose row figures equal those above.
+The PTAT core is drawn (layout/ptat_core.tcl), and every bench simulates its extracted netlist, capacitance only, with the drawn units merged into multiple devices. The other cells run as schematics with estimated wire loads. The rows model_agreement and trim_error_model come from the real-number model (rtl/fentherm_model.sv, doc/model.md), fitted from block runs of the same cells at tt. The flow rows come from the routed controller, in the later `make flow` run of doc/controller_flow.md, which times the built clock tree with propagated clocks (design review DR37). The other figures come from `make test` in .ci/run on a clean clone of the commit "Real-number model with its fit from block runs, model bench and its planted fault, controller through the stock OpenROAD flow, datasheet generator and template, controller bench on the model". Each figure is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and the row's temperatures. doc/datasheet.md, with its error budget and plots, was written by `make datasheet` from the run folders of the CI run of the next commit, "Datasheet from the CI run of the model and flow commit, model and flow notes with that run's figures, model rings as one generated pair, flow notes on the library revision", whose row figures equal those above.
 
 | row | limit | figure (tt, slow_cold, fast_hot) | status | bench |
 |---|---|---|---|---|
 | trim_error | within 3 C | 2.24, 5.08, 2.33 C | met at tt and fast_hot, not at slow_cold | trim |
-| supply_shift | at most 1.5 C | 0.65, 9.15, 5.63 C | met at tt only | supply |
+| supply_shift | at most 1.5 C | 0.65, 9.15, 5.63 C, from the bench's earlier form with 1.08 and 1.32 V only | met at tt only | supply |
+| supply_shift_extremes (own) | at most 1.5 C | not yet in a CI run | open | supply, in the same run as supply_shift |
 | analog_power | at most 20 uW | 10.03 uW at tt, 27 C, 1.2 V | met | power |
 | ref_frequency | 0.8 to 2.5 MHz | 1.24 to 1.60 MHz over the nine runs | met | fref |
 | startup | at most 50 us | 11.48, 21.85, 9.49 us | met | startup |
@@ -45,9 +46,9 @@ The PTAT core is drawn (layout/ptat_core.tcl), and every bench simulates its ext
 | vrp_mismatch (own, ptat_core, stretch) | at most 0.0063 | 0.0091 at tt | not met | ptat |
 | model_agreement | within 1% | 0.29% at tt, model against transistors at -40, 27 and 125 C | met | model |
 | trim_error_model (stretch) | within 1.5 C | 1.66 C at tt, model | not met | model |
-| flow_violations, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0 markers, 9.453 ns, 0.106 ns | met | flow |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0 markers, 9.835 ns, 0.109 ns, propagated clocks | met | flow |
 
-In the same run the planted model fault (tests/faults/reference_unit_short.patch, the R_R string one unit short) moved the model's agreement to 5.27%, so model_agreement catches it, and the planted logic fault still fails logic_bench. The planted start-up fault (tests/faults/no_startup.patch, in the schematic and the layout alike) left the core unstarted at -40 C at every corner, which the startup bench reports as 68 us, so the row catches it. The planted layout fault (tests/faults/m5_source_open.patch, one M5 unit left off its source strap) fails LVS in the ptat_core configuration.
+The supply bench now reads the trimmed reading at five supplies from 1.08 to 1.32 V at 27, -40 and 125 C. supply_shift takes the spread of the five readings at 27 C, and the own row supply_shift_extremes the larger of those at -40 and 125 C, where firmware derates (design review DR29 and DR35). The planted model fault (tests/faults/ring_bias_inputs_swapped.patch) has the two ring biases of netlist/fentherm_analog.spice take each other's generator output. Every block is unchanged, so the model's block runs fit the same parameters, and only its runs of the whole core see the slip, which model_agreement must catch. It replaces a fault in R_R that the model caught only because it ignored its own block run (DR39), and it has not yet been through a CI run. In the CI run above the planted logic fault fails logic_bench. The planted start-up fault (tests/faults/no_startup.patch, in the schematic and the layout alike) left the core unstarted at -40 C at every corner, which the startup bench reports as 68 us, so the row catches it. The planted layout fault (tests/faults/m5_source_open.patch, one M5 unit left off its source strap) fails LVS in the ptat_core configuration.
 
 The whole conversion runs at every corner with the controller in d_cosim, and its count lies within 0.57 of 128 times the ratio measured on the ring outputs. It costs 10 to 13 minutes of CPU a corner (629, 571 and 778 s), and the whole CI run took 28 minutes on eight cores (doc/simulation.md). What is left is the rings' accuracy. The rings are plain self-cascoded current-starved stages, whose switches take over at a gate voltage that moves with ln(I). The two rings run at currents about 2 to 1 apart, so that term bends the ratio with temperature and moves it with the supply, most of all at slow_cold, where vdd less the switch threshold is smallest (doc/ring.md, doc/failures/ring-fixed-delay.md). A sharpened stage was better but stopped ngspice. The trim and supply figures also carry the numerical error of a 5 ns step limit, and moved by up to 1.3 C at slow_cold between two CI runs whose circuits were the same and whose numerics differed (integration method, node shunts and run length, design review DR28). The untrimmed spread under mismatch is ten times its stretch limit, and the rings' weak-inversion mirrors set most of it (doc/spread.md). signoff/pending lists every open row and part.
 

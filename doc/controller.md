@@ -109,7 +109,7 @@ acontroller [d_clk d_rst_n d_en d_win_sel d_clk_ref d_clk_ptat]
 | target | what it does |
 |---|---|
 | make lint | Verilator lint with -Wall on both modules, Yosys synthesis with a check for latches and combinational loops, then the crossing check on the synthesised netlist |
-| make logic | builds and runs both Icarus benches and prints `failures = N` and `reset_unknowns = N` |
+| make logic | runs make lint and stops if it fails, then builds and runs both Icarus benches and prints `failures = N` and `reset_unknowns = N` |
 | make cosim | builds build/cosim/fentherm_cosim.so through vlnggen |
 | make cosim-smoke | runs tests/cosim/cosim_smoke.sp from the repository root and prints the count |
 
@@ -132,13 +132,23 @@ The logic bench tb/fentherm_ctrl_tb.sv drives the controller with ring clocks of
 
 The same bench also runs both windows on the real-number model of the analog core (rtl/fentherm_model.sv, doc/model.md) at -40, 27 and 125 °C, with the model's default parameters, the fit at tt. Its rings start with en_a, settle and stop, and the count must again equal the PTAT edges in the window and lie within one of the model's settled ratio times the window.
 
-The reset test tb/fentherm_reset_tb.sv holds rst_n low with the inputs at 0 and then at X, releases it with idle inputs, asserts it again with the clock running, and counts output bits that were ever X or Z.
+The reset test tb/fentherm_reset_tb.sv samples the 14 output bits, en_a, data_valid and count, at 25 checkpoints. reset_unknowns is the number of those bits that were X or Z at one or more checkpoints. A bit that goes unknown and recovers between two checkpoints is not seen.
+
+| phase | checkpoints |
+|---|---|
+| rst_n low, no clock, inputs at 0 | one, after 100 ns |
+| rst_n low, no clock, inputs at X | one, after 100 ns |
+| rst_n low, all three clocks running, en and win_sel at X | one, after 1 µs |
+| rst_n low, en and win_sel at 0 | one, after 200 ns |
+| rst_n released on a falling clk edge | 1 ns after each of the next 16 rising clk edges |
+| rst_n low for one clk cycle | one, 3 ns after it falls |
+| rst_n released again | 1 ns after each of the next 4 rising clk edges |
 
 | run | result |
 |---|---|
-| make logic | failures = 0, reset_unknowns = 0, 13 s |
-| make lint | clean, both crossings found with one flop each, 0.6 s |
+| make logic | lint clean, failures = 0, reset_unknowns = 0, 5.9 s |
+| make lint | clean, both crossings found with one flop each, 0.5 s |
 | make cosim | 6.9 s |
 | make cosim-smoke | count = 261, expected 260.736, 1.5 s |
 
-We also ran the logic bench against copies of the RTL with one fault each. It failed on each of these: no clear of the done synchroniser, a wrapping PTAT counter, no watchdog, no count floor, a window one cycle long, no tail cycles, data_valid not cleared by en, count without reset (which the reset test also flags), win_sel used in place of the value sampled at the start, a long-window floor of 511 or of 64, ring domains cleared from en instead of en_a, en_last leaving reset low, and the earlier settling count of 128. The crossing check in make lint failed on a PTAT counter fed by window without its synchroniser, on a one-flop window synchroniser, on a gate between window and its first flop, and on a done rise taken from done itself or from the first flop of its synchroniser. A missing window synchroniser gives the same count as a present one in a bench with ideal clocks, so only the crossing check can catch it.
+The logic bench cannot catch a missing window synchroniser. The synchroniser moves both edges of the window by two PTAT edges, so a bench with ideal clocks gets the same count without it. The crossing check in make lint stops it, because window must reach window_sync[0] and no other flop, and make logic runs make lint first.

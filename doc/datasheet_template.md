@@ -12,6 +12,7 @@ its spec/BENCH/, such as tt or slow_cold_temp_-40.
 {{figure CONFIG BENCH RUN NAME}}     a figure that the run printed as NAME = number
 {{table CONFIG}}                     the configuration's characteristics table
 {{plot KIND CONFIG RUN ...}}         draws a plot of these runs and gives its file name
+{{source}}                           the commit that the run folders come from
 
 A value takes a printf format as its last word, such as {{row fentherm startup value %.1f}}.
 Rows give four significant digits unless told, and figures come as printed. The plots
@@ -23,7 +24,7 @@ nothing.
 
 Fentherm is a digital-output temperature sensor IP for IHP SG13G2. A subthreshold PTAT current generator and a reference generator, which holds a 0.3 V reference across a resistor of the same rppd unit, each starve an identical five-stage ring oscillator. The PTAT ring runs at twice the PTAT current, so the frequency ratio is about 2.3 at 27 °C and grows with absolute temperature. The controller counts PTAT ring cycles over 128 or 1024 reference cycles. Firmware turns the count into degrees with a two-point trim at 0 and 100 °C.
 
-Every figure below comes from the `signoff run` of each configuration that `make test` makes, unless it names the model bench. Each is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 °C, wcs passives) and fast_hot (ff, 1.32 V, 125 °C, bcs passives) and over the row's temperatures, unless the row names fewer. The PTAT core runs as its extracted layout in every bench, and the other analog cells as schematics with estimated wire loads. signoff's status column says "on the schematic" for every analog row, because some of its cells are schematics. The rows model_agreement and trim_error_model, and every figure marked model, come from the real-number model, whose parameters are fitted from the same cells at tt. The controller's rows come from its RTL and its routed netlist.
+Every figure below comes from the `signoff run` of each configuration that `make test` makes, in the run of {{source}}, unless it names the model bench. Each is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 °C, wcs passives) and fast_hot (ff, 1.32 V, 125 °C, bcs passives) and over the row's temperatures, unless the row names fewer. The PTAT core runs as its extracted layout in every bench, and the other analog cells as schematics with estimated wire loads. signoff's status column says "on the schematic" for every analog row, because some of its cells are schematics. The rows model_agreement and trim_error_model, and every figure marked model, come from the real-number model, whose parameters are fitted from the same cells at tt. The controller's rows come from its RTL and its routed netlist.
 
 ## Pins
 

@@ -19,11 +19,15 @@ M4 and every unit of M5 are 20/1 um. At 0.45 uA in M4 that is W/L 20, so the inv
 
 The cascodes are unit devices of the same size, one on M4 (MN4C) and sixteen on M5 (MN5C to MN5C_15), all on bnc. In weak inversion with the bulk on vss, a device's source voltage is set by its gate voltage and its current density alone. MN5C runs at one sixteenth of MN4C's density, so d5 sits UT ln 16 above x4, which is exactly how far s5 sits above the source of M4. M4 and M5 therefore see the same Vds to first order, however vdd and temperature move. The drop that sets this Vds comes from MBN, a weak-inversion unit-style diode whose source sits on R_B (sixteen rppd units). R_B carries the MBN and MBS currents, which are PTAT, so Vds of M4 and M5 is about 9.5 UT at every corner.
 
-M4 and R_P return to q, which R_Q (two rppd units) lifts by about 80 mV at tt. We did this because at ff 125 C M4 needs a gate voltage slightly below its source at its own current, and n4 cannot go below vss. The pair's relation depends only on the difference between the two sources, so R_Q does not change V(R_P).
+M4 and R_P return to q, which R_Q (two rppd units) lifts by about 80 mV at tt. We did this because at ff 125 C M4 needs a gate voltage slightly below its source at its own current, and n4 cannot go below vss. The pair's relation depends only on the difference between the two sources, so R_Q does not change V(R_P). R_Q cannot grow further. At ff 1.08 V 125 C bp sits 0.58 V above vss, and the R_P branch below it leaves MN5C only 81 mV, so a third unit crushes that branch and drops the PTAT current by 10% (doc/crossings.md).
 
-The M4 branch's high-impedance node is y4, on top of MN4C. A source follower from y4 to n4 cannot close the loop here. y4 must sit 8 UT above x4, so about 17 UT above q, while n4 is a gate voltage that falls with temperature, and the shift between them grows by about 0.25 V from ss -40 C to ff 125 C. We close the loop through a small amplifier instead. MA, a PMOS in strong inversion with its gate on y4, feeds the mirror MDA and MD, and MD pulls n4 down against MU, six copies of MBP of about 50 nA each at tt. MUA, five more copies, feeds its current into MDA beside MA, so MA carries about one copy and y4 sits one MA Vsg below vdd, which stays within the window at ss -40 C and ff 125 C. CC splits the two poles of this loop. MD may sit in triode at ff 125 C, which only lowers the loop gain, since its current never enters either branch.
+The M4 branch's high-impedance node is y4, on top of MN4C. A source follower from y4 to n4 cannot close the loop here. y4 must sit 8 UT above x4, so about 17 UT above q, while n4 is a gate voltage that falls with temperature, and the shift between them grows by about 0.25 V from ss -40 C to ff 125 C. We close the loop through a small amplifier instead. MA, a PMOS in strong inversion with its gate on y4, feeds the mirror MDA and MD, and MD pulls n4 down against MU, eight copies of MBP of about 50 nA each at tt. MUA, seven more copies, feeds its current into MDA beside MA, so MA carries about one copy and y4 sits one MA Vsg below vdd, which stays within the window at ss -40 C and ff 125 C. CC splits the two poles of this loop. MD may sit in triode at ff 125 C, which only lowers the loop gain, since its current never enters either branch.
 
-The pull-up on n4 closes a second, positive loop inside the first. When n4 rises, M5 draws more, bp falls, bnc rises, MBS draws more, bpc falls and MU pulls n4 up harder. With MA's gate held, n4 sees only the output conductance of MD, so with one MU this loop had a gain of 2.2 at tt and 3.3 at slow_cold. The outer loop then had a pole in the right half plane and was stable only conditionally (DR19). With MUA beside MA, a change of bpc moves MU's six copies and MUA's five together, so n4 sees the difference of one copy, while MD's conductance is that of all six. MD and MDA are 4 um wide so that a sits near n4 and the two halves of the mirror carry the same current. Each is two units of 4/4 um, because the spare copy that pulls n4 up when MA turns off is only a sixth of MD's current, and with 4/1 um units the pair's mismatch cancelled it in two samples of thirty (doc/failures/ptat-mirror-mismatch.md).
+The pull-up on n4 closes a second, positive loop inside the first. When n4 rises, M5 draws more, bp falls, bnc rises, MBS draws more, bpc falls and MU pulls n4 up harder. With MA's gate held, n4 sees only the output conductance of MD, so with one MU this loop had a gain of 2.2 at tt and 3.3 at slow_cold. The outer loop then had a pole in the right half plane and was stable only conditionally (DR19). With MUA beside MA, a change of bpc moves MU's eight copies and MUA's seven together, so n4 sees the difference of one copy, while MD's conductance is that of all eight.
+
+MD and MDA must carry the same current, or MA's share moves. At ff 125 C the NMOS threshold is so low that MDA, a diode, sits at about 2 UT, where a weak-inversion device has not saturated. With six and five copies and 4/4 um units, MDA sat at 65 mV against MD's 92 mV at ff 1.08 V 125 C, copied 12% less, and left MA 15 nA in place of one copy of 56 nA. y4 then rose to 0.755 V, MP4A's cascode fell into deep triode, and the loop's DC gain fell to 13 dB (design review DR36). Eight and seven copies of MBP and two units of 4/6 um each lift a to n4 there, and MA is back at one copy. The extra copies also lower the inner loop, since one copy is now an eighth of MD's current. CC went from 10 to 12 um to take back the margin at tt that the larger gates on a cost.
+
+The spare copy that pulls n4 up when MA turns off is a seventh of MUA's current, where it was a fifth, and with 4/1 um units the pair's mismatch cancelled it in two samples of thirty (doc/failures/ptat-mirror-mismatch.md). With 48 um2 of gate a side in place of 32, the copy error falls from about 3% to about 2.5% at one sigma by area alone, so the spare copy stands about six sigma away, against about seven before.
 
 bpc comes from MBP, a long PMOS diode fed by MBS, a quarter copy of MBN.
 
@@ -65,14 +69,16 @@ The inner loop is found from two voltage injections, one at each probe. The gate
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| phase margin | 60.2 deg | 65.3 deg | 73.0 deg |
-| DC loop gain | 63.6 dB | 73.5 dB | 32.7 dB |
-| unity gain | 322 kHz | 221 kHz | 252 kHz |
-| inner loop gain at DC | 0.57 | 0.75 | -0.03 |
-| R_P branch current | 0.4483 uA | 0.3212 uA | 0.6418 uA |
-| CPU time of the run | 45 s | 41 s | 43 s |
+| phase margin | 66.0 deg | 71.0 deg | 77.7 deg |
+| DC loop gain | 63.0 dB | 70.3 dB | 33.1 dB |
+| unity gain | 246 kHz | 161 kHz | 235 kHz |
+| inner loop gain at DC | 0.56 | 0.68 | -0.07 |
+| R_P branch current | 0.4484 uA | 0.3213 uA | 0.6430 uA |
+| CPU time of the run | 11 s | 13 s | 11 s |
 
-These figures come from `signoff sim signoff/fentherm.toml ptat_loop --corner tt,slow_cold,fast_hot` on the circuits of the CI run named under Start-up bench, with MD and MDA as two 4/4 um units each and the extracted capacitance of each net on ptat_core_loop as wire loads. Before those two changes the margins were 71.7, 74.9 and 78.1 deg and the inner loop gains 0.38, 0.56 and -0.03, in `signoff sim signoff/fentherm.toml ptat_loop --corner CORNER`, schematic with 1 to 4 fF of estimated wire loads. Before the change, with one MU and MDA and MD at 1/1 um, the same bench gave margins of 68.5 deg at tt and 64.3 deg at fast_hot with inner loop gains of 2.16, 3.30 (slow_cold) and 0.06, and R_P branch currents of 0.4484, 0.3213 and 0.6420 uA. The change moves the PTAT current by less than 0.1% and adds ten copies of MBP to the supply current, about 0.48 uA at tt (0.58 uW at 1.2 V), against the 20 uW row. At fast_hot it lifts y4 from 0.78 to 0.82 V, and MP4AC, which was in triode there already, now sits 0.14 V below its Vdsat (see Open problems).
+These figures come from `signoff sim signoff/fentherm.toml ptat_loop --corner tt,slow_cold,fast_hot` on the working tree after commit 386dfba, with eight copies in MU, seven in MUA, MD and MDA as two 4/6 um units each, CC of 12 by 12 um, and the extracted capacitance of each net on ptat_core_loop as wire loads. The same run at that commit, with six and five copies, two 4/4 um units and CC of 10 by 10 um, gave margins of 60.2, 65.3 and 73.0 deg, DC loop gains of 63.6, 73.5 and 32.7 dB and inner loop gains of 0.57, 0.75 and -0.03. The new sizes also raised the margin at ff 1.08 V -40 C from 55.0 to 61.7 deg and at tt -40 C from 58.9 to 65.4 deg, in the same bench with the temperature set there. They add four copies of MBP to the supply current, about 0.19 uA at tt (0.23 uW at 1.2 V), and the core's area grew from 23,916 to 27,317 um2. The bench's settling check moves y4 by up to 0.35 mV at slow_cold, against 0.07 mV before and the 1 mV limit, since the loop is slower.
+
+Earlier, with two 4/1 um units in MD and MDA and the schematic with 1 to 4 fF of estimated wire loads, the margins were 71.7, 74.9 and 78.1 deg and the inner loop gains 0.38, 0.56 and -0.03, in `signoff sim signoff/fentherm.toml ptat_loop --corner CORNER`. Before MUA came in, with one MU and MDA and MD at 1/1 um, the same bench gave margins of 68.5 deg at tt and 64.3 deg at fast_hot with inner loop gains of 2.16, 3.30 (slow_cold) and 0.06, and R_P branch currents of 0.4484, 0.3213 and 0.6420 uA. MUA moved the PTAT current by less than 0.1% and added ten copies of MBP to the supply current, about 0.48 uA at tt (0.58 uW at 1.2 V), against the 20 uW row. At fast_hot it lifted y4 from 0.78 to 0.82 V. The present sizes bring y4 there down to 0.68 V, and MP4AC, in triode since before MUA, sits 0.13 V below its Vdsat at ff 1.32 V 125 C (see Open problems).
 
 ## Enable
 
