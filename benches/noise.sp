@@ -69,23 +69,23 @@ ediff_ref rel_diff diff_ptat sense_ref 0 -1
 * replicas of a ring stage's current sources
 * Each ring_bias output feeds one copy of a stage's pull-down (switch, self
 * cascode and source on bn) and one of its pull-up (on bp), with the switch on
-* and the drain held at vdd/2, sized as cells/ring_stage.sch. Their currents carry the noise of ring_bias's
+* and the drain held at vdd/2. Their currents carry the noise of ring_bias's
 * mirrors and of the stage's own sources, which the held rings cannot show.
 vmiddle middle 0 {vdd / 2}
 vprobe_down_ptat middle down_ptat 0
 xstage_down_ptat_w down_ptat vdd down_ptat_m 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xstage_down_ptat_k down_ptat_m bnp down_ptat_n 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-xstage_down_ptat_s down_ptat_n bnp 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=1
+xstage_down_ptat_k down_ptat_m bnp down_ptat_n 0 sg13_lv_nmos w=8u l=0.5u ng=1 m=1
+xstage_down_ptat_s down_ptat_n bnp 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 vprobe_up_ptat up_ptat middle 0
-xstage_up_ptat_s up_ptat_p bpp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
+xstage_up_ptat_s up_ptat_p bpp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 xstage_up_ptat_k up_ptat_q bpp up_ptat_p vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=1
 xstage_up_ptat_w up_ptat 0 up_ptat_q vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 vprobe_down_ref middle down_ref 0
 xstage_down_ref_w down_ref vdd down_ref_m 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xstage_down_ref_k down_ref_m bnr down_ref_n 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-xstage_down_ref_s down_ref_n bnr 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=1
+xstage_down_ref_k down_ref_m bnr down_ref_n 0 sg13_lv_nmos w=8u l=0.5u ng=1 m=1
+xstage_down_ref_s down_ref_n bnr 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 vprobe_up_ref up_ref middle 0
-xstage_up_ref_s up_ref_p bpr vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
+xstage_up_ref_s up_ref_p bpr vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 xstage_up_ref_k up_ref_q bpr up_ref_p vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=1
 xstage_up_ref_w up_ref 0 up_ref_q vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 

@@ -36,11 +36,11 @@ cload out 0 12f
 * sizes and must follow them.
 .subckt copy_n vdd vss bn x
 xmnw x vdd m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xmnk m bn n vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-xmns n bn vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1
+xmnk m bn n vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1
+xmns n bn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
 .ends
 .subckt copy_p vdd vss bp x
-xmps p bp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
+xmps p bp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 xmpk q bp p vdd sg13_lv_pmos w=8u l=0.5u ng=1 m=1
 xmpw x vss q vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 .ends
@@ -65,10 +65,11 @@ vxp xp 0 {0.25*vdd}
 * Trim sweep at five temperatures (0.4 uA and 0.8 uA T/300.15 K), a 1.06 uA run at
 * -40 C for the copy ratio (the PTAT run at 125 C is 1.061 uA), the fixed delay at
 * 0.2 and 1.6 uA at 27 C, and both rings at 1.08 and 1.32 V at 27, -40 and 125 C.
-* A vdd of 0 is the corner's own.
-let run_t = vector(25)
-let run_v = vector(25)
-let run_a = vector(25)
+* A vdd of 0 is the corner's own. vector(n) counts from 0 to n - 1, so every
+* table starts as 0 * vector(n).
+let run_t = 0 * vector(25)
+let run_v = 0 * vector(25)
+let run_a = 0 * vector(25)
 let k = 0
 foreach t -40 0 27 100 125
   let kelvin = $t + 273.15
@@ -98,11 +99,11 @@ foreach t 27 -40 125
   end
 end
 
-let run_f = vector(25)
-let run_ring = vector(25)
-let run_in = vector(25)
-let run_n = vector(25)
-let run_p = vector(25)
+let run_f = 0 * vector(25)
+let run_ring = 0 * vector(25)
+let run_in = 0 * vector(25)
+let run_n = 0 * vector(25)
+let run_p = 0 * vector(25)
 
 * State as elements of one vector, since a plain let inside an analysis's plot
 * would make a new vector there, which destroy all then drops:

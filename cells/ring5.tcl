@@ -1,7 +1,7 @@
 # Device table of ring5, writes cells/ring5.sch and cells/ring5.sym
 #
-# Five ring stages (cells/ring_stage.sch) in a loop, with the node loads, the
-# hold devices and the output buffer.
+# Five ring stages (cells/ring_stage.sch) in a loop, each stage node driving the
+# next stage's switches, with the node loads, the hold devices and the output buffer.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts schematic.tcl]
@@ -10,17 +10,17 @@ set ports {
     {inout vdd} {inout vss} {in en} {in bp} {in bn} {out out}
 }
 set stage_ports {
-    {inout vdd} {inout vss} {in bp} {in bn} {in in} {out x} {out s}
+    {inout vdd} {inout vss} {in bp} {in bn} {in in} {out x}
 }
 
-schematic::begin "Five-stage starved ring with sharpened stages" ring5.tcl
+schematic::begin "Five-stage self-cascoded current-starved ring" ring5.tcl
 schematic::ports $ports
 
 # Stages
 set stages {}
 for {set k 1} {$k <= 5} {incr k} {
-    set drive s[expr {$k == 1 ? 5 : $k - 1}]
-    lappend stages [list X$k [dict create vdd vdd vss vss bp bp bn bn in $drive x x$k s s$k]]
+    set drive x[expr {$k == 1 ? 5 : $k - 1}]
+    lappend stages [list X$k [dict create vdd vdd vss vss bp bp bn bn in $drive x x$k]]
 }
 schematic::instances "stages" ring_stage.sym $stage_ports $stages
 
@@ -35,8 +35,8 @@ schematic::mos "holds" {
     {MH5 nmos x5 enb vss vss 0.15u 4u 1 ""}
 }
 schematic::mos "output and enable" {
-    {MOP1 pmos ob s5 vdd vdd 0.3u 0.13u 1 "s5 is already sharp, a minimum inverter isolates the ring from the load"}
-    {MON1 nmos ob s5 vss vss 0.15u 0.13u 1 ""}
+    {MOP1 pmos ob x5 vdd vdd 0.3u 0.5u 1 "sees the slow ramp of x5, long for a small crowbar current"}
+    {MON1 nmos ob x5 vss vss 0.15u 0.5u 1 ""}
     {MOP2 pmos out ob vdd vdd 0.6u 0.13u 1 "drives one inv_1 input and 10 fF of wire"}
     {MON2 nmos out ob vss vss 0.3u 0.13u 1 ""}
     {MENP pmos enb en vdd vdd 0.3u 0.13u 1 "minimum inverter"}
@@ -48,7 +48,7 @@ set loads {}
 for {set k 1} {$k <= 5} {incr k} {
     lappend loads [list CL$k cap_cmim x$k vss {5.1e-6 5.1e-6}]
 }
-schematic::passives 0 "stage loads" "About 40 fF each. With the kick capacitor and the devices on the node a stage sees about 53 fF, which puts the reference ring near 1.3 MHz at tt." $loads
+schematic::passives 0 "stage loads" "About 40 fF each. With the devices on the node a stage sees about 53 fF, which centres the reference ring between its limits, from 0.84 MHz at ff 1.32 V 125 C with wcs passives to 2.38 MHz at ss 1.08 V -40 C with bcs passives." $loads
 
 # Wire loads
 set wires {}

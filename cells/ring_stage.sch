@@ -4,25 +4,24 @@ K {}
 V {}
 S {}
 E {}
-T {Ring stage: starved inverter, two-inverter sharpener and its kick capacitor} -400 -560 0 0 0.4 0.4 {}
+T {Ring stage: self-cascoded current-starved inverter} -400 -560 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -480 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -450 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -420 0 0 {name=p3 lab=bp}
 C {ipin.sym} -400 -390 0 0 {name=p4 lab=bn}
 C {ipin.sym} -400 -360 0 0 {name=p5 lab=in}
 C {opin.sym} -400 -330 0 0 {name=p6 lab=x}
-C {opin.sym} -400 -300 0 0 {name=p7 lab=s}
-T {starved inverter} -40 -420 0 0 0.3 0.3 {}
+T {current path, vdd to vss} -40 -420 0 0 0.3 0.3 {}
 N 20 -380 20 -330 {lab=vdd}
 C {lab_pin.sym} 20 -380 0 1 {name=l1 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPS l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPS l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -300 0 1 {name=l2 lab=vdd}
-T {source, as ring_bias's MPD; 1 um long keeps the charge on p small, as the stage turns on} 80 -320 0 0 0.2 0.2 {}
+T {source, a copy of ring_bias's MPD, long for matching} 80 -320 0 0 0.2 0.2 {}
 N 20 -270 20 -230 {lab=p}
 C {lab_pin.sym} 20 -270 0 1 {name=l36 lab=p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPK l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -200 0 1 {name=l3 lab=vdd}
-T {self cascode, W/L 16 times MPS, holds p while q moves} 80 -220 0 0 0.2 0.2 {}
+T {self cascode, W/L 8 times MPS, holds MPS at a small Vsd while x moves} 80 -220 0 0 0.2 0.2 {}
 N -20 -300 -60 -300 {lab=bp}
 N -60 -300 -60 -200 {lab=bp}
 N -60 -200 -20 -200 {lab=bp}
@@ -31,9 +30,11 @@ N 20 -170 20 -130 {lab=q}
 C {lab_pin.sym} 20 -170 0 1 {name=l37 lab=q}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -100 0 1 {name=l5 lab=vdd}
-T {switch next to x, a cascode until x nears vdd} 80 -120 0 0 0.2 0.2 {}
+T {switch next to x, driven by the previous stage's node} 80 -120 0 0 0.2 0.2 {}
 N 20 -70 20 -40 {lab=x}
 N 20 -40 20 -10 {lab=x}
+N 20 -40 60 -40 {lab=x}
+C {lab_pin.sym} 60 -40 0 1 {name=l38 lab=x}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=MNW l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 20 0 1 {name=l6 lab=vss}
 T {switch next to x} 80 0 0 0 0.2 0.2 {}
@@ -44,62 +45,20 @@ N -100 20 -20 20 {lab=in}
 C {lab_pin.sym} -100 -40 0 0 {name=l7 lab=in}
 N 20 50 20 90 {lab=m}
 C {lab_pin.sym} 20 50 0 1 {name=l39 lab=m}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MNK l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MNK l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l8 lab=vss}
-T {self cascode, W/L 32 times MNS, holds n while m moves} 80 100 0 0 0.2 0.2 {}
+T {self cascode, W/L 16 times MNS} 80 100 0 0 0.2 0.2 {}
 N 20 150 20 190 {lab=n}
 C {lab_pin.sym} 20 150 0 1 {name=l40 lab=n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MNS l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MNS l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l9 lab=vss}
-T {source, as ring_bias's MND; moderate inversion, so n settles at a voltage that hardly moves with the current} 80 200 0 0 0.2 0.2 {}
+T {source, a copy of ring_bias's MND, long for matching} 80 200 0 0 0.2 0.2 {}
 N -20 120 -60 120 {lab=bn}
 N -60 120 -60 220 {lab=bn}
 N -60 220 -20 220 {lab=bn}
 C {lab_pin.sym} -60 220 0 0 {name=l10 lab=bn}
 N 20 250 20 300 {lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l11 lab=vss}
-T {sharpener} 260 -240 0 0 0.3 0.3 {}
-N 20 -40 200 -40 {lab=x}
-N 200 -40 200 -80 {lab=x}
-C {lab_pin.sym} 200 -40 0 1 {name=l38 lab=x}
-N 200 -80 280 -80 {lab=x}
-N 200 -40 200 20 {lab=x}
-N 200 20 280 20 {lab=x}
-N 320 -150 320 -110 {lab=vdd}
-C {lab_pin.sym} 320 -150 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -80 0 0 {name=MP1 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -80 0 1 {name=l13 lab=vdd}
-T {first inverter, long: x ramps at 7 to 20 mV/ns and sits in its window for tens of ns, so its crowbar stays near 0.1 uA a stage} 260 -200 0 0 0.2 0.2 {}
-N 320 -50 320 -30 {lab=y}
-N 320 -30 320 -10 {lab=y}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 20 0 0 {name=MN1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 20 0 1 {name=l14 lab=vss}
-N 320 50 320 90 {lab=vss}
-C {lab_pin.sym} 320 90 0 1 {name=l15 lab=vss}
-N 320 -30 440 -30 {lab=y}
-C {lab_pin.sym} 440 -30 0 1 {name=l41 lab=y}
-N 440 -30 440 -80 {lab=y}
-N 440 -80 480 -80 {lab=y}
-N 440 -30 440 20 {lab=y}
-N 440 20 480 20 {lab=y}
-N 520 -150 520 -110 {lab=vdd}
-C {lab_pin.sym} 520 -150 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -80 0 0 {name=MP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -80 0 1 {name=l17 lab=vdd}
-T {second inverter: drives the next stage's switches and CF with an edge under 0.3 ns} 560 -200 0 0 0.2 0.2 {}
-N 520 -50 520 -30 {lab=s}
-N 520 -30 520 -10 {lab=s}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 20 0 0 {name=MN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 20 0 1 {name=l18 lab=vss}
-N 520 50 520 90 {lab=vss}
-C {lab_pin.sym} 520 90 0 1 {name=l19 lab=vss}
-N 520 -30 640 -30 {lab=s}
-C {lab_pin.sym} 640 -30 0 1 {name=l20 lab=s}
-N 640 -30 640 40 {lab=s}
-C {sg13g2_pr/cap_cmim.sym} 640 70 0 0 {name=CF model=cap_cmim w=1.8e-6 l=1.8e-6 spiceprefix=X m=1}
-N 640 100 640 140 {lab=x}
-C {lab_pin.sym} 640 140 0 1 {name=l21 lab=x}
-T {kick, about 5 fF: the edge on s moves x 0.1 V on past the first inverter's threshold, so the inverter resolves the crossing quickly whatever the ramp rate} 680 60 0 0 0.2 0.2 {}
 T {wire loads} -400 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} -400 480 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} -400 450 0 1 {name=l22 lab=x}
@@ -116,9 +75,3 @@ C {lab_pin.sym} -40 510 0 1 {name=l29 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 80 480 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 80 450 0 1 {name=l30 lab=n}
 C {lab_pin.sym} 80 510 0 1 {name=l31 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 480 0 0 {name=CW6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 200 450 0 1 {name=l32 lab=y}
-C {lab_pin.sym} 200 510 0 1 {name=l33 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 480 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 320 450 0 1 {name=l34 lab=s}
-C {lab_pin.sym} 320 510 0 1 {name=l35 lab=vss}

@@ -27,8 +27,5 @@ B 5 -82.5 17.5 -77.5 22.5 {name=in dir=in}
 L 4 60 -20 80 -20 {}
 T {x} 25 -27 0 0 0.15 0.15 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=x dir=out}
-L 4 60 0 80 0 {}
-T {s} 25 -7 0 0 0.15 0.15 {}
-B 5 77.5 -2.5 82.5 2.5 {name=s dir=out}
 T {@symname} -40 -10 0 0 0.25 0.25 {}
 T {@name} 65 -50 0 0 0.2 0.2 {}
