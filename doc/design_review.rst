@@ -172,28 +172,28 @@ The table keeps each finding with its failing case, its severity, what we change
    * - DR32
      - At ss 1.08 V the plain stage changes regime inside the range. At -40 C the next stage's two switch trip points add to more than vdd and leave a dead zone with a positive fixed delay (delta of +0.77% at 0.4 uA), and at 27 C they overlap (delta of -1.4%). The change of sign makes ring_curvature 5.1 C, and an effective swing of about 0.86 V makes ring_supply 3.1%, which is the 9.15 C of supply_shift.
      - high
-     - Open. Every stage is to drive the next through an unstarved sharpener of two plain inverters, so that the threshold is one inverter threshold in both directions and the swing is vdd, which cancels in the ratio. Each edge's fixed delay is to stay within 0.35 ns, with the first inverter sized for the slowest ramp at ss -40 C and at most 1 uA of crowbar current a ring at tt.
+     - Open. Three sharpened stages were built and swept (doc/failures/ring-fixed-delay.md, attempts 6 to 8). They stopped the whole core's runs with a timestep too small on vdd and cost about twice the plain stage's time, which breaks the conversion's budget of 20 minutes of CPU a corner, so the project keeps the plain stage, now drawn as its own leaf (cells/ring_stage.sch). ring_curvature and ring_supply stay on the pending list with their figures.
      - ring_curvature and ring_supply at every corner, ring_sweep bench (open)
    * - DR33
      - With a sharpener the rings still add +1.8 C at ss -40 C, and +1.97 C with ideal bn and bp, because the stage current over iin moves with the current. The sources sit at an inversion coefficient of 1 to 3, and the replica drain sits at 0.34 V while the stage drain ramps over 0.54 to 1.08 V under short self cascodes.
      - high
-     - Open. The replica drains are to be held at the stage's mean drain voltage during the ramp, with longer self cascodes and the sources in strong inversion. ring_sweep is to print the stage current over iin at 0.4 and 1.06 uA, at -40 and 125 C.
+     - ring_sweep prints the stage current over iin at 0.4 and 1.06 uA, at -40 and 125 C, from bench copies of one stage's NMOS and PMOS paths with the node held at 0.75 and 0.25 of vdd. The plain stage copies 1 to 11% high, and the error falls by 1.5 to 4 points from 0.4 to 1.06 uA (doc/ring.md). The longer self cascodes and stronger sources came with the sharpened stage of attempt 6 and left with it, so the copy itself is open.
      - the copy ratio printed by ring_sweep; ring_curvature at every corner (open)
    * - DR34
      - ring_sweep feeds iin from an ideal current source, which drives iin to 4.81 V at tt while en is low. That is the likely cause of the timestep too small that stopped the sharpened ring.
      - high
-     - Open. iin is to be fed through a bench copy of the generators' cascoded PMOS output from vdd, so that no bench node leaves the rails, and ring_sweep is to print the highest v(iin).
-     - ring_sweep at every corner without a stop (open)
+     - ring_sweep feeds iin through a bench copy of the generators' cascoded PMOS output from vdd and prints the highest v(iin), which is the supply of its 1.32 V runs, 1.321 V at tt. A run that still stops short is repeated once at a lower gmin, and a second stop fails the bench. With the plain stage no run stopped at any corner.
+     - ring_sweep at every corner
    * - DR35
      - Trimmed at 0 and 100 C at 1.2 V, the reading at tt 125 C moves 7.1 C from 1.08 to 1.32 V, against 0.65 C at 27 C. The supply row at 27 C alone hides the supply shift near thermal shutdown, where firmware derates.
      - high
-     - The supply bench reads the trimmed reading at five supplies from 1.08 to 1.32 V at 27, -40 and 125 C. The own row supply_shift_extremes holds the larger shift at -40 and 125 C to the specification's 1.5 C. A supply sweep of the rings alone at both temperatures, which would split their share from the generators', is still to come.
-     - supply_shift and supply_shift_extremes at every corner, supply bench (open)
+     - The supply bench reads the trimmed reading at five supplies from 1.08 to 1.32 V at 27, -40 and 125 C. The own row supply_shift_extremes holds the larger shift at -40 and 125 C to the specification's 1.5 C. ring_sweep gives the rings' own shift from 1.08 to 1.32 V at -40 and 125 C beside the one at 27 C, so their share can be told from the generators' (doc/ring.md).
+     - supply_shift and supply_shift_extremes at every corner, supply bench; ring_sweep (both rows open)
    * - DR36
      - At ff 1.08 V 125 C with bcs passives the PTAT loop's DC gain is 13 dB, with MD in deep triode and n4 at 92 mV. The core current is 0.7% above its design value there, about 2.8 C at 125 C after trim, and no trim run covers that crossing.
      - medium
-     - Open. q is to be lifted through R_Q so that n4 keeps 8 UT at that crossing, and the trim bench is to run once at ff 1.08 V 125 C with bcs passives.
-     - ptat_loop and trim at the crossing (doc/crossings.md, open)
+     - A higher q cannot work at 1.08 V, since the R_P branch below bp has no room for it. The gain was lost in the loop amplifier, where MDA copied 12% less than MD. MU and MUA now carry eight and seven copies of MBP, MD and MDA are two 4/6 um units each, and CC is 12 by 12 um. At that crossing the DC loop gain is 29.9 dB and the margin 78.9 deg, and the trim bench there gives 2.45 C, against 3 C (doc/crossings.md, doc/ptat_core.md).
+     - ptat_loop at the crossings, trim at fast_hot_low (doc/crossings.md); ptat_margin at every corner
    * - DR37
      - The controller was timed with ideal clocks. flow/sta.tcl set a variable that the SDC never read, and no set_propagated_clock followed the built tree.
      - high
@@ -208,14 +208,14 @@ The table keeps each finding with its failing case, its severity, what we change
      - The model held the reference copy gain and R_R's unit count at design values while its own block run measured them, so the planted R_R fault was caught only because the model ignored its block run.
      - medium
      - Every model parameter comes from the block runs at the same corner. The planted model fault is now a wrong connection between blocks that block runs cannot see, the two ring biases of netlist/fentherm_analog.spice taking each other's generator output.
-     - model_agreement with its fault ring_bias_inputs_swapped (the fault's CI run is open)
+     - model_agreement with its fault ring_bias_inputs_swapped
    * - DR40
      - Several documents made claims that no run bore out. doc/model.md gave about 0.9 C at -40 C where its own ratios give 0.6 C, doc/controller.md reported mutant counts with no committed patch or run and called the reset test "ever X or Z", doc/datasheet.md named no run, doc/crossings.md and doc/spread.md named "the commit that brought this note" after later edits, the generated symbols in cells/ did not say so, scripts/flow.tcl and doc/controller_flow.md named a temporary folder of the machine, and this table said two readings and listed four.
      - low
-     - Each statement is to be made true. The README's flow figures are now the run with propagated clocks, doc/controller.md drops the mutant counts and lists the reset test's checkpoints, scripts/schematic.tcl writes a generated note into each symbol (ptat_core and ptat_core_loop written again), scripts/flow.tcl and .ci/run name no folder of the machine, and this table counts its reviews. ring5 and ring_bias get the note when they are next written, and doc/model.md, doc/datasheet.md, doc/crossings.md and doc/spread.md are still to repair.
-     - read at the next review (open for the notes still to repair)
+     - Each statement is to be made true. The README's flow figures are now the run with propagated clocks, doc/controller.md drops the mutant counts and lists the reset test's checkpoints, scripts/schematic.tcl writes a generated note into each symbol (ptat_core and ptat_core_loop written again), scripts/flow.tcl and .ci/run name no folder of the machine, and this table counts its reviews. ring5 and ring_bias carry the note too. doc/model.md gives the figures of its own run, doc/datasheet.md names the commit of the CI run it comes from, and doc/crossings.md and doc/spread.md name the circuits and the run of their figures.
+     - read at the next review
    * - DR41
      - spread (stretch, 8 C) cannot be met through the rings alone. Without them the PTAT core and ref_gen already give 3.2 and 3.6 C at one sigma, about 14.5 C at three, and the rings' weak-inversion sources give 5.8% of ratio sigma.
      - medium
-     - Open. The ring sources are to go into strong inversion with about ten times the area (DR33), and then the generators' matching follows the spread_share split.
+     - Open. The ring sources were to go into strong inversion with the sharpened stage (DR33), which the project could not keep (DR32). spread and spread_share run in every CI run, and the rings still set most of the spread (doc/spread.md).
      - spread (stretch) and spread_share (open)

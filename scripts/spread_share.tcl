@@ -12,7 +12,7 @@ namespace eval ::share {
     variable blocks {
         ptat_core {ptat_core}
         reference {ref_gen ref_gen_loop ota5t}
-        rings {ring_bias ring5}
+        rings {ring_bias ring5 ring_stage}
     }
     variable devices {sg13_lv_nmos sg13_lv_pmos rppd rsil rhigh cap_cmim}
 }

@@ -21,6 +21,9 @@ Three effects bend the ratio, and each cut below traded one against another.
 | 3 | every source self-cascoded, bias diodes as replicas of the stage path, one long inverter as sharpener, one loop inverter | -0.3 to +0.7% | 1.29 C, no figure, stopped | 0.44% at tt | ring_sweep at tt and slow_cold on that device table, not kept in the project; fast_hot stopped with a timestep too small at iin |
 | 4 | attempt 3 without the sharpeners (plain self-cascoded stages), hold devices 4 um long | -4.9% at 27 C | 2.08, 5.17, 2.60 C | 0.55, 3.06, 1.98% | `signoff sim signoff/fentherm.toml ring_sweep --corner tt,slow_cold,fast_hot`, schematic, reltol 1e-5, this commit |
 | 5 | attempt 4 with long sources and replica diodes (NMOS 0.5/8 under 2/1, PMOS 0.5/4 under 2/1), so the self cascodes stay saturated when hot | -6.8% at 27 C | 4.95, 6.31, 4.60 C | 1.59, 6.06, 1.73% | the same run on that device table, not kept in the project |
+| 6 | every stage node drives the next stage's switches through a sharpener of two plain inverters, the first long (0.3/2 and 0.15/2), the second small (0.6/0.13 and 0.3/0.13), with a 5 fF MIM kick from the sharpener's output back to the node; sources 1/1 and 0.5/2 under self cascodes 8/0.5 and 4/0.5; ring_bias's diodes without replica switches | ATT6_DELTA | ATT6_CURV | ATT6_SUP | ATT6_RUN |
+| 7 | attempt 6 with a faster sharpener, the first inverter at 0.13 um, the second at 1/0.13 and 0.5/0.13, a 19 fF kick and stage loads of 26 fF (4.2 um MIM) | ATT7_DELTA | ATT7_CURV | ATT7_SUP | ATT7_RUN |
+| 8 | attempt 6 with a weak loop inverter (0.15/8) from the sharpener's output back to its middle node, so that each edge latches once it starts | ATT8_DELTA | ATT8_CURV | ATT8_SUP | ATT8_RUN |
 
 Attempt 3 was the best of the five in curvature and supply, but its sharp edges stopped ngspice with a timestep too small at fast_hot in the ring sweep and at tt in the whole core, and it took about three times the Newton iterations of the plain stage. The whole conversion has to run at every corner inside CI, so the project carries attempt 4 and the two rows stay on the pending list.
 
@@ -28,6 +31,16 @@ Attempt 5 made matters worse. The long sources need more gate drive, which eats 
 
 The figures of attempts 1 and 2, and the first figures of attempt 3 and 4, came from runs at a relative tolerance of 1e-4, which leaves a few tenths of a percent of numerical error in each period (design review DR28). The ring sweep now runs at 1e-5, and attempts 4 and 5 above come from such runs.
 
+## The sharpened stage in the whole core
+
+Attempts 6 to 8 follow design review DR32 and DR33. Each stage node drives the next stage's switches through an unstarved sharpener, so the switches see a fast edge at one inverter threshold and the ln(I) term leaves the period. ATT_SUMMARY
+
+Attempt 6 cannot run the whole core. We ran the whole core with attempt 6 only, and attempts 7 and 8 keep its kick capacitor and its sharp edges. At the commit "Ring stage with a sharpener as its own leaf, cascoded feed and copy ratios in ring_sweep, supply bench over five supplies at three temperatures, numerics target, PTAT loop sizes for ff 125 C, propagated clocks after CTS, model refit", which carries attempt 6, `signoff sim signoff/passives.toml fref --corner slow_bcs,fast_wcs` stopped with a timestep too small on vdd in all six runs, between 0.12 and 4.5 us. The same six runs stopped again with the board's 10 nF on vdd, and one of them stopped with gear too. With the 10 nF and without the kick capacitor two of the three slow_bcs runs finished, at 1.944 and 1.970 MHz, and the third stopped the same way, while each finished run took about 144 s of analysis time against 55 to 82 s for the plain stage of attempt 4, run beside it on the same machine. The conversion of the plain stage takes 629 to 778 s of CPU a corner, so about twice that would break the budget of 1200 s, and the ring sweep of attempt 6 overran its 40 minutes at every corner. The ring sweep's own runs stop too, now and then, with a timestep too small on the feed's gate, and the bench repeats such a run once at a lower gmin.
+
+The sharp edges are what cost. Each edge of the sharpener's output takes ngspice a few dozen short steps, where the plain stage's ramps run at the 5 ns step limit, and the kick capacitor closes a positive loop around the first inverter that resolves faster than any device's time constant.
+
+So the project keeps the plain stage of attempt 4, drawn now as its own leaf cell (cells/ring_stage.sch), and ring_curvature, ring_supply, trim_error, supply_shift and supply_shift_extremes stay on the pending list.
+
 ## Still open
 
-Attempt 4's negative delta is the ln(I) term of the plain stage. It grows where vdd less the switch threshold is small, so slow_cold at 1.08 V is the worst case. The next cut should keep the plain stage's cheap, smooth edges and take the trip point off the starving current, for example by running both rings at the same current and counting both PTAT edges, which keeps the count's resolution.
+The plain stage's negative delta is its ln(I) term. It grows where vdd less the switch threshold is small, so slow_cold at 1.08 V is the worst case. A cut that could still work keeps the plain stage's smooth ramps and takes the trip point off the starving current, for example by running both rings at the same current and counting both PTAT edges, which keeps the count's resolution. A sharpener whose edges are slow enough for the step limit would bring a fixed delay of its own, of a few nanoseconds against a stage time of about 70 ns, which the review's limit of 0.35 ns rules out.
