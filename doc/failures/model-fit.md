@@ -8,8 +8,10 @@ The same first cut fitted each generator's copy gain as the mean ratio of its cu
 
 ## Cause
 
-At a fixed current the ring's period bends with temperature, since the stage's trip point and the sources' copy both move with it, so a straight line between the ends misses the middle. The copy gains are design values of the circuit, not free parameters of its physics, and fitting them hid the designer's slips that the model is there to find.
+At a fixed current the ring's period bends with temperature, since the stage's trip point and the sources' copy both move with it, so a straight line between the ends misses the middle. We first took the copy gains for design values of the circuit, and feared that fitting them would hide the designer's slips that the model is there to find. A model fitted from block runs cannot see a slip inside a block in any case, since the block runs carry it too.
 
 ## Fix
 
-The ring is swept at a third temperature, 40 °C, and the model takes the quadratic through -40, 40 and 125 °C. The comparison at 27 °C, which is none of the ring's temperatures, checks the interpolation. The unit counts and copy gains are held at their design values (scripts/design.tcl), and the bench prints how far each generator's current lies from its equation. In the CI run that brought the fix the model agreed with the transistors within 0.29%, and the planted fault with R_R one unit short moved the agreement to 5.27% (doc/model.md).
+The ring is swept at a third temperature, 40 °C, and the model takes the quadratic through -40, 40 and 125 °C. The comparison at 27 °C, which is none of the ring's temperatures, checks the interpolation.
+
+The second half of the first fix went the other way. It held the unit counts and copy gains at their design values, so the model ignored what its own block runs measured, and the planted fault with R_R one unit short was caught only because of that (design review DR39). Now every parameter comes from the block runs at the corner, the copy gains included, and the bench prints how far each generator's current lies from its fitted equation. A slip inside one block then moves the fit with it, and the planted model fault is a wrong connection between blocks, which only the whole core's runs see (doc/model.md, Planted fault).
