@@ -43,7 +43,7 @@ signoff sim crossings/fentherm_crossings.toml trim --corner fast_hot_low --out b
 
 ## Results
 
-Every figure below comes from the runs named above on the working tree after commit 386dfba, with the PTAT core's extracted layout (merged units) and the other cells as schematics with estimated wire loads, and with up to two of them running at once on a machine shared with other runs. The loop benches run on bench copies, and ptat_loop's copy of the core carries each net's extracted capacitance as a wire load. The CPU time is ngspice's total analysis time from each run's log.
+Every figure below comes from the runs named above on a working copy that held the PTAT core of the commit "Ring stage with a sharpener as its own leaf, cascoded feed and copy ratios in ring_sweep, supply bench over five supplies at three temperatures, numerics target, PTAT loop sizes for ff 125 C, propagated clocks after CTS, model refit" and the plain ring stage of the commit "One number pattern in measure.tcl for the model and datasheet scripts", which the present ring stage repeats device for device, with the PTAT core's extracted layout (merged units) and the other cells as schematics with estimated wire loads, and with up to two of them running at once on a machine shared with other runs. The loop benches run on bench copies, and ptat_loop's copy of the core carries each net's extracted capacitance as a wire load. The CPU time is ngspice's total analysis time from each run's log.
 
 | corner | bench | temperature | figure | limit | status | CPU |
 |---|---|---|---|---|---|---|

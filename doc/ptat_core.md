@@ -76,7 +76,7 @@ The inner loop is found from two voltage injections, one at each probe. The gate
 | R_P branch current | 0.4484 uA | 0.3213 uA | 0.6430 uA |
 | CPU time of the run | 11 s | 13 s | 11 s |
 
-These figures come from `signoff sim signoff/fentherm.toml ptat_loop --corner tt,slow_cold,fast_hot` on the working tree after commit 386dfba, with eight copies in MU, seven in MUA, MD and MDA as two 4/6 um units each, CC of 12 by 12 um, and the extracted capacitance of each net on ptat_core_loop as wire loads. The same run at that commit, with six and five copies, two 4/4 um units and CC of 10 by 10 um, gave margins of 60.2, 65.3 and 73.0 deg, DC loop gains of 63.6, 73.5 and 32.7 dB and inner loop gains of 0.57, 0.75 and -0.03. The new sizes also raised the margin at ff 1.08 V -40 C from 55.0 to 61.7 deg and at tt -40 C from 58.9 to 65.4 deg, in the same bench with the temperature set there. They add four copies of MBP to the supply current, about 0.19 uA at tt (0.23 uW at 1.2 V), and the core's area grew from 23,916 to 27,317 um2. The bench's settling check moves y4 by up to 0.35 mV at slow_cold, against 0.07 mV before and the 1 mV limit, since the loop is slower.
+These figures come from `signoff sim signoff/fentherm.toml ptat_loop --corner tt,slow_cold,fast_hot` on a working copy that held the PTAT core of the commit "Ring stage with a sharpener as its own leaf, cascoded feed and copy ratios in ring_sweep, supply bench over five supplies at three temperatures, numerics target, PTAT loop sizes for ff 125 C, propagated clocks after CTS, model refit", with eight copies in MU, seven in MUA, MD and MDA as two 4/6 um units each, CC of 12 by 12 um, and the extracted capacitance of each net on ptat_core_loop as wire loads. The same run at the commit "One number pattern in measure.tcl for the model and datasheet scripts", with six and five copies, two 4/4 um units and CC of 10 by 10 um, gave margins of 60.2, 65.3 and 73.0 deg, DC loop gains of 63.6, 73.5 and 32.7 dB and inner loop gains of 0.57, 0.75 and -0.03. The new sizes also raised the margin at ff 1.08 V -40 C from 55.0 to 61.7 deg and at tt -40 C from 58.9 to 65.4 deg, in the same bench with the temperature set there. They add four copies of MBP to the supply current, about 0.19 uA at tt (0.23 uW at 1.2 V), and the core's area grew from 23,916 to 27,317 um2. The bench's settling check moves y4 by up to 0.35 mV at slow_cold, against 0.07 mV before and the 1 mV limit, since the loop is slower.
 
 Earlier, with two 4/1 um units in MD and MDA and the schematic with 1 to 4 fF of estimated wire loads, the margins were 71.7, 74.9 and 78.1 deg and the inner loop gains 0.38, 0.56 and -0.03, in `signoff sim signoff/fentherm.toml ptat_loop --corner CORNER`. Before MUA came in, with one MU and MDA and MD at 1/1 um, the same bench gave margins of 68.5 deg at tt and 64.3 deg at fast_hot with inner loop gains of 2.16, 3.30 (slow_cold) and 0.06, and R_P branch currents of 0.4484, 0.3213 and 0.6420 uA. MUA moved the PTAT current by less than 0.1% and added ten copies of MBP to the supply current, about 0.48 uA at tt (0.58 uW at 1.2 V), against the 20 uW row. At fast_hot it lifted y4 from 0.78 to 0.82 V. The present sizes bring y4 there down to 0.68 V, and MP4AC, in triode since before MUA, sits 0.13 V below its Vdsat at ff 1.32 V 125 C (see Open problems).
 
@@ -238,4 +238,4 @@ The extracted figures come from the CI run named under Start-up bench, the schem
 - With the start-up cut, the core starts by itself at ff 125 C and ss 125 C, because M4, M5 and MBS conduct with their gates on vss there. After a forced collapse with the start-up cut, the core also returns at tt within 80 us. With the planted fault no_startup and the rings held off, the startup script charges the whole run at -40 C (both currents at zero, st at 1.14 V at tt and 1.19 V at fast_hot), while at 125 C the core starts by leakage and settles in 33.7 us at tt and 29.2 us at fast_hot, inside the row. The fault is therefore caught cold only.
 - MSI leaks 4.8 nA into bp at ff 125 C, which lifts the M4 branch current by 0.7% there.
 - Supply current with en low is 66 nA at ff 125 C.
-- At ff 1.08 V 125 C with bcs passives the loop around M4 keeps only 13 dB of DC gain, so the ptat_loop bench prints no margin there (doc/crossings.md). n4 sits at 92 mV, with MD deep in triode, and the mirror cascodes near triode when hot are the likely cause.
+- At ff 1.08 V 125 C with bcs passives the loop around M4 kept only 13 dB of DC gain with six and five copies in MU and MUA, so the ptat_loop bench printed no margin there. With the present sizes it keeps 29.9 dB and 78.9 deg, and n4 still sits at 94 mV, with MD in triode (doc/crossings.md, section "The PTAT loop at fast_hot_low").
