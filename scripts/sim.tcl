@@ -124,14 +124,14 @@ proc ::sim::ratio {name temperature vdd {cycles 6} {extra ""}} {
             "wrdata $table_file clk_ref clk_ptat" "rusage time"]
         set output [run $name [core_deck $temperature $vdd $control [join [list $extra $options] \n]]]
         set cpu_seconds [expr {$cpu_seconds + [cost $name $output]}]
-        if {![catch {table_ratio $table_file [expr {$vdd / 2.0}] $cycles} result options]} {
+        if {![catch {table_ratio $table_file [expr {$vdd / 2.0}] $cycles} result failure]} {
             return [list {*}$result $cpu_seconds]
         }
-        if {[dict get $options -errorcode] ne {SIM EDGES}} {
-            return -options $options $result
+        if {[dict get $failure -errorcode] ne {SIM EDGES}} {
+            return -options $failure $result
         }
     }
-    return -options $options $result
+    return -options $failure $result
 }
 
 # Ratio and reference frequency of a clocks table (time, clk_ref, clk_ptat)

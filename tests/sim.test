@@ -39,4 +39,46 @@ test sim-numerics-no-reltol {fine fails on a header that sets no tolerance} -bod
     with_numerics fine [file join $cases sim_header_no_reltol.sp] { sim::numerics }
 } -returnCodes error -result {sim: the header sets no reltol to refine}
 
+# Retry of a slow ring
+
+# Run sim::ratio with the deck, run and table steps replaced, and the originals restored after
+proc with_stubbed_runs {script} {
+    set names {core_deck run table_ratio}
+    foreach name $names {
+        rename ::sim::$name ::sim::saved_$name
+    }
+    set ::decks {}
+    set ::tables 0
+    proc ::sim::core_deck {temperature vdd control {extra ""}} {
+        lappend ::decks [lindex [split [string trim $extra] \n] end]
+        return deck
+    }
+    proc ::sim::run {name deck} {
+        return "Total analysis time (seconds) = 2.5"
+    }
+    proc ::sim::table_ratio {table_file level cycles} {
+        if {[incr ::tables] == 1} {
+            return -code error -errorcode {SIM EDGES} "sim: only 7 reference edges"
+        }
+        return {2.0 0.9e6}
+    }
+    set status [catch {uplevel 1 $script} result]
+    foreach name $names {
+        rename ::sim::$name {}
+        rename ::sim::saved_$name ::sim::$name
+    }
+    return -code $status $result
+}
+
+test sim-ratio-retry-options {the longer run of a slow ring keeps the tolerance of the first} -body {
+    with_numerics fine [file join $cases sim_header.sp] {
+        with_stubbed_runs {
+            set ::env(SIGNOFF_DIR) [makeDirectory retry]
+            list [sim::ratio t125_1v32 125 1.32] $::decks
+        }
+    }
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_DIR)
+} -result {{2.0 0.9e6 5.0} {{.options reltol=1e-5} {.options reltol=1e-5}}}
+
 cleanupTests
