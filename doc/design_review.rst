@@ -172,7 +172,7 @@ The table keeps each finding with its failing case, its severity, what we change
    * - DR32
      - At ss 1.08 V the plain stage changes regime inside the range. At -40 C the next stage's two switch trip points add to more than vdd and leave a dead zone with a positive fixed delay (delta of +0.77% at 0.4 uA), and at 27 C they overlap (delta of -1.4%). The change of sign makes ring_curvature 5.1 C, and an effective swing of about 0.86 V makes ring_supply 3.1%, which is the 9.15 C of supply_shift.
      - high
-     - Open. Three sharpened stages were built and swept (doc/failures/ring-fixed-delay.md, attempts 6 to 8). They stopped the whole core's runs with a timestep too small on vdd and cost about twice the plain stage's time, which breaks the conversion's budget of 20 minutes of CPU a corner, so the project keeps the plain stage, now drawn as its own leaf (cells/ring_stage.sch). ring_curvature and ring_supply stay on the pending list with their figures.
+     - Open. Three sharpened stages were built and swept (doc/failures/ring-fixed-delay.md, attempts 6 to 8). The first met ring_curvature at tt and slow_cold (0.18 and 0.26 C) but left ring_supply at 1.08 and 1.74%, since the sharpener's own delay moves with vdd. They stopped the whole core's runs with a timestep too small on vdd and cost about twice the plain stage's time, which breaks the conversion's budget of 20 minutes of CPU a corner, so the project keeps the plain stage, now drawn as its own leaf (cells/ring_stage.sch). ring_curvature and ring_supply stay on the pending list with their figures.
      - ring_curvature and ring_supply at every corner, ring_sweep bench (open)
    * - DR33
      - With a sharpener the rings still add +1.8 C at ss -40 C, and +1.97 C with ideal bn and bp, because the stage current over iin moves with the current. The sources sit at an inversion coefficient of 1 to 3, and the replica drain sits at 0.34 V while the stage drain ramps over 0.54 to 1.08 V under short self cascodes.

@@ -21,8 +21,10 @@ proc ::sim::read_file {path} {
 }
 
 # Step limit and extra options of the ratio runs
-# FENTHERM_NUMERICS=fine halves the step limit and takes a tenth of the header's
-# relative tolerance, for the numerical error of a figure (make numerics).
+# The ratio runs take a tenth of the header's relative tolerance. At the header's
+# own the ratio at slow_cold moved by a quarter of a percent when refined, about
+# 0.5 C of supply shift. FENTHERM_NUMERICS=fine halves the step limit and takes
+# a tenth again, for the numerical error of a figure (make numerics).
 proc ::sim::numerics {} {
     set mode normal
     if {[info exists ::env(FENTHERM_NUMERICS)] && $::env(FENTHERM_NUMERICS) ne ""} {
@@ -30,19 +32,22 @@ proc ::sim::numerics {} {
     }
     switch -- $mode {
         normal {
-            return [list 5n ""]
+            set step 5n
+            set scale 10.0
         }
         fine {
-            set text [read_file [environment SIGNOFF_HEADER]]
-            if {![regexp -line {^\.options? .*\mreltol=(\S+)} $text -> reltol] || ![string is double -strict $reltol]} {
-                error "sim: the header sets no reltol to refine"
-            }
-            return [list 2.5n ".options reltol=[expr {$reltol / 10.0}]"]
+            set step 2.5n
+            set scale 100.0
         }
         default {
             error "sim: FENTHERM_NUMERICS is $mode, not normal or fine"
         }
     }
+    set text [read_file [environment SIGNOFF_HEADER]]
+    if {![regexp -line {^\.options? .*\mreltol=(\S+)} $text -> reltol] || ![string is double -strict $reltol]} {
+        error "sim: the header sets no reltol to refine"
+    }
+    return [list $step ".options reltol=[expr {$reltol / $scale}]"]
 }
 
 # Header with its temperature and supply replaced

@@ -23,13 +23,13 @@ proc with_numerics {mode header script} {
 
 # Numerics of the ratio runs
 
-test sim-numerics-normal {without the variable, the runs keep the 5 ns step limit and the header's tolerance} -body {
+test sim-numerics-normal {without the variable, the runs keep a 5 ns step limit and take a tenth of the header's tolerance} -body {
     with_numerics "" [file join $cases sim_header.sp] { sim::numerics }
-} -result {5n {}}
+} -result {5n {.options reltol=1e-5}}
 
-test sim-numerics-fine {fine halves the step limit and takes a tenth of the header's tolerance} -body {
+test sim-numerics-fine {fine halves the step limit and takes a hundredth of the header's tolerance} -body {
     with_numerics fine [file join $cases sim_header.sp] { sim::numerics }
-} -result {2.5n {.options reltol=1e-5}}
+} -result {2.5n {.options reltol=1e-6}}
 
 test sim-numerics-unknown {an unknown mode fails} -body {
     with_numerics coarse [file join $cases sim_header.sp] { sim::numerics }
@@ -37,6 +37,10 @@ test sim-numerics-unknown {an unknown mode fails} -body {
 
 test sim-numerics-no-reltol {fine fails on a header that sets no tolerance} -body {
     with_numerics fine [file join $cases sim_header_no_reltol.sp] { sim::numerics }
+} -returnCodes error -result {sim: the header sets no reltol to refine}
+
+test sim-numerics-no-reltol-normal {the normal runs fail on a header that sets no tolerance too} -body {
+    with_numerics "" [file join $cases sim_header_no_reltol.sp] { sim::numerics }
 } -returnCodes error -result {sim: the header sets no reltol to refine}
 
 # Retry of a slow ring
@@ -79,6 +83,6 @@ test sim-ratio-retry-options {the longer run of a slow ring keeps the tolerance 
     }
 } -cleanup {
     unset -nocomplain ::env(SIGNOFF_DIR)
-} -result {{2.0 0.9e6 5.0} {{.options reltol=1e-5} {.options reltol=1e-5}}}
+} -result {{2.0 0.9e6 5.0} {{.options reltol=1e-6} {.options reltol=1e-6}}}
 
 cleanupTests
