@@ -57,8 +57,9 @@ vxp xp 0 {0.25*vdd}
 
 * The ratio is judged to a few hundredths of a percent, finer than the project's
 * trapezoidal rule at 1e-4 resolves a ring's period, so this bench integrates
-* with gear at 1e-5 and keeps the 5 ns step limit.
-.options method=gear reltol=1e-5
+* with gear at 1e-6 and keeps the 5 ns step limit. At 1e-5 ring_supply moved by
+* 0.06% at slow_cold when refined, twice what the row can carry.
+.options method=gear reltol=1e-6
 
 .control
 * Runs

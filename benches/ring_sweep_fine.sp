@@ -4,6 +4,6 @@
 
 .include benches/ring_sweep.sp
 .param step_scale = 0.5
-.options reltol=1e-6
+.options reltol=1e-7
 
 .end
