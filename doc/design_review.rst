@@ -152,8 +152,8 @@ The table keeps each finding with its failing case, its severity, what we change
    * - DR28
      - At a relative tolerance of 1e-4 a ring's period carries a few tenths of a percent of numerical error, which is about 1 C after trim.
      - high
-     - ring_sweep runs with gear at reltol 1e-5 with a 5 ns step limit. The project's default is now the trapezoidal rule, which comes closer than gear at 1e-4 for fewer iterations. trim and supply run with it at 1e-4 and a 5 ns limit, and their figures still carry some of this error, as the change of up to 1.3 C between the two CI runs in doc/simulation.md shows. The conversion compares the count with the ratio of the same run, so its tolerance does not enter its row.
-     - ring_sweep; trim and supply (open)
+     - `make numerics` reruns trim, supply and ring_sweep at slow_cold with half the step limit and a tenth of the tolerance. At the former settings supply_shift moved 0.45 C and ring_supply 0.06%, so the ratio runs of trim and supply now run with the trapezoidal rule at 1e-5 and ring_sweep with gear at 1e-6, all at a 5 ns step limit, and every figure then moved by at most 0.06 C, and ring_supply by 0.016% (doc/simulation.md). The conversion compares the count with the ratio of the same run, so its tolerance does not enter its row.
+     - make numerics; trim, supply and ring_sweep
    * - DR29
      - The ratio's shift over the supply is not monotonic, so the two end points alone understate it.
      - medium

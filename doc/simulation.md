@@ -8,15 +8,30 @@ The project's default, in the [spice] section of signoff/fentherm.toml, is the t
 
 | bench | method | reltol | step limit | reason |
 |---|---|---|---|---|
-| trim, supply, fref, power | trapezoidal | 1e-4 | 5 ns | a ratio or frequency judged to a tenth of a percent |
+| trim, supply | trapezoidal | 1e-5 | 5 ns | a ratio judged to a few hundredths of a percent, from the numerical-error runs below |
+| fref, power | trapezoidal | 1e-4 | 5 ns | a frequency or current judged to a percent |
 | spread | trapezoidal | 1e-3 | 5 ns | the samples differ by far more than the numerical error, which they share |
 | conversion | trapezoidal | 1e-3 | 5 ns | the count is judged against the ratio of the same run |
 | startup | gear | 1e-3 | 10 ns (ngspice's own for `tran 10n`) | the settling is judged on a 2 us average, and the trapezoidal rule stopped on vdd at a crossing |
-| ring_sweep | gear | 1e-5 | 5 ns | the two ring rows judge the ratio to a few hundredths of a percent |
+| ring_sweep | gear | 1e-6 | 5 ns | the two ring rows judge the ratio to a hundredth of a percent, from the numerical-error runs below |
 
 We moved from gear to the trapezoidal rule because, in exploratory runs of the whole core at tt and 27 C that are not kept in the project, gear at 1e-4 left the frequency ratio further from a run with a 1 ns step limit than the trapezoidal rule did, and took more iterations. The error came from the step limit more than from the tolerance, and both methods came much closer to the 1 ns run with a shorter limit, but every bench that runs the rings keeps a limit of at least 5 ns for its cost.
 
-The trim and supply figures moved at slow_cold between the two CI runs below, from 4.59 to 5.59 C and from 7.54 to 8.82 C. The circuits were the same in both runs, and only the numerics differed (integration method, node shunts and the length of the trim and supply runs), so these figures carry about that much numerical uncertainty (design review DR28).
+## Numerical error
+
+Every figure judged to a tenth of a degree is run once more at slow_cold with half the step limit and a tenth of the tolerance, and each figure may move at most 0.1 C, or 0.03% for ring_supply (design review DR28). `make numerics` runs trim, supply and ring_sweep that way, through the configuration numerics/fentherm_numerics.toml, whose refined benches set FENTHERM_NUMERICS=fine for the ratio runs (scripts/sim.tcl) or include the ring sweep with a shorter step and a lower tolerance (benches/ring_sweep_fine.sp). slow_cold is the corner whose rings run at the lowest overdrive and whose figures are largest.
+
+The first runs, `SUPPLY_JOBS=2 make numerics` at the trim and supply runs' former tolerance of 1e-4 and the ring sweep's former 1e-5, failed the test for two figures. supply_shift moved from 9.133 to 8.685 C and ring_supply from 3.124 to 3.186%. trim_error moved only from 5.123 to 5.120 C, but the error at 40 C moved by 0.25 C. The same run found a fault in scripts/sim.tcl, where the repeated run of a slow ring lost its options, so the supply runs at 125 C and 1.32 V failed. The step limit mattered little. In runs of the ring sweep's deck at slow_cold with its step and tolerance lines edited by hand, run directly in ngspice and not kept, ring_supply was 3.089% at 2.5 ns and 1e-5, 3.187% at 2.5 ns and 1e-6 and 3.185% at 1.25 ns and 1e-6. So the ratio runs of trim and supply now take a tenth of the header's tolerance, 1e-5, and the ring sweep runs at 1e-6, all with the 5 ns step limit.
+
+| figure | bench setting | refined setting | figure as run | refined | moved by |
+|---|---|---|---|---|---|
+| trim_error | trapezoidal, 1e-5, 5 ns | 1e-6, 2.5 ns | 5.140 C | 5.158 C | 0.018 C, and at most 0.011 C at any other temperature |
+| supply_shift | trapezoidal, 1e-5, 5 ns | 1e-6, 2.5 ns | 8.672 C | 8.731 C | 0.059 C |
+| supply_shift_extremes | trapezoidal, 1e-5, 5 ns | 1e-6, 2.5 ns | 6.969 C | 7.025 C | 0.056 C |
+| ring_curvature | gear, 1e-6, 5 ns | 1e-7, 2.5 ns | 5.024 C | 5.027 C | 0.003 C |
+| ring_supply | gear, 1e-6, 5 ns | 1e-7, 2.5 ns | 3.186% | 3.202% | 0.016% |
+
+The trim and supply figures come from `SUPPLY_JOBS=2 signoff sim numerics/fentherm_numerics.toml trim trim_fine supply supply_fine --corner slow_cold -j 4`, and the ring figures from `signoff sim numerics/fentherm_numerics.toml ring_sweep ring_sweep_fine --corner slow_cold -j 2`, both on the schematic, on the circuits of the commit "Ring sweep at gear 1e-6, its refined run at 1e-7". Each figure moves by less than its bound, so the benches run at settings that pass. The supply runs took 642 s of CPU at the new tolerance against 314 s at the old, and the refined runs 1107 s. The ring sweep ran for 8.7 minutes on one thread, and its refined run for 14.8 minutes.
 
 ngspice cuts trtol to 1 in any circuit with XSPICE devices, so the conversion takes more time points per ring edge than the other benches at the same tolerance. We left that as it is, because it places the bridges' events more closely.
 
@@ -46,6 +61,3 @@ The budget is 20 minutes (1200 s) of CPU a corner, and every corner meets it. Th
 
 The whole CI run took 1693 s, with 9446 s of CPU. In fentherm the model bench took about 6 minutes at tt (block runs 238 s of ngspice analysis, the three transistor runs about 2 minutes, the Icarus sweep 21 s), the stock flow of the controller 3 minutes, and the planted faults 286 s, of which the model's fault took 4.6 minutes. The three conversions start some minutes in, because signoff starts the benches in the order of the specification's rows that use them, and they run alone for the last minutes.
 
-## Still open
-
-- The ratio benches still carry a few tenths of a degree or more of numerical error at a 5 ns step limit (DR28).

@@ -8,16 +8,16 @@ The command bench spread_share (scripts/spread_share.tcl) runs the spread deck t
 
 | mismatch in | sigma of the ratio | share of the ratio | as reading, one sigma |
 |---|---|---|---|
-| ptat_core | 0.0252 | 1.08% | 3.2 C |
-| ref_gen with ota5t | 0.0284 | 1.21% | 3.6 C |
-| both ring_bias cells and both rings | 0.136 | 5.82% | 17.5 C |
-| the three together, in quadrature | 0.141 | 6.0% | 18.1 C |
+| ptat_core | 0.0266 | 1.14% | 3.4 C |
+| ref_gen with ota5t | 0.0282 | 1.21% | 3.6 C |
+| both ring_bias cells and both rings | 0.130 | 5.55% | 16.6 C |
+| the three together, in quadrature | 0.136 | 5.8% | 17.4 C |
 
-The figures come from `signoff sim signoff/fentherm.toml spread_share --corner tt --samples 30`, seeds 1 to 30, with the extracted PTAT core, on the circuits of the commit that brought this note. The reading column takes 1% of ratio as 3 C. For comparison, the spread bench itself, with mismatch everywhere at once, gave a ratio sigma of 0.145 about a mean of 2.374 in the CI run of the same commit.
+The figures come from `signoff sim signoff/fentherm.toml spread_share --corner tt --samples 30 -j 5`, seeds 1 to 30, with the extracted PTAT core, on the circuits of the commit "Ring sweep at gear 1e-6, its refined run at 1e-7", where the ring stage is its own leaf cell and its devices keep their mismatch in the rings' share. The reading column takes 1% of ratio as 3 C, and the shares are the sigma over the mean of each block's thirty ratios, 2.340, 2.336 and 2.347. For comparison, the spread bench itself, with mismatch everywhere at once, gave a ratio sigma of SPREAD_SIGMA about a mean of SPREAD_MEAN in the CI run of the commit "CI_COMMIT".
 
 ## Why the rings dominate
 
-Each ring's stage currents are copies of its input current through weak-inversion mirrors. ring_bias's NMOS diode MND feeds every stage's NMOS source MNS and, through MNC, the PMOS diode MPD that feeds every MPS. These devices are 2/2 um (NMOS) and 2/1 um (PMOS) at about 0.4 to 0.9 uA, where a threshold mismatch copies with an error of sigma(Vt) gm/I. The kit gives sigma(Vt) of 3.9 mV um over the root of the gate area for the NMOS and 2.2 mV um for the PMOS, so MND carries about 2 mV and copies with about 4% error. A stage's own error averages over the five stages, but MND's enters every pull-down and, through MNC and MPD, every pull-up, so it counts in full. Adding the terms gives about 4.5% a ring and 6.4% for the ratio of two independent rings, close to the 5.8% that the bench finds.
+Each ring's stage currents are copies of its input current through weak-inversion mirrors. ring_bias's NMOS diode MND feeds every stage's NMOS source MNS and, through MNC, the PMOS diode MPD that feeds every MPS. These devices are 2/2 um (NMOS) and 2/1 um (PMOS) at about 0.4 to 0.9 uA, where a threshold mismatch copies with an error of sigma(Vt) gm/I. The kit gives sigma(Vt) of 3.9 mV um over the root of the gate area for the NMOS and 2.2 mV um for the PMOS, so MND carries about 2 mV and copies with about 4% error. A stage's own error averages over the five stages, but MND's enters every pull-down and, through MNC and MPD, every pull-up, so it counts in full. Adding the terms gives about 4.5% a ring and 6.4% for the ratio of two independent rings, close to the 5.55% that the bench finds.
 
 In the PTAT core, most of the share is M4's threshold mismatch. It moves V(R_P) by sigma(Vt)/n, about 0.7 mV against 78 mV, while the sixteen M5 units average theirs down by four. The core's own configuration (signoff/ptat_core.toml, row vrp_mismatch) measures it as about 0.9% of V(R_P) at one sigma. In the reference generator, the mirror from MP to its output copy MO and the OTA's offset against the 0.3 V reference share most of it.
 
