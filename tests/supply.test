@@ -183,7 +183,7 @@ test supply-table-truncated {a truncated clocks table fails} -body {
 proc ratio_runs {reference_frequency {log "Total analysis time (seconds) = 2.5"}} {
     set saved_environment [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_DIR) [signals::folder supply/runs_$reference_frequency]
-    set ::env(SIGNOFF_HEADER) [signals::write_text [file join $::env(SIGNOFF_DIR) header.spice] ".temp 27\n.param vdd=1.2\n"]
+    set ::env(SIGNOFF_HEADER) [signals::write_text [file join $::env(SIGNOFF_DIR) header.spice] ".option seed=1 method=trap reltol=1e-4 rshunt=1e12 klu\n.temp 27\n.param vdd=1.2\n"]
     set ::env(SIGNOFF_NETLIST) cells.spice
     set ::stops {}
     set ::log $log
@@ -242,7 +242,7 @@ proc with_stand_in {folder_name script} {
     file attributes [file join $bin ngspice] -permissions 0755
     set ::env(PATH) $bin:$::env(PATH)
     set ::env(SIGNOFF_DIR) $folder
-    set ::env(SIGNOFF_HEADER) [signals::write_text [file join $folder header.spice] ".temp 27\n.param vdd=1.2\n"]
+    set ::env(SIGNOFF_HEADER) [signals::write_text [file join $folder header.spice] ".option seed=1 method=trap reltol=1e-4 rshunt=1e12 klu\n.temp 27\n.param vdd=1.2\n"]
     set ::env(SIGNOFF_NETLIST) cells.spice
     try {
         uplevel 1 $script
