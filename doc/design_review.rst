@@ -187,7 +187,7 @@ The table keeps each finding with its failing case, its severity, what we change
    * - DR35
      - Trimmed at 0 and 100 C at 1.2 V, the reading at tt 125 C moves 7.1 C from 1.08 to 1.32 V, against 0.65 C at 27 C. The supply row at 27 C alone hides the supply shift near thermal shutdown, where firmware derates.
      - high
-     - The supply bench reads the trimmed reading at five supplies from 1.08 to 1.32 V at 27, -40 and 125 C. The own row supply_shift_extremes holds the larger shift at -40 and 125 C to the specification's 1.5 C. ring_sweep gives the rings' own shift from 1.08 to 1.32 V at -40 and 125 C beside the one at 27 C, so their share can be told from the generators' (doc/ring.md).
+     - The supply bench reads the trimmed reading at five supplies from 1.08 to 1.32 V at 27, -40 and 125 C. The own row supply_shift_extremes holds the larger shift at -40 and 125 C to the specification's 1.5 C. ring_sweep gives the rings' own shift from 1.08 to 1.32 V at -40 and 125 C beside the one at 27 C, so their share can be told from the generators' (doc/ring.md). In the CI run of the commit "Supply tests' headers carry the tolerance line that signoff writes" supply_shift_extremes is 7.55, 6.97 and 10.29 C at tt, slow_cold and fast_hot, and the rings alone move 2.12% and 2.77% from 1.08 to 1.32 V at 125 C at tt and fast_hot, which is most of it.
      - supply_shift and supply_shift_extremes at every corner, supply bench; ring_sweep (both rows open)
    * - DR36
      - At ff 1.08 V 125 C with bcs passives the PTAT loop's DC gain is 13 dB, with MD in deep triode and n4 at 92 mV. The core current is 0.7% above its design value there, about 2.8 C at 125 C after trim, and no trim run covers that crossing.
@@ -207,7 +207,7 @@ The table keeps each finding with its failing case, its severity, what we change
    * - DR39
      - The model held the reference copy gain and R_R's unit count at design values while its own block run measured them, so the planted R_R fault was caught only because the model ignored its block run.
      - medium
-     - Every model parameter comes from the block runs at the same corner. The planted model fault is now a wrong connection between blocks that block runs cannot see, the two ring biases of netlist/fentherm_analog.spice taking each other's generator output.
+     - Every model parameter comes from the block runs at the same corner. The planted model fault is now a wrong connection between blocks that block runs cannot see, the two ring biases of netlist/fentherm_analog.spice taking each other's generator output. In the CI run named under DR35 it failed model_agreement at 907%, with the model at 0.24% on the circuits as designed.
      - model_agreement with its fault ring_bias_inputs_swapped
    * - DR40
      - Several documents made claims that no run bore out. doc/model.md gave about 0.9 C at -40 C where its own ratios give 0.6 C, doc/controller.md reported mutant counts with no committed patch or run and called the reset test "ever X or Z", doc/datasheet.md named no run, doc/crossings.md and doc/spread.md named "the commit that brought this note" after later edits, the generated symbols in cells/ did not say so, scripts/flow.tcl and doc/controller_flow.md named a temporary folder of the machine, and this table said two readings and listed four.
@@ -217,5 +217,5 @@ The table keeps each finding with its failing case, its severity, what we change
    * - DR41
      - spread (stretch, 8 C) cannot be met through the rings alone. Without them the PTAT core and ref_gen already give 3.2 and 3.6 C at one sigma, about 14.5 C at three, and the rings' weak-inversion sources give 5.8% of ratio sigma.
      - medium
-     - Open. The ring sources were to go into strong inversion with the sharpened stage (DR33), which the project could not keep (DR32). spread and spread_share run in every CI run, and the rings still set most of the spread (doc/spread.md).
+     - Open. The ring sources were to go into strong inversion with the sharpened stage (DR33), which the project could not keep (DR32). spread runs in every CI run and spread_share outside it, since no row uses it. The rings still set most of the spread, 5.55% of ratio sigma against 1.14% and 1.21% for the PTAT core and the reference generator (doc/spread.md).
      - spread (stretch) and spread_share (open)

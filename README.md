@@ -22,65 +22,66 @@ The reference generator departs from the plan's drive of the pass device. The OT
 
 ## Results
 
-The PTAT core is drawn (layout/ptat_core.tcl), and every bench simulates its extracted netlist, capacitance only, with the drawn units merged into multiple devices. The other cells run as schematics with estimated wire loads. The rows model_agreement and trim_error_model come from the real-number model (rtl/fentherm_model.sv, doc/model.md), fitted from block runs of the same cells at tt. The flow rows come from the routed controller, in the later `make flow` run of doc/controller_flow.md, which times the built clock tree with propagated clocks (design review DR37). The other figures come from `make test` in .ci/run on a clean clone of the commit "Real-number model with its fit from block runs, model bench and its planted fault, controller through the stock OpenROAD flow, datasheet generator and template, controller bench on the model". Each figure is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and the row's temperatures. doc/datasheet.md, with its error budget and plots, was written by `make datasheet` from the run folders of the CI run of the next commit, "Datasheet from the CI run of the model and flow commit, model and flow notes with that run's figures, model rings as one generated pair, flow notes on the library revision", whose row figures equal those above.
+The PTAT core is drawn (layout/ptat_core.tcl), and every bench simulates its extracted netlist, capacitance only, with the drawn units merged into multiple devices. The other cells run as schematics with estimated wire loads. The rows model_agreement and trim_error_model come from the real-number model (rtl/fentherm_model.sv, doc/model.md), fitted from block runs of the same cells at tt. The flow rows come from the routed controller, timed with propagated clocks on the built clock tree (design review DR37). Every figure comes from `make test` in .ci/run on a clean clone of the commit "Supply tests' headers carry the tolerance line that signoff writes", which took 26 minutes on eight cores. Each figure is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and the row's temperatures. doc/datasheet.md, with its error budget and plots, was written by `make datasheet` from the run folders of the CI run of the next commit, "Figures of the CI run in the notes and the pending list, datasheet template on the five-supply bench", whose row figures equal those above.
 
 | row | limit | figure (tt, slow_cold, fast_hot) | status | bench |
 |---|---|---|---|---|
-| trim_error | within 3 C | 2.24, 5.08, 2.33 C | met at tt and fast_hot, not at slow_cold | trim |
-| supply_shift | at most 1.5 C | 0.65, 9.15, 5.63 C, from the bench's earlier form with 1.08 and 1.32 V only | met at tt only | supply |
-| supply_shift_extremes (own) | at most 1.5 C | not yet in a CI run | open | supply, in the same run as supply_shift |
-| analog_power | at most 20 uW | 10.03 uW at tt, 27 C, 1.2 V | met | power |
+| trim_error | within 3 C | 2.34, 5.14, 2.26 C | met at tt and fast_hot, not at slow_cold | trim |
+| supply_shift | at most 1.5 C | 2.02, 8.67, 5.67 C over five supplies at 27 C | not met | supply |
+| supply_shift_extremes (own) | at most 1.5 C | 7.55, 6.97, 10.29 C, the larger of -40 and 125 C | not met | supply, in the same run as supply_shift |
+| analog_power | at most 20 uW | 10.26 uW at tt, 27 C, 1.2 V | met | power |
 | ref_frequency | 0.8 to 2.5 MHz | 1.24 to 1.60 MHz over the nine runs | met | fref |
-| startup | at most 50 us | 11.48, 21.85, 9.49 us | met | startup |
+| startup | at most 50 us | 12.21, 26.29, 9.09 us | met | startup |
 | phase_margin | at least 55 deg | 83.3, 84.1, 82.5 deg | met | loop |
-| conversion_typ | within 1 count | 0.055 counts at tt | met | conversion |
-| conversion | within 1 count | 0.055, 0.566, 0.275 counts | met | conversion |
-| spread (stretch) | within 8 C, three sigma | 87.1 C | not met | spread |
+| conversion_typ | within 1 count | 0.074 counts at tt | met | conversion |
+| conversion | within 1 count | 0.074, 0.452, 0.125 counts | met | conversion |
+| spread (stretch) | within 8 C, three sigma | 86.6 C | not met | spread |
 | ota_window (own) | at least 1 | 1.27, 1.30, 1.20 times 8 UT | met | window |
-| ptat_margin (own) | at least 55 deg | 60.2, 65.3, 73.0 deg | met | ptat_loop |
-| ring_curvature (own) | at most 0.4 C | 2.09, 5.09, 2.57 C | not met | ring_sweep |
-| ring_supply (own) | at most 0.3% | 0.49, 3.08, 1.86% | not met | ring_sweep |
+| ptat_margin (own) | at least 55 deg | 66.0, 71.0, 77.7 deg | met | ptat_loop |
+| ring_curvature (own) | at most 0.4 C | 2.04, 5.02, 3.00 C | not met | ring_sweep |
+| ring_supply (own) | at most 0.3% | 0.44, 3.19, 1.84% | not met | ring_sweep |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | met | logic |
 | ref_frequency_passives (own, passives) | 0.8 to 2.5 MHz | 0.84 MHz at ff 1.32 V 125 C with wcs passives, 2.38 MHz at ss 1.08 V -40 C with bcs passives | met | fref |
 | vrp (own, ptat_core) | 2.95 to 3.06 UT | 3.005, 2.971, 3.018 UT | met | ptat |
-| vrp_mismatch (own, ptat_core, stretch) | at most 0.0063 | 0.0091 at tt | not met | ptat |
-| model_agreement | within 1% | 0.29% at tt, model against transistors at -40, 27 and 125 C | met | model |
-| trim_error_model (stretch) | within 1.5 C | 1.66 C at tt, model | not met | model |
+| vrp_mismatch (own, ptat_core, stretch) | at most 0.0063 | 0.0120 at tt | not met | ptat |
+| model_agreement | within 1% | 0.24% at tt, model against transistors at -40, 27 and 125 C | met | model |
+| trim_error_model (stretch) | within 1.5 C | 2.02 C at tt, model | not met | model |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0 markers, 9.835 ns, 0.109 ns, propagated clocks | met | flow |
 
-The supply bench now reads the trimmed reading at five supplies from 1.08 to 1.32 V at 27, -40 and 125 C. supply_shift takes the spread of the five readings at 27 C, and the own row supply_shift_extremes the larger of those at -40 and 125 C, where firmware derates (design review DR29 and DR35). The planted model fault (tests/faults/ring_bias_inputs_swapped.patch) has the two ring biases of netlist/fentherm_analog.spice take each other's generator output. Every block is unchanged, so the model's block runs fit the same parameters, and only its runs of the whole core see the slip, which model_agreement must catch. It replaces a fault in R_R that the model caught only because it ignored its own block run (DR39), and it has not yet been through a CI run. In the CI run above the planted logic fault fails logic_bench. The planted start-up fault (tests/faults/no_startup.patch, in the schematic and the layout alike) left the core unstarted at -40 C at every corner, which the startup bench reports as 68 us, so the row catches it. The planted layout fault (tests/faults/m5_source_open.patch, one M5 unit left off its source strap) fails LVS in the ptat_core configuration.
+The supply bench reads the trimmed reading at five supplies from 1.08 to 1.32 V at 27, -40 and 125 C. supply_shift takes the spread of the five readings at 27 C, and the own row supply_shift_extremes the larger of those at -40 and 125 C, where firmware derates (design review DR29 and DR35). With five supplies instead of two, supply_shift at tt is 2.02 C, where the two-supply form gave 0.65 C, because the reading bends over the supply range. The planted model fault (tests/faults/ring_bias_inputs_swapped.patch) has the two ring biases of netlist/fentherm_analog.spice take each other's generator output. Every block is unchanged, so the model's block runs fit the same parameters, and only its runs of the whole core see the slip. In the CI run above model_agreement failed at 907% under it, so the fault is caught. The planted logic fault fails logic_bench, and the planted start-up fault (tests/faults/no_startup.patch, in the schematic and the layout alike) fails startup. The planted layout fault (tests/faults/m5_source_open.patch, one M5 unit left off its source strap) fails LVS in the ptat_core configuration.
 
-The whole conversion runs at every corner with the controller in d_cosim, and its count lies within 0.57 of 128 times the ratio measured on the ring outputs. It costs 10 to 13 minutes of CPU a corner (629, 571 and 778 s), and the whole CI run took 28 minutes on eight cores (doc/simulation.md). What is left is the rings' accuracy. The rings are plain self-cascoded current-starved stages, whose switches take over at a gate voltage that moves with ln(I). The two rings run at currents about 2 to 1 apart, so that term bends the ratio with temperature and moves it with the supply, most of all at slow_cold, where vdd less the switch threshold is smallest (doc/ring.md, doc/failures/ring-fixed-delay.md). A sharpened stage was better but stopped ngspice. The trim and supply figures also carry the numerical error of a 5 ns step limit, and moved by up to 1.3 C at slow_cold between two CI runs whose circuits were the same and whose numerics differed (integration method, node shunts and run length, design review DR28). The untrimmed spread under mismatch is ten times its stretch limit, and the rings' weak-inversion mirrors set most of it (doc/spread.md). signoff/pending lists every open row and part.
+The whole conversion runs at every corner with the controller in d_cosim, and its count lies within 0.46 of 128 times the ratio measured on the ring outputs. It took 329, 281 and 377 s of CPU at tt, slow_cold and fast_hot in the CI run above, against the budget of 1200 s a corner (doc/simulation.md). What is left is the rings' accuracy. The rings are plain self-cascoded current-starved stages, whose switches take over at a gate voltage that moves with ln(I). The two rings run at currents about 2 to 1 apart, so that term bends the ratio with temperature and moves it with the supply, most of all at slow_cold, where vdd less the switch threshold is smallest (doc/ring.md, doc/failures/ring-fixed-delay.md). A stage with a sharpener met ring_curvature in the ring sweep at tt and slow_cold, but its ring_supply was no better and ngspice could not run the whole core with it, so the project keeps the plain stage, with eight attempts recorded. Rerun at slow_cold with half the step limit and a tenth of the tolerance, the trim, supply and ring figures moved by at most 0.06 C, and ring_supply by 0.016% (design review DR28, doc/simulation.md). The untrimmed spread under mismatch is ten times its stretch limit, and the rings' weak-inversion mirrors set most of it (doc/spread.md). signoff/pending lists every open row and part.
 
 ## Drawn PTAT core
 
 | check | result |
 |---|---|
-| area | 23,916 um2, 131.6 by 181.7 um |
+| area | 27,317 um2, 139.6 by 195.6 um |
 | DRC, the kit's KLayout deck | no violation |
 | LVS, Magic and netgen | 75 devices and 6 ports match |
-| extracted wiring capacitance | 1,477 fF |
+| extracted wiring capacitance | 1,582 fF |
 | ptat_core configuration | SIGNOFF PASS, its layout fault caught |
 
 ![ptat_core layout](doc/ptat_core_layout.png)
 
-Each row's figure with the core as its schematic and as its extracted layout, on the same circuits. The schematic figures come from `signoff sim signoff/fentherm.toml BENCH --schematic` runs of the same benches on these circuits, the extracted ones from the CI run above. Since the core is drawn, its schematic carries no wire loads, and ngspice stopped with a timestep too small in two schematic runs. The figures are per corner (tt, slow_cold, fast_hot).
+Each row's figure with the core as its schematic and as its extracted layout, on the same circuits. The schematic figures come from `signoff sim signoff/fentherm.toml trim supply power fref startup loop conversion window --schematic --corner tt,slow_cold,fast_hot`, `signoff sim signoff/fentherm.toml spread --schematic --corner tt` and `signoff sim signoff/ptat_core.toml ptat --schematic`, run on the circuits of the CI run above, and the extracted ones from that CI run. Since the core is drawn, its schematic carries no wire loads, and ngspice stopped with a timestep too small in four schematic runs, named in the table. The figures are per corner (tt, slow_cold, fast_hot).
 
 | row | schematic | extracted |
 |---|---|---|
-| trim_error | 2.27, 5.09, 2.32 C | 2.24, 5.08, 2.33 C |
-| supply_shift | 0.63, 9.10, 5.64 C | 0.65, 9.15, 5.63 C |
-| analog_power | 10.04 uW | 10.03 uW |
+| trim_error | 2.34, 5.13, 2.26 C | 2.34, 5.14, 2.26 C |
+| supply_shift | 2.02, 8.67, 5.66 C | 2.02, 8.67, 5.67 C |
+| supply_shift_extremes | 7.55, 6.97, 10.27 C | 7.55, 6.97, 10.29 C |
+| analog_power | 10.26 uW | 10.26 uW |
 | ref_frequency | 1.24 to 1.60 MHz | 1.24 to 1.60 MHz |
-| startup | 12.84, 16.39 us, and 10.22 us at fast_hot -40 C with the run at 125 C stopped | 11.48, 21.85, 9.49 us |
-| phase_margin | 83.3, 84.1, 82.5 deg | 83.3, 84.1, 82.5 deg |
-| conversion | 0.031, 0.584 counts, stopped at fast_hot | 0.055, 0.566, 0.275 counts |
-| spread (stretch) | 87.9 C | 87.1 C |
+| startup | 12.90 us at tt, 16.41 us at slow_cold -40 C and 10.56 us at fast_hot -40 C, with both runs at 125 C stopped | 12.21, 26.29, 9.09 us |
+| phase_margin | 83.3 deg, stopped at slow_cold, 82.5 deg | 83.3, 84.1, 82.5 deg |
+| conversion | 0.084, 0.578 counts, stopped at fast_hot | 0.074, 0.452, 0.125 counts |
+| spread (stretch) | 85.8 C | 86.6 C |
 | ota_window | 1.27, 1.30, 1.20 | 1.27, 1.30, 1.20 |
 | vrp | 3.005, 2.971, 3.018 UT | 3.005, 2.971, 3.018 UT |
-| vrp_mismatch (stretch) | 0.0091 | 0.0091 |
+| vrp_mismatch (stretch) | 0.0091 | 0.0120 |
 
-The start-up at slow_cold is 5.5 us slower on the extracted core, because its nets carry about 1.5 pF of wiring that the schematic leaves out. ptat_margin runs on a bench copy of the core that cannot be extracted and carries the extracted capacitance of each net as wire loads. ring_curvature and ring_supply feed the rings with ideal currents and do not use the core. doc/ptat_core.md describes the floorplan and the matching patterns.
+The start-up at slow_cold is about 10 us slower on the extracted core, because its nets carry about 1.6 pF of wiring that the schematic leaves out. vrp_mismatch differs by the sampling error of thirty seeds, and with a hundred seeds it is 0.0090 extracted and 0.0102 on the schematic (doc/ptat_core.md). ptat_margin runs on a bench copy of the core that cannot be extracted and carries the extracted capacitance of each net as wire loads. ring_curvature and ring_supply feed the rings with ideal currents and do not use the core. doc/ptat_core.md describes the floorplan and the matching patterns.
 
 ## Ports
 

@@ -91,7 +91,7 @@ Error after the trim at 0 and 100 °C of the model's 1024-cycle conversions ever
 
 Frequency ratio of the PTAT ring to the reference ring at each corner, from the trim bench (schematic cells, PTAT core extracted).
 
-The trimmed reading shifts by at most {{row fentherm supply_shift}} as the supply moves from 1.08 to 1.32 V.
+The trimmed reading shifts by at most {{row fentherm supply_shift}} at 27 °C as the supply moves over five steps from 1.08 to 1.32 V, and by at most {{row fentherm supply_shift_extremes}} at -40 and 125 °C.
 
 ## Error budget
 
@@ -107,17 +107,21 @@ Each term comes from a bench that holds the rest of the circuit ideal, or from t
 | the same with 1024-cycle counts | {{figure fentherm model tt trim_error_degc %.2f}} °C | | | model bench, model |
 | the whole analog core | {{figure fentherm trim tt error_degc %.2f}} °C | {{figure fentherm trim slow_cold error_degc %.2f}} °C | {{figure fentherm trim fast_hot error_degc %.2f}} °C | trim, schematic with the PTAT core extracted |
 
-The rings' term is most of the error. Their stages trip at a gate voltage that moves with ln(I), and the two rings run at currents about 2 to 1 apart, so the ratio bends with temperature. The trim bench's ratios also carry a few tenths of a degree of numerical error from the 5 ns step limit, up to 1.3 °C at slow_cold between two runs with different numerics (Simulation cost and numerics, section Integration method and tolerances).
+The rings' term is most of the error. Their stages trip at a gate voltage that moves with ln(I), and the two rings run at currents about 2 to 1 apart, so the ratio bends with temperature. Rerun at slow_cold with half the step limit and a tenth of the tolerance, the trim, supply and ring figures moved by at most 0.06 °C, and the rings' supply shift by 0.016% (Simulation cost and numerics, section Numerical error).
 
 ### Supply shift, at most 1.5 °C
 
 | term | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|
 | the two rings' ratio from 1.08 to 1.32 V, ideal currents | {{figure fentherm ring_sweep tt supply_shift_pct %.2f}}% | {{figure fentherm ring_sweep slow_cold supply_shift_pct %.2f}}% | {{figure fentherm ring_sweep fast_hot supply_shift_pct %.2f}}% | ring_sweep, schematic |
-| the whole core's ratio at 1.08 V | {{figure fentherm supply tt_temp_27 ratio_1v08}} | {{figure fentherm supply slow_cold_temp_27 ratio_1v08}} | {{figure fentherm supply fast_hot_temp_27 ratio_1v08}} | supply |
-| the whole core's ratio at 1.32 V | {{figure fentherm supply tt_temp_27 ratio_1v32}} | {{figure fentherm supply slow_cold_temp_27 ratio_1v32}} | {{figure fentherm supply fast_hot_temp_27 ratio_1v32}} | supply |
+| the whole core's ratio at 1.08 V, 27 °C | {{figure fentherm supply tt_temp_27 ratio_t27_1v08}} | {{figure fentherm supply slow_cold_temp_27 ratio_t27_1v08}} | {{figure fentherm supply fast_hot_temp_27 ratio_t27_1v08}} | supply |
+| the whole core's ratio at 1.32 V, 27 °C | {{figure fentherm supply tt_temp_27 ratio_t27_1v32}} | {{figure fentherm supply slow_cold_temp_27 ratio_t27_1v32}} | {{figure fentherm supply fast_hot_temp_27 ratio_t27_1v32}} | supply |
 | trim gain, °C per unit of ratio | {{figure fentherm supply tt_temp_27 gain_degc_per_ratio}} | {{figure fentherm supply slow_cold_temp_27 gain_degc_per_ratio}} | {{figure fentherm supply fast_hot_temp_27 gain_degc_per_ratio}} | supply |
-| shift of the trimmed reading | {{figure fentherm supply tt_temp_27 shift_degc %.2f}} °C | {{figure fentherm supply slow_cold_temp_27 shift_degc %.2f}} °C | {{figure fentherm supply fast_hot_temp_27 shift_degc %.2f}} °C | supply, schematic with the PTAT core extracted |
+| shift of the trimmed reading over five supplies, 27 °C | {{figure fentherm supply tt_temp_27 shift_degc %.2f}} °C | {{figure fentherm supply slow_cold_temp_27 shift_degc %.2f}} °C | {{figure fentherm supply fast_hot_temp_27 shift_degc %.2f}} °C | supply, schematic with the PTAT core extracted |
+| the two rings' ratio from 1.08 to 1.32 V at -40 °C, ideal currents | {{figure fentherm ring_sweep tt supply_shift_cold_pct %.2f}}% | {{figure fentherm ring_sweep slow_cold supply_shift_cold_pct %.2f}}% | {{figure fentherm ring_sweep fast_hot supply_shift_cold_pct %.2f}}% | ring_sweep, schematic |
+| the two rings' ratio from 1.08 to 1.32 V at 125 °C, ideal currents | {{figure fentherm ring_sweep tt supply_shift_hot_pct %.2f}}% | {{figure fentherm ring_sweep slow_cold supply_shift_hot_pct %.2f}}% | {{figure fentherm ring_sweep fast_hot supply_shift_hot_pct %.2f}}% | ring_sweep, schematic |
+| shift of the trimmed reading over five supplies, -40 °C | {{figure fentherm supply tt_temp_27 shift_cold_degc %.2f}} °C | {{figure fentherm supply slow_cold_temp_27 shift_cold_degc %.2f}} °C | {{figure fentherm supply fast_hot_temp_27 shift_cold_degc %.2f}} °C | supply, schematic with the PTAT core extracted |
+| shift of the trimmed reading over five supplies, 125 °C | {{figure fentherm supply tt_temp_27 shift_hot_degc %.2f}} °C | {{figure fentherm supply slow_cold_temp_27 shift_hot_degc %.2f}} °C | {{figure fentherm supply fast_hot_temp_27 shift_hot_degc %.2f}} °C | supply, schematic with the PTAT core extracted |
 
 ### Reference frequency, 0.8 to 2.5 MHz
 

@@ -42,37 +42,37 @@ The model then sweeps 1024-cycle conversions every 5 °C in tb/fentherm_model_sw
 
 ## Results
 
-These figures come from one run of the model bench at tt (`make model` runs the same bench). Its block runs and transistor runs simulate the PTAT core from its extracted layout, ota5t, ring_bias and ring5 from their schematics, and ref_gen and fentherm_analog from their netlists in netlist/. The errors after trim are the model's.
+These figures come from the model bench at tt in the CI run of .ci/run on a clean clone of the commit "Supply tests' headers carry the tolerance line that signoff writes" (`make model` runs the same bench). Its block runs and transistor runs simulate the PTAT core from its extracted layout, ota5t, ring_bias and ring5 from their schematics, and ref_gen and fentherm_analog from their netlists in netlist/. The errors after trim are the model's.
 
 | figure | value |
 |---|---|
-| agreement_pct | 0.21% (at most 1) |
-| trim_error_degc | 1.655 °C at -40 °C (stretch, at most 1.5) |
-| settled_error_degc, the settled ratio without the counts | 1.69 °C |
-| generators_error_degc, the currents' ratio alone | 0.53 °C |
-| PTAT gain G_P at 27 °C | 1.1996, TC1 -2.18e-4, TC2 8.8e-7 |
+| agreement_pct | 0.24% (at most 1) |
+| trim_error_degc | 2.021 °C (stretch, at most 1.5) |
+| settled_error_degc, the settled ratio without the counts | 1.80 °C |
+| generators_error_degc, the currents' ratio alone | 0.60 °C |
+| PTAT gain G_P at 27 °C | 1.1993, TC1 -2.11e-4, TC2 9.2e-7 |
 | reference gain G_R at 27 °C | 0.047524, TC1 1.13e-5, TC2 1.0e-8 |
 | rppd unit R0 | 34.67 kΩ, TC1 1.655e-4, TC2 3.98e-7 |
-| generator runs against their fitted equations, worst | PTAT 0.03%, reference 0.004% |
+| generator runs against their fitted equations, worst | PTAT 0.02%, reference 0.004% |
 | ring fit, worst point | 0.09% |
-| settling time t_s | 10.5 µs |
+| settling time t_s | 12.0 µs |
 
 The reference gain lies 0.20% below 1/21, the design's copy of one over 21 units.
 
 | temperature | transistor ratio | model ratio | difference |
 |---|---|---|---|
-| -40 °C | 1.7944 | 1.7913 | -0.17%, -0.37 °C |
-| 27 °C | 2.3357 | 2.3333 | -0.10%, -0.28 °C |
-| 125 °C | 3.1731 | 3.1664 | -0.21%, -0.80 °C |
+| -40 °C | 1.7946 | 1.7903 | -0.24%, -0.51 °C |
+| 27 °C | 2.3360 | 2.3327 | -0.14%, -0.39 °C |
+| 125 °C | 3.1767 | 3.1695 | -0.23%, -0.85 °C |
 
-The degrees are the ratio differences over the transistors' mean slope, 0.00836 a degree between -40 and 125 °C. The model reads low at every temperature, most at 125 °C.
+The degrees are the ratio differences over the transistors' mean slope, 0.00838 a degree between -40 and 125 °C. The model reads low at every temperature, most at 125 °C.
 
-The bench used 143 s of CPU on one core. ngspice's rusage gave 19 s for the generator runs, 67 s for the ring runs and 48 s for the three transistor runs, and the fits and the Icarus sweep took the rest.
+The bench ran for 189 s on one core, beside the other benches of the CI run. ngspice's rusage gave 24 s for the generator runs, 89 s for the ring runs and 63 s for the three transistor runs, and the fits and the Icarus sweep took the rest.
 
-At 1024 cycles a count is about 0.15 °C, and the trimmed error carries the quantisation of three counts, the reading and both trim points, so it can move by a few tenths of a degree with small changes of the fit. The transistors' ratios come from six reference cycles at a 5 ns step limit and carry a few tenths of a degree of numerical error (the design review, DR28), which is the size of the model's differences above. The generators alone give 0.53 °C after trim and the settled ratio 1.69 °C, so most of the error is the rings'.
+At 1024 cycles a count is about 0.15 °C, and the trimmed error carries the quantisation of three counts, the reading and both trim points, so it can move by a few tenths of a degree with small changes of the fit. The transistors' ratios come from six reference cycles at a 5 ns step limit and a tolerance of 1e-5, the trim bench's settings, which moved the trim figure by 0.02 °C when refined (Simulation cost and numerics, section Numerical error). The generators alone give 0.60 °C after trim and the settled ratio 1.80 °C, so most of the error is the rings'.
 
 ## Planted fault
 
-tests/faults/ring_bias_inputs_swapped.patch swaps the two ring biases' inputs in netlist/fentherm_analog.spice, so the PTAT ring runs on the reference current and the reference ring on the PTAT current. Every block is unchanged, so the block runs fit the same parameters, and only the whole core's runs see the slip. The faults check runs the spec check on model_agreement alone, at tt, in a patched copy of the project. That run on the netlists above gave transistor ratios of 0.5573, 0.4282 and 0.3151 at -40, 27 and 125 °C, while the model's stayed as above, and model_agreement failed at 904.77%.
+tests/faults/ring_bias_inputs_swapped.patch swaps the two ring biases' inputs in netlist/fentherm_analog.spice, so the PTAT ring runs on the reference current and the reference ring on the PTAT current. Every block is unchanged, so the block runs fit the same parameters, and only the whole core's runs see the slip. The faults check runs the spec check on model_agreement alone, at tt, in a patched copy of the project. That run, in the same CI run, gave transistor ratios of 0.5572, 0.4281 and 0.3147 at -40, 27 and 125 °C, while the model's stayed as above, and model_agreement failed at 907.06%.
 
 A fault inside a block, such as R_R one unit short, moves that block's fitted gain and the model follows it, so model_agreement does not catch it. tests/model.test holds that case.

@@ -48,16 +48,16 @@ The startup bench ramps the supply over 10 us through 2 Ohm and the board's 10 n
 
 tests/startup.test checks these rules on written logs: a settled pair of currents with known settling times (7.47 and 12.44 us), a flat zero trace, a current that drifts 2% over the run (66.75 us, 0.151% drift), a run with st high at the end, design values 4% away on either side, and garbled, short and missing logs, which must fail.
 
-The figures below come from the CI run of the commit "Loop bench copy with the drawn core's final wiring, results from the CI run with the drawn core, layout fault that LVS catches", with the extracted core and the deck at gear 1e-3, with the rings running. Every current lies within 1.6% of its design value and st ends below 1 mV.
+The figures below come from the CI run of .ci/run on a clean clone of the commit "Supply tests' headers carry the tolerance line that signoff writes", with the extracted core and the deck at gear 1e-3, with the rings running. Every current lies within 1.8% of its design value and st ends below 1 mV.
 
 | corner, temperature | PTAT settled, design | reference settled, design | settling PTAT, reference | CPU time |
 |---|---|---|---|---|
-| tt, -40 C | 0.7156, 0.7095 uA | 0.4148, 0.4119 uA | 10.23, 11.48 us | 172 s |
-| tt, 125 C | 1.1487, 1.1387 uA | 0.4036, 0.3999 uA | 10.28, 10.45 us | 249 s |
-| slow_cold, -40 C | 0.6420, 0.6451 uA | 0.3773, 0.3746 uA | 18.77, 21.85 us | 151 s |
-| slow_cold, 125 C | 1.0284, 1.0353 uA | 0.3672, 0.3636 uA | 12.10, 12.72 us | 214 s |
-| fast_hot, -40 C | 0.7979, 0.7881 uA | 0.4605, 0.4576 uA | 8.31, 8.51 us | 196 s |
-| fast_hot, 125 C | 1.2841, 1.2649 uA | 0.4473, 0.4443 uA | 9.49, 6.78 us | 230 s |
+| tt, -40 C | 0.7156, 0.7095 uA | 0.4148, 0.4119 uA | 12.21, 11.29 us | 104 s |
+| tt, 125 C | 1.1498, 1.1387 uA | 0.4036, 0.3999 uA | 10.44, 10.18 us | 113 s |
+| slow_cold, -40 C | 0.6419, 0.6451 uA | 0.3773, 0.3746 uA | 20.80, 26.29 us | 70 s |
+| slow_cold, 125 C | 1.0289, 1.0353 uA | 0.3672, 0.3636 uA | 11.96, 11.69 us | 98 s |
+| fast_hot, -40 C | 0.7979, 0.7881 uA | 0.4605, 0.4576 uA | 8.95, 8.37 us | 78 s |
+| fast_hot, 125 C | 1.2865, 1.2649 uA | 0.4473, 0.4443 uA | 9.09, 8.03 us | 106 s |
 
 The design values in that table are the corrected ones. The constant 3.0 UT used before put the PTAT design value 3.3% under the settled current at fast_hot -40 C, so that run read as not started.
 
@@ -166,7 +166,7 @@ The picture is written by `make layout_plot` (layout/plot.py).
 
 ### Floorplan
 
-The cell is 131.6 by 181.7 um, 23,916 um². A strip of Metal4 spines runs up its left side, one for each net that leaves a row, and the two MIM capacitors sit over it. The NMOS devices and the resistors fill the lower part inside a p+ ring, and the PMOS devices fill the upper part inside an n-well with an n+ ring.
+The cell is 139.6 by 195.6 um, 27,317 um². A strip of Metal4 spines runs up its left side, one for each net that leaves a row, and the two MIM capacitors sit over it. The NMOS devices and the resistors fill the lower part inside a p+ ring, and the PMOS devices fill the upper part inside an n-well with an n+ ring.
 
 Devices stand in rows. Source and drain straps leave a row on Metal2 on the side away from the gates, gate straps leave on the gate side, and each strap ends on a Metal3 track of its net in the channel between two rows. Where two rows face each other with the same net on the same column, the strap runs straight through from one to the other. Tie strips run through the channels, so every part of the NMOS diffusion is within 13 um of a substrate tie and every PMOS within 20 um of an n-well tie.
 
@@ -212,8 +212,8 @@ d d RB1 ... RB16 RP5 RP4 RP3 RP2 RP1 RQ1 RQ2 d d
 |---|---|
 | DRC, kit's KLayout deck | no violation |
 | LVS, Magic and netgen | 75 devices and 6 ports match |
-| area | 23,916 um2, 131.6 by 181.7 um |
-| extracted wiring capacitance | 1,477 fF |
+| area | 27,317 um2, 139.6 by 195.6 um |
+| extracted wiring capacitance | 1,582 fF |
 
 The schematic carried estimated wire loads (cap_cpara) until the core was drawn. signoff refuses them in LVS as ideal elements that cannot be drawn, and the extracted netlist replaces them, so the product cell has none now. The loop bench's copy ptat_core_loop cannot be extracted, and carries each net's total capacitance from the extracted netlist instead.
 
@@ -226,9 +226,9 @@ signoff/ptat_core.toml holds two rows on the core alone, with iout into a replic
 | row | limit | extracted | schematic | run |
 |---|---|---|---|---|
 | vrp, V(R_P)/UT at 27 C | 2.95 to 3.06 | 3.005, 2.971, 3.018 | 3.005, 2.971, 3.018 | tt, slow_cold, fast_hot |
-| vrp_mismatch (stretch), sigma over mean of V(R_P)/UT, 30 seeds | at most 0.0063 | 0.0091 | 0.0091 | tt |
+| vrp_mismatch (stretch), sigma over mean of V(R_P)/UT, 30 seeds | at most 0.0063 | 0.0120 | 0.0091 | tt |
 
-The extracted figures come from the CI run named under Start-up bench, the schematic ones from `signoff sim signoff/ptat_core.toml ptat --schematic` on the same circuits. The mismatch row is missed. Most of it is M4's threshold mismatch, which moves V(R_P) by its full value over the slope factor; a 20 by 1 um device has about 0.9 mV of sigma in this kit, 0.027 UT, while the sixteen M5 units average theirs down by four. A four times larger M4 and M5 unit would halve it.
+The extracted figures come from the CI run of .ci/run on a clean clone of the commit "Supply tests' headers carry the tolerance line that signoff writes", the schematic ones from `signoff sim signoff/ptat_core.toml ptat --schematic --corner tt,slow_cold,fast_hot` and `signoff sim signoff/ptat_core.toml ptat --schematic --corner tt --samples 30` on the same circuits. The mismatch row is missed. The extracted and schematic figures differ by more than the layout could explain, and with a hundred seeds (`--samples 100`) they are 0.0090 and 0.0102, so the difference is the sampling error of thirty seeds, about 13% at one sigma. Before the PTAT loop sizes of design review DR36 both gave 0.0091 at thirty seeds. Most of it is M4's threshold mismatch, which moves V(R_P) by its full value over the slope factor; a 20 by 1 um device has about 0.9 mV of sigma in this kit, 0.027 UT, while the sixteen M5 units average theirs down by four. A four times larger M4 and M5 unit would halve it.
 
 ## Open problems
 

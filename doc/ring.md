@@ -43,20 +43,20 @@ benches/ring_sweep.sp runs one ring_bias and ring5 on their own. A bench copy of
 
 ## Results
 
-All figures come from the schematic netlists of ring_bias and ring5, from `signoff sim signoff/fentherm.toml ring_sweep --corner tt,slow_cold,fast_hot` on the circuits and bench of the commit "Plain self-cascoded ring stage drawn as its own leaf under ring5, ring_bias back to replica diodes, ring sweep tables start at zero, env restored per key in the sim test", at a relative tolerance of 1e-5 with gear and a 5 ns step limit. Each corner's 25 runs took about 8 minutes on a machine shared with seven other runs, and none stopped short.
+All figures come from the schematic netlists of ring_bias and ring5, from the ring_sweep bench in the CI run of .ci/run on a clean clone of the commit "Supply tests' headers carry the tolerance line that signoff writes", at a relative tolerance of 1e-6 with gear and a 5 ns step limit. Each corner's 25 runs took about 9 minutes beside the other benches of the run, and none stopped short.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| reference ring at 0.4 uA, -40, 27 and 125 C | 1.503, 1.408, 1.273 MHz | 1.695, 1.687, 1.557 MHz | 1.265, 1.192, 1.105 MHz |
-| delta = d I_ref / a at 27 C, from 0.2 and 1.6 uA | -4.68% | -1.17% | -4.47% |
+| reference ring at 0.4 uA, -40, 27 and 125 C | 1.504, 1.409, 1.273 MHz | 1.695, 1.689, 1.558 MHz | 1.266, 1.192, 1.105 MHz |
+| delta = d I_ref / a at 27 C, from 0.2 and 1.6 uA | -4.70% | -1.17% | -4.47% |
 | stage NMOS current over iin, 0.4 and 1.06 uA at -40 C | 1.054, 1.039 | 1.030, 1.014 | 1.066, 1.053 |
 | stage NMOS current over iin, 0.4 and 1.06 uA at 125 C | 1.077, 1.053 | 1.058, 1.036 | 1.099, 1.062 |
 | stage PMOS current over iin, 0.4 and 1.06 uA at -40 C | 1.057, 1.039 | 1.029, 1.008 | 1.074, 1.060 |
 | stage PMOS current over iin, 0.4 and 1.06 uA at 125 C | 1.084, 1.055 | 1.060, 1.029 | 1.115, 1.073 |
-| two rings alone, worst error after trim (ring_curvature) | 2.07 C at -40 C | 5.01 C at -40 C | 2.98 C at 125 C |
-| two rings alone, ratio shift 1.08 to 1.32 V at 27 C (ring_supply) | 0.45% | 3.12% | 1.82% |
-| the same at -40 C and at 125 C | 0.56%, 2.09% | 2.91%, 0.71% | 0.96%, 2.76% |
+| two rings alone, worst error after trim (ring_curvature) | 2.04 C at -40 C | 5.02 C at -40 C | 3.00 C at 125 C |
+| two rings alone, ratio shift 1.08 to 1.32 V at 27 C (ring_supply) | 0.44% | 3.19% | 1.84% |
+| the same at -40 C and at 125 C | 0.57%, 2.12% | 2.92%, 0.75% | 0.97%, 2.77% |
 | highest v(iin) | 1.321 V | 1.321 V | 1.320 V |
 | ring supply current at 27 C, fed at 0.4 uA and at 0.8 uA | 0.91, 1.57 uA | 0.64, 1.18 uA | 1.36, 2.09 uA |
 
-The stage copies iin 1 to 11% high, and the error falls as the current rises, from 0.4 to 1.06 uA, by 1.5 to 4 points. That is the positive part of the fixed delay that DR33 names. The negative delta at tt and fast_hot is the switches' ln(I) trip point, which outweighs it. At slow_cold the two nearly cancel at 27 C, but the ratio moves 3.1% with the supply, so that corner carries the worst of both rows. The highest v(iin) is the supply of the 1.32 V runs, so iin never leaves the rails. Both own rows are far from their limits, and doc/failures/ring-fixed-delay.md keeps the attempts.
+The stage copies iin 1 to 11% high, and the error falls as the current rises, from 0.4 to 1.06 uA, by 1.5 to 4 points. That is the positive part of the fixed delay that DR33 names. The negative delta at tt and fast_hot is the switches' ln(I) trip point, which outweighs it. At slow_cold the two nearly cancel at 27 C, but the ratio moves 3.2% with the supply, so that corner carries the worst of both rows. The highest v(iin) is the supply of the 1.32 V runs, so iin never leaves the rails. Both own rows are far from their limits, and doc/failures/ring-fixed-delay.md keeps the attempts.

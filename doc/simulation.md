@@ -49,15 +49,15 @@ The trapezoidal rule does not damp a node whose time constant is far shorter tha
 
 ## Cost in CI
 
-Figures from the conversion bench in the CI run of .ci/run on a clean clone of the commit "Real-number model with its fit from block runs, model bench and its planted fault, controller through the stock OpenROAD flow, datasheet generator and template, controller bench on the model", with the extracted core. Up to eight benches shared the machine's eight cores while these ran.
+Figures from the conversion bench in the CI run of .ci/run on a clean clone of the commit "Supply tests' headers carry the tolerance line that signoff writes", with the extracted core. Up to eight benches shared the machine's eight cores while these ran.
 
 | corner | data_valid at | CPU | accepted points | Newton iterations |
 |---|---|---|---|---|
-| tt | 146.5 us | 629 s | 48443 | 289766 |
-| slow_cold | 138.7 us | 571 s | 45500 | 260056 |
-| fast_hot | 167.4 us | 778 s | 60695 | 395296 |
+| tt | 146.9 us | 329 s | 51711 | 312874 |
+| slow_cold | 139.9 us | 281 s | 46302 | 265684 |
+| fast_hot | 167.5 us | 377 s | 56880 | 362440 |
 
-The budget is 20 minutes (1200 s) of CPU a corner, and every corner meets it. The iteration counts equal those of the CI run of the commit "Loop bench copy with the drawn core's final wiring, results from the CI run with the drawn core, layout fault that LVS catches", on the same circuits, which took 654, 578 and 820 s of CPU, so the machine's load makes the difference. In the CI run of the commit "Trapezoidal rule with 1 TOhm node shunts, conversion, start-up and spread at reltol 1e-3, start-up deck with the board's decoupling, trim and supply runs sized for 1.2 MHz first", with the schematic core and the first ring load of 35 fF, the same bench took 679, 627 and 957 s. The same bench in the CI run of the commit "Ring sweep at reltol 1e-5, hold and pull-off devices 4 um long, conversion clock as a digital oscillator, start-up settling on a 2 us average, review rows DR17 to DR31", with gear at 1e-4 and ngspice's own 10 ns step limit, took 1806, 1283 and 2274 s and 913142, 650213 and 1162763 iterations.
+The budget is 20 minutes (1200 s) of CPU a corner, and every corner meets it. In the CI run of the commit "Real-number model with its fit from block runs, model bench and its planted fault, controller through the stock OpenROAD flow, datasheet generator and template, controller bench on the model", on the same ring and a PTAT core without the loop sizes of design review DR36, the same bench took 629, 571 and 778 s and 289766, 260056 and 395296 iterations. The iteration counts are within 10% of each other, and the CPU time halved, so the machine's load makes most of the difference. In the CI run of the commit "Ring sweep at reltol 1e-5, hold and pull-off devices 4 um long, conversion clock as a digital oscillator, start-up settling on a 2 us average, review rows DR17 to DR31", with gear at 1e-4 and ngspice's own 10 ns step limit, the same bench took 1806, 1283 and 2274 s and 913142, 650213 and 1162763 iterations.
 
-The whole CI run took 1693 s, with 9446 s of CPU. In fentherm the model bench took about 6 minutes at tt (block runs 238 s of ngspice analysis, the three transistor runs about 2 minutes, the Icarus sweep 21 s), the stock flow of the controller 3 minutes, and the planted faults 286 s, of which the model's fault took 4.6 minutes. The three conversions start some minutes in, because signoff starts the benches in the order of the specification's rows that use them, and they run alone for the last minutes.
+The whole CI run took 1567 s, with 8742 s of user CPU. In fentherm the model bench took 189 s at tt (ngspice's analysis 24 s for the generator runs, 89 s for the ring runs and 63 s for the three transistor runs), and the planted faults 183 s. The three ring sweeps start last, 12.5 minutes in, since signoff starts the benches in the order of the specification's rows that use them, and at gear 1e-6 they ran for about 9 minutes. The planted faults, the passives and ptat_core followed them.
 

@@ -13,7 +13,7 @@ The command bench spread_share (scripts/spread_share.tcl) runs the spread deck t
 | both ring_bias cells and both rings | 0.130 | 5.55% | 16.6 C |
 | the three together, in quadrature | 0.136 | 5.8% | 17.4 C |
 
-The figures come from `signoff sim signoff/fentherm.toml spread_share --corner tt --samples 30 -j 5`, seeds 1 to 30, with the extracted PTAT core, on the circuits of the commit "Ring sweep at gear 1e-6, its refined run at 1e-7", where the ring stage is its own leaf cell and its devices keep their mismatch in the rings' share. The reading column takes 1% of ratio as 3 C, and the shares are the sigma over the mean of each block's thirty ratios, 2.340, 2.336 and 2.347. For comparison, the spread bench itself, with mismatch everywhere at once, gave a ratio sigma of SPREAD_SIGMA about a mean of SPREAD_MEAN in the CI run of the commit "CI_COMMIT".
+The figures come from `signoff sim signoff/fentherm.toml spread_share --corner tt --samples 30 -j 5`, seeds 1 to 30, with the extracted PTAT core, on the circuits of the commit "Ring sweep at gear 1e-6, its refined run at 1e-7", where the ring stage is its own leaf cell and its devices keep their mismatch in the rings' share. The reading column takes 1% of ratio as 3 C, and the shares are the sigma over the mean of each block's thirty ratios, 2.340, 2.336 and 2.347. For comparison, the spread bench itself, with mismatch everywhere at once, gave a ratio sigma of 0.148 about a mean of 2.362 in the CI run of .ci/run on a clean clone of the commit "Supply tests' headers carry the tolerance line that signoff writes".
 
 ## Why the rings dominate
 
@@ -27,4 +27,4 @@ The rings would need their sources in strong inversion with about ten times the 
 
 ## How the figure is formed
 
-scripts/spread.tcl reads each sample through the design line, the ratio that the design currents give at a fixed V(R_P) of 3.006 UT. signoff judges the row on the mean plus or minus three sigma, so the line's offset from the real typical ratio counts as well. In the CI run named above the mean error was +27.2 C and the sigma 20.0 C, so the figure was 87.1 C, of which 59.9 C is the three sigma about the mean.
+scripts/spread.tcl reads each sample through the design line, the ratio that the design currents give at a fixed V(R_P) of 3.006 UT. signoff judges the row on the mean plus or minus three sigma, so the line's offset from the real typical ratio counts as well. In the CI run named above the mean error was +25.5 C and the sigma 20.4 C, so the figure was 86.6 C, of which 61.1 C is the three sigma about the mean.
