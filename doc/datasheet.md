@@ -3,7 +3,7 @@
 
 Fentherm is a digital-output temperature sensor IP for IHP SG13G2. A subthreshold PTAT current generator and a reference generator, which holds a 0.3 V reference across a resistor of the same rppd unit, each starve an identical five-stage ring oscillator. The PTAT ring runs at twice the PTAT current, so the frequency ratio is about 2.3 at 27 °C and grows with absolute temperature. The controller counts PTAT ring cycles over 128 or 1024 reference cycles. Firmware turns the count into degrees with a two-point trim at 0 and 100 °C.
 
-Every figure below comes from the `signoff run` of each configuration that `make test` makes, unless it names the model bench. Each is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 °C, wcs passives) and fast_hot (ff, 1.32 V, 125 °C, bcs passives) and over the row's temperatures, unless the row names fewer. The PTAT core runs as its extracted layout in every bench, and the other analog cells as schematics with estimated wire loads. signoff's status column says "on the schematic" for every analog row, because some of its cells are schematics. The rows model_agreement and trim_error_model, and every figure marked model, come from the real-number model, whose parameters are fitted from the same cells at tt. The controller's rows come from its RTL and its routed netlist.
+Every figure below comes from the `signoff run` of each configuration that `make test` makes, in the run of commit 84c09a5c268f, unless it names the model bench. Each is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 °C, wcs passives) and fast_hot (ff, 1.32 V, 125 °C, bcs passives) and over the row's temperatures, unless the row names fewer. The PTAT core runs as its extracted layout in every bench, and the other analog cells as schematics with estimated wire loads. signoff's status column says "on the schematic" for every analog row, because some of its cells are schematics. The rows model_agreement and trim_error_model, and every figure marked model, come from the real-number model, whose parameters are fitted from the same cells at tt. The controller's rows come from its RTL and its routed netlist.
 
 ## Pins
 
@@ -30,9 +30,9 @@ Inside the IP the controller drives en_a, the analog enable, and takes clk_ref a
 
 A stopped reference ring ends the conversion by a watchdog of 2^17 clk cycles, and a count under half the window marks a stopped PTAT ring. Both give 4095, which reads hot.
 
-At tt a 128-cycle conversion took 146.5 µs from en to data_valid in the whole-circuit run, 138.7 µs at slow_cold and 167.4 µs at fast_hot. A 1024-cycle conversion takes 896 reference cycles more.
+At tt a 128-cycle conversion took 146.9 µs from en to data_valid in the whole-circuit run, 139.9 µs at slow_cold and 167.5 µs at fast_hot. A 1024-cycle conversion takes 896 reference cycles more.
 
-Firmware reads the temperature as 100 °C times (count - count at 0 °C) / (count at 100 °C - count at 0 °C), with both trim counts taken at the same window. In the model's 1024-cycle conversions at tt the count is 2162 at 0 °C and 3020 at 100 °C.
+Firmware reads the temperature as 100 °C times (count - count at 0 °C) / (count at 100 °C - count at 0 °C), with both trim counts taken at the same window. In the model's 1024-cycle conversions at tt the count is 2161 at 0 °C and 3022 at 100 °C.
 
 ## Electrical characteristics
 
@@ -40,49 +40,50 @@ The whole sensor, with the specification's rows and the project's own. Rows mark
 
 | Parameter | Limit | Worst | Unit | At | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst reading error after two-point trim at 0 and 100 degC, from the transistor frequency ratio at -40 to 120 degC in 20 degC steps and at 125 degC, PTAT core extracted | at most 3 | 5.075 | degC | slow_cold | 2.235 | 5.075 | missed on the schematic |
-| shift of the trimmed reading as the supply moves from 1.08 to 1.32 V | at most 1.5 | 9.151 | degC | slow_cold, 27 °C | 0.648 | 9.151 | missed on the schematic |
-| supply power of every analog block while converting | at most 20 | 10.035 | uW | tt, 27 °C, 1.2 V | 10.035 | 10.035 | met on the schematic |
+| worst reading error after two-point trim at 0 and 100 degC, from the transistor frequency ratio at -40 to 120 degC in 20 degC steps and at 125 degC, PTAT core extracted | at most 3 | 5.14 | degC | slow_cold | 2.258 | 5.14 | missed on the schematic |
+| shift of the trimmed reading as the supply moves from 1.08 to 1.32 V | at most 1.5 | 8.672 | degC | slow_cold, 27 °C | 2.02 | 8.672 | missed on the schematic |
+| supply power of every analog block while converting | at most 20 | 10.258 | uW | tt, 27 °C, 1.2 V | 10.258 | 10.258 | met on the schematic |
 | reference oscillator frequency | at least 0.8, at most 2.5 | 1.2407 | MHz | fast_hot, 125 °C | 1.2407 | 1.5981 | met on the schematic |
-| time from enable until both currents stay within 1% of final, after a 10 us supply ramp | at most 50 | 21.85 | us | slow_cold, -40 °C | 8.51 | 21.85 | met on the schematic |
-| phase margin of the reference generator's OTA loop | at least 55 | 82.484 | deg | fast_hot | 82.484 | 84.136 | met on the schematic |
-| worst difference of the model's frequency ratio from the transistors' at -40, 27 and 125 degC | at most 1 | 0.2911 | % | tt | 0.2911 | 0.2911 | met on the schematic |
-| controller count against 128 times the measured frequency ratio, whole circuit with the controller | at most 1 | 0.055 | counts | tt | 0.055 | 0.055 | met on the schematic |
-| controller count against 128 times the measured frequency ratio, whole circuit with the controller | at most 1 | 0.566 | counts | slow_cold | 0.055 | 0.566 | met on the schematic |
+| time from enable until both currents stay within 1% of final, after a 10 us supply ramp | at most 50 | 26.29 | us | slow_cold, -40 °C | 8.95 | 26.29 | met on the schematic |
+| phase margin of the reference generator's OTA loop | at least 55 | 82.478 | deg | fast_hot | 82.478 | 84.136 | met on the schematic |
+| worst difference of the model's frequency ratio from the transistors' at -40, 27 and 125 degC | at most 1 | 0.2368 | % | tt | 0.2368 | 0.2368 | met on the schematic |
+| controller count against 128 times the measured frequency ratio, whole circuit with the controller | at most 1 | 0.074 | counts | tt | 0.074 | 0.074 | met on the schematic |
+| controller count against 128 times the measured frequency ratio, whole circuit with the controller | at most 1 | 0.452 | counts | slow_cold | 0.074 | 0.452 | met on the schematic |
 | failed checks of the controller's self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | controller outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | routing and antenna violations of the controller after the stock OpenROAD flow | at most 0 | 0 | markers | tt | 0 | 0 | met |
-| worst setup slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 | 9.453 | ns | tt | 9.453 | 9.453 | met |
-| worst hold slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 | 0.106 | ns | tt | 0.106 | 0.106 | met |
-| worst error after two-point trim at 0 and 100 degC, model sweep of 1024-cycle conversions from -40 to 125 degC | at most 1.5 | 1.655 | degC | tt | 1.655 | 1.655 | missed on the schematic (stretch) |
-| untrimmed reading error at 27 degC through the typical conversion line, three sigma under mismatch | at least -8, at most 8 | 87.128 | degC | tt, 3sigma of 30 samples | -32.73 | 87.128 | missed on the schematic (stretch) |
+| worst setup slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 | 9.835 | ns | tt | 9.835 | 9.835 | met |
+| worst hold slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 | 0.109 | ns | tt | 0.109 | 0.109 | met |
+| worst error after two-point trim at 0 and 100 degC, model sweep of 1024-cycle conversions from -40 to 125 degC | at most 1.5 | 2.021 | degC | tt | 2.021 | 2.021 | missed on the schematic (stretch) |
+| untrimmed reading error at 27 degC through the typical conversion line, three sigma under mismatch | at least -8, at most 8 | 86.601 | degC | tt, 3sigma of 30 samples | -35.557 | 86.601 | missed on the schematic (stretch) |
 | smaller of the OTA output NMOS Vds and output PMOS Vsd, in units of 8 UT, worst of -40 and 125 C at 1.08 and 1.32 V | at least 1 | 1.202 | 8 UT | fast_hot | 1.202 | 1.301 | met on the schematic |
-| worst error after trim at 0 and 100 C that the two rings add, fed with a constant 0.4 uA and a PTAT 0.8 uA at 27 C | at most 0.4 | 5.0911 | degC | slow_cold | 2.0886 | 5.0911 | missed on the schematic |
-| change of the two rings' frequency ratio from 1.08 to 1.32 V at 27 C, fed with 0.4 uA and 0.8 uA | at most 0.3 | 3.0818 | % | slow_cold | 0.48814 | 3.0818 | missed on the schematic |
-| phase margin of the PTAT core's loop through MA, MD and CC around M4 | at least 55 | 60.218 | deg | tt | 60.218 | 72.987 | met on the schematic |
+| worst error after trim at 0 and 100 C that the two rings add, fed with a constant 0.4 uA and a PTAT 0.8 uA at 27 C | at most 0.4 | 5.0239 | degC | slow_cold | 2.0372 | 5.0239 | missed on the schematic |
+| change of the two rings' frequency ratio from 1.08 to 1.32 V at 27 C, fed with 0.4 uA and 0.8 uA | at most 0.3 | 3.1861 | % | slow_cold | 0.43911 | 3.1861 | missed on the schematic |
+| larger of the trimmed reading's shifts at -40 and 125 C over five supplies from 1.08 to 1.32 V, trimmed at 0 and 100 C at 1.2 V | at most 1.5 | 10.29 | degC | fast_hot, 27 °C | 6.969 | 10.29 | missed on the schematic |
+| phase margin of the PTAT core's loop through MA, MD and CC around M4 | at least 55 | 66.022 | deg | tt | 66.022 | 77.692 | met on the schematic |
 
 The reference frequency with the passives at the other end of their range.
 
 | Parameter | Limit | Worst | Unit | At | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| reference oscillator frequency with the passives at the other end of their range | at least 0.8, at most 2.5 | 0.84416 | MHz | fast_wcs, 125 °C | 0.84416 | 2.3838 | met on the schematic |
+| reference oscillator frequency with the passives at the other end of their range | at least 0.8, at most 2.5 | 0.84418 | MHz | fast_wcs, 125 °C | 0.84418 | 2.3833 | met on the schematic |
 
 The drawn PTAT core alone, on its extracted netlist.
 
 | Parameter | Limit | Worst | Unit | At | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| voltage across R_P over UT at 27 C, the core alone with its ring bias and OTA tail loads | at least 2.95, at most 3.06 | 2.9705 | UT | slow_cold, 27 °C | 2.9705 | 3.0175 | met |
-| sigma over mean of V(R_P)/UT at 27 C under mismatch, thirty fixed seeds | at most 0.0063 | 0.0091282 | 1 | tt, sigma/mean of 30 samples | 0.0091282 | 0.0091282 | missed (stretch) |
+| voltage across R_P over UT at 27 C, the core alone with its ring bias and OTA tail loads | at least 2.95, at most 3.06 | 2.9707 | UT | slow_cold, 27 °C | 2.9707 | 3.0179 | met |
+| sigma over mean of V(R_P)/UT at 27 C under mismatch, thirty fixed seeds | at most 0.0063 | 0.011978 | 1 | tt, sigma/mean of 30 samples | 0.011978 | 0.011978 | missed (stretch) |
 
 ## Accuracy
 
-The error after the two-point trim is at most 5.075 degC at slow_cold (schematic) from the transistors, and 1.66 °C at tt from the model's 1024-cycle conversions.
+The error after the two-point trim is at most 5.14 degC at slow_cold (schematic) from the transistors, and 2.02 °C at tt from the model's 1024-cycle conversions.
 
 | corner | error at -40 °C | error at 125 °C |
 |---|---|---|
-| tt | 2.235 °C | 0.220 °C |
-| slow_cold | 5.075 °C | 1.609 °C |
-| fast_hot | 2.330 °C | -0.948 °C |
+| tt | 2.342 °C | 0.355 °C |
+| slow_cold | 5.140 °C | 1.705 °C |
+| fast_hot | 2.258 °C | -0.634 °C |
 
 ![Error after trim against temperature](datasheet_trim_error.png)
 
@@ -96,7 +97,7 @@ Error after the trim at 0 and 100 °C of the model's 1024-cycle conversions ever
 
 Frequency ratio of the PTAT ring to the reference ring at each corner, from the trim bench (schematic cells, PTAT core extracted).
 
-The trimmed reading shifts by at most 9.151 degC at slow_cold, 27 °C (schematic) as the supply moves from 1.08 to 1.32 V.
+The trimmed reading shifts by at most 8.672 degC at slow_cold, 27 °C (schematic) at 27 °C as the supply moves over five steps from 1.08 to 1.32 V, and by at most 10.29 degC at fast_hot, 27 °C (schematic) at -40 and 125 °C.
 
 ## Error budget
 
@@ -106,23 +107,27 @@ Each term comes from a bench that holds the rest of the circuit ideal, or from t
 
 | term | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| the two rings alone, fed with ideal currents in the design ratio | 2.09 °C | 5.09 °C | 2.57 °C | ring_sweep, schematic |
-| the generators alone, the ratio of their currents | 0.37 °C | | | model bench, model |
-| generators and rings, settled ratio | 1.54 °C | | | model bench, model |
-| the same with 1024-cycle counts | 1.66 °C | | | model bench, model |
-| the whole analog core | 2.23 °C | 5.08 °C | 2.33 °C | trim, schematic with the PTAT core extracted |
+| the two rings alone, fed with ideal currents in the design ratio | 2.04 °C | 5.02 °C | 3.00 °C | ring_sweep, schematic |
+| the generators alone, the ratio of their currents | 0.60 °C | | | model bench, model |
+| generators and rings, settled ratio | 1.80 °C | | | model bench, model |
+| the same with 1024-cycle counts | 2.02 °C | | | model bench, model |
+| the whole analog core | 2.34 °C | 5.14 °C | 2.26 °C | trim, schematic with the PTAT core extracted |
 
-The rings' term is most of the error. Their stages trip at a gate voltage that moves with ln(I), and the two rings run at currents about 2 to 1 apart, so the ratio bends with temperature. The trim bench's ratios also carry a few tenths of a degree of numerical error from the 5 ns step limit, up to 1.3 °C at slow_cold between two runs with different numerics (Simulation cost and numerics, section Integration method and tolerances).
+The rings' term is most of the error. Their stages trip at a gate voltage that moves with ln(I), and the two rings run at currents about 2 to 1 apart, so the ratio bends with temperature. Rerun at slow_cold with half the step limit and a tenth of the tolerance, the trim, supply and ring figures moved by at most 0.06 °C, and the rings' supply shift by 0.016% (Simulation cost and numerics, section Numerical error).
 
 ### Supply shift, at most 1.5 °C
 
 | term | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|
-| the two rings' ratio from 1.08 to 1.32 V, ideal currents | 0.49% | 3.08% | 1.86% | ring_sweep, schematic |
-| the whole core's ratio at 1.08 V | 2.325490 | 2.197163 | 2.381770 | supply |
-| the whole core's ratio at 1.32 V | 2.320007 | 2.274317 | 2.333909 | supply |
-| trim gain, °C per unit of ratio | 118.214 | 118.612 | 117.700 | supply |
-| shift of the trimmed reading | 0.65 °C | 9.15 °C | 5.63 °C | supply, schematic with the PTAT core extracted |
+| the two rings' ratio from 1.08 to 1.32 V, ideal currents | 0.44% | 3.19% | 1.84% | ring_sweep, schematic |
+| the whole core's ratio at 1.08 V, 27 °C | 2.332195 | 2.203193 | 2.387419 | supply |
+| the whole core's ratio at 1.32 V, 27 °C | 2.324094 | 2.276612 | 2.338997 | supply |
+| trim gain, °C per unit of ratio | 117.548 | 118.113 | 117.020 | supply |
+| shift of the trimmed reading over five supplies, 27 °C | 2.02 °C | 8.67 °C | 5.67 °C | supply, schematic with the PTAT core extracted |
+| the two rings' ratio from 1.08 to 1.32 V at -40 °C, ideal currents | 0.57% | 2.92% | 0.97% | ring_sweep, schematic |
+| the two rings' ratio from 1.08 to 1.32 V at 125 °C, ideal currents | 2.12% | 0.75% | 2.77% | ring_sweep, schematic |
+| shift of the trimmed reading over five supplies, -40 °C | 2.26 °C | 6.97 °C | 2.26 °C | supply, schematic with the PTAT core extracted |
+| shift of the trimmed reading over five supplies, 125 °C | 7.55 °C | 5.84 °C | 10.29 °C | supply, schematic with the PTAT core extracted |
 
 ### Reference frequency, 0.8 to 2.5 MHz
 
@@ -132,7 +137,7 @@ The rings' term is most of the error. Their stages trip at a gate voltage that m
 | slow_cold | 1.598 MHz | 1.575 MHz | 1.420 MHz | fref |
 | fast_hot | 1.470 MHz | 1.373 MHz | 1.241 MHz | fref |
 | ff, 1.32 V, wcs passives | 0.991 MHz | 0.927 MHz | 0.844 MHz | fref, passives |
-| ss, 1.08 V, bcs passives | 2.384 MHz | 2.368 MHz | 2.145 MHz | fref, passives |
+| ss, 1.08 V, bcs passives | 2.383 MHz | 2.367 MHz | 2.145 MHz | fref, passives |
 
 The frequency is the reference current over the charge of a stage, so the resistor and the MIM capacitor's spread move it most. The last two rows take them at the ends that move it furthest.
 
@@ -140,9 +145,9 @@ The frequency is the reference current over the charge of a stage, so the resist
 
 | corner | -40 °C | 125 °C | run |
 |---|---|---|---|
-| tt | 11.48 µs | 10.45 µs | startup |
-| slow_cold | 21.85 µs | 12.72 µs | startup |
-| fast_hot | 8.51 µs | 9.49 µs | startup |
+| tt | 12.21 µs | 10.44 µs | startup |
+| slow_cold | 26.29 µs | 11.96 µs | startup |
+| fast_hot | 8.95 µs | 9.09 µs | startup |
 
 Each figure is the later of the two generators' settling times from the rise of enable, after a 10 µs supply ramp, with the rings running (schematic cells, PTAT core extracted).
 
@@ -164,15 +169,15 @@ Loop gain and phase of the reference generator's loop, broken at the top of R_R,
 
 ### Analog power, at most 20 µW
 
-The whole analog core draws 10.03 uW at tt, 27 °C, 1.2 V (schematic) while converting, both rings running. The benches measure the total only, not each block's share.
+The whole analog core draws 10.26 uW at tt, 27 °C, 1.2 V (schematic) while converting, both rings running. The benches measure the total only, not each block's share.
 
 ### Conversion, within 1 count
 
 | corner | count | 128 times the measured ratio | difference | run |
 |---|---|---|---|---|
-| tt | 299 | 299.055 | 0.055 | conversion |
-| slow_cold | 216 | 216.566 | 0.566 | conversion |
-| fast_hot | 402 | 402.275 | 0.275 | conversion |
+| tt | 299 | 299.074 | 0.074 | conversion |
+| slow_cold | 217 | 216.548 | 0.452 | conversion |
+| fast_hot | 403 | 403.125 | 0.125 | conversion |
 
 The whole circuit runs with the controller in ngspice's d_cosim, and the count is held against 128 times the ratio measured on the ring outputs over the last 32 reference cycles of the window (schematic cells, PTAT core extracted).
 
@@ -180,11 +185,11 @@ The whole circuit runs with the controller in ngspice's d_cosim, and the count i
 
 | temperature | transistors | model | difference |
 |---|---|---|---|
-| -40 °C | 1.794410 | 1.789317 | -0.28% |
-| 27 °C | 2.335709 | 2.333076 | -0.11% |
-| 125 °C | 3.173140 | 3.163903 | -0.29% |
+| -40 °C | 1.794557 | 1.790308 | -0.24% |
+| 27 °C | 2.336041 | 2.332746 | -0.14% |
+| 125 °C | 3.176651 | 3.169502 | -0.23% |
 
-The model's generator equations keep their design unit counts and copy gains. Against its own block runs the PTAT current is within 0.22% of its equation and the reference current within 0.27%, and the ring's fitted period within 0.09%.
+The model's generator equations keep their design unit counts and copy gains. Against its own block runs the PTAT current is within 0.02% of its equation and the reference current within 0.00%, and the ring's fitted period within 0.09%.
 
 ## Controller
 
@@ -193,8 +198,8 @@ fentherm_ctrl goes through OpenROAD's stock flow on sg13g2_stdcell, with its thr
 | figure | value |
 |---|---|
 | routing and antenna violations | 0 |
-| worst setup slack | 9.453 ns |
-| worst hold slack | 0.106 ns |
+| worst setup slack | 9.835 ns |
+| worst hold slack | 0.109 ns |
 
 ![Routed controller](fentherm_ctrl_layout.png)
 
