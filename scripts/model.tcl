@@ -110,10 +110,11 @@ proc ::model::run_records {output name tag width count} {
 # Block runs
 
 # One deck of a block's bench in benches/
-proc ::model::block_run {name title include vdd control tag width count} {
+proc ::model::block_run {name title include vdd control tag width count {extra ""}} {
     set deck [join [list \
         "* $title" \
         [sim::header $::model::nominal $vdd] \
+        $extra \
         ".include [sim::environment SIGNOFF_NETLIST]" \
         ".include [file join $sim::root benches $include]" \
         ".control" {*}$control ".endc" ".end"] \n]
@@ -148,11 +149,14 @@ proc ::model::generator_run {vdd} {
 }
 
 # One ring bias and ring, fed with a swept current
-# The period is the mean over six cycles after the first three.
+# The period is the mean over six cycles after the first three. The runs keep the
+# step limit and tolerance of the whole core's ratio runs, so that the fitted ring
+# and the transistor ratios that it is compared with carry the same numerics.
 proc ::model::ring_run {vdd} {
     variable ring_temperatures
     variable ring_currents
     set half [expr {$vdd / 2.0}]
+    lassign [sim::numerics] step options
     set control [list \
         "save out" \
         "foreach t $ring_temperatures" \
@@ -160,7 +164,7 @@ proc ::model::ring_run {vdd} {
         "  foreach amps $ring_currents" \
         "    alter ibias dc = \$amps" \
         "    let tstop = 1.5e-6 + 11 / (2.0e12 * \$amps)" \
-        "    tran 1n \$&tstop 0 5n" \
+        "    tran 1n \$&tstop 0 $step" \
         "    meas tran first when v(out) = $half rise = 4" \
         "    meas tran last when v(out) = $half rise = 10" \
         "    let period = (last - first) / 6" \
@@ -170,7 +174,7 @@ proc ::model::ring_run {vdd} {
         "end" \
         "rusage time"]
     return [block_run ring "Fentherm ring for the model" model_ring.inc $vdd $control ring 3 \
-        [expr {[llength $ring_temperatures] * [llength $ring_currents]}]]
+        [expr {[llength $ring_temperatures] * [llength $ring_currents]}] $options]
 }
 
 # Fits
@@ -306,43 +310,10 @@ proc ::model::settle_seconds {fit} {
 
 # Whole core
 
-# Frequency ratio of the whole core over six reference cycles, as sim::ratio takes it
-# sim::ratio ends its window one reference edge before the last and needs a PTAT edge
-# after that, which a core whose PTAT ring runs slower than its reference ring may
-# lack, as one with its ring biases swapped does. Our window ends at the last
-# reference edge before the last PTAT edge, the same edge whenever the PTAT ring is
-# the faster, so such a core gives its ratio and fails the agreement instead of
-# stopping the bench. The first run is long enough for a reference ring at 1.2 MHz
-# and the second for 0.8 MHz, the slowest that the specification accepts.
+# Frequency ratio of the whole core, as the trim and supply benches take it
 proc ::model::transistor_ratio {name celsius vdd} {
     variable ratio_cycles
-    set table_file [file join [sim::environment SIGNOFF_DIR] clocks_$name.txt]
-    foreach slowest {1.2e6 0.8e6} {
-        set stop [expr {0.5e-6 + ($ratio_cycles + 2) / $slowest}]
-        set control [list "save clk_ref clk_ptat" "tran 10n $stop 0 5n" "set wr_singlescale" \
-            "wrdata $table_file clk_ref clk_ptat" "rusage time"]
-        sim::run $name [sim::core_deck $celsius $vdd $control]
-        lassign [measure::clock_edges [measure::read_table $table_file 3] [expr {$vdd / 2.0}]] reference ptat
-        set ends [window_ends $reference $ptat]
-        if {[llength $ends] > $ratio_cycles} {
-            return [measure::ratio_over $reference $ptat $ratio_cycles [lindex $ends end]]
-        }
-    }
-    error "model: [llength $ends] reference edges before the last PTAT edge in $table_file,\
-        [expr {$ratio_cycles + 1}] needed"
-}
-
-# Reference edges that can end a ratio window: all but the last, and each before
-# the last PTAT edge
-proc ::model::window_ends {reference ptat} {
-    if {![llength $ptat]} {
-        return {}
-    }
-    set last [lindex $ptat end]
-    return [lmap edge [lrange $reference 0 end-1] {
-        if {$edge >= $last} break
-        set edge
-    }]
+    return [lindex [sim::ratio $name $celsius $vdd $ratio_cycles] 0]
 }
 
 # Model sweep

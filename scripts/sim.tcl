@@ -140,21 +140,37 @@ proc ::sim::ratio {name temperature vdd {cycles 6} {extra ""}} {
 }
 
 # Ratio and reference frequency of a clocks table (time, clk_ref, clk_ptat)
-# The window ends one reference edge before the last, so that a PTAT edge
-# follows its end.
+# The window ends at the last reference edge but one that a PTAT edge follows,
+# which is the last but one whenever the PTAT ring is the faster. A core whose
+# PTAT ring runs slower, as one with its ring biases swapped does, still gives
+# its ratio, so a check on the ratio fails instead of the run.
 proc ::sim::table_ratio {table_file level cycles} {
     set table [measure::read_table $table_file 3]
     lassign [measure::clock_edges $table $level] reference_edges ptat_edges
-    if {[llength $reference_edges] < $cycles + 2} {
+    set ends [window_ends $reference_edges $ptat_edges]
+    if {[llength $ends] < $cycles + 1} {
         return -code error -errorcode {SIM EDGES} \
-            "sim: only [llength $reference_edges] reference edges in $table_file, [expr {$cycles + 2}] needed"
+            "sim: only [expr {[llength $ends] + 1}] reference edges up to the last PTAT edge in $table_file, [expr {$cycles + 2}] needed"
     }
 
-    set end [lindex $reference_edges end-1]
+    set end [lindex $ends end]
     set ratio [measure::ratio_over $reference_edges $ptat_edges $cycles $end]
-    set start [lindex $reference_edges end-[expr {$cycles + 1}]]
+    set start [lindex $ends end-$cycles]
     set reference_frequency [measure::frequency $reference_edges $start $end]
     return [list $ratio $reference_frequency]
+}
+
+# Reference edges that can end a ratio window: all but the last, and each before
+# the last PTAT edge
+proc ::sim::window_ends {reference ptat} {
+    if {![llength $ptat]} {
+        return {}
+    }
+    set last [lindex $ptat end]
+    return [lmap edge [lrange $reference 0 end-1] {
+        if {$edge >= $last} break
+        set edge
+    }]
 }
 
 # Operating point values that a list of control lines echoes as "name = value"

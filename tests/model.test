@@ -169,37 +169,6 @@ test residuals_known {the worst difference of each generator from its equation} 
     lmap value [model::generator_residuals $fit $records] {format %.4f $value}
 } -result {1.0000 2.0000}
 
-# Whole core's ratio window
-# Reference edges every microsecond from 1 to 10 us. A PTAT ring that runs slower
-# leaves no PTAT edge after the ninth reference edge, where sim::ratio would end.
-
-proc edges {first step last} {
-    set edges {}
-    for {set time $first} {$time <= $last + 1e-9} {set time [expr {$time + $step}]} {
-        lappend edges [expr {$time * 1e-6}]
-    }
-    return $edges
-}
-
-test window_ends_faster_ptat {a faster PTAT ring ends the window one reference edge before the last} -body {
-    set reference [edges 1 1 10]
-    set ptat [edges 0.2 0.45 10.3]
-    set ends [model::window_ends $reference $ptat]
-    list [llength $ends] [expr {[lindex $ends end] == [lindex $reference end-1]}] \
-        [format %.4f [measure::ratio_over $reference $ptat 6 [lindex $ends end]]]
-} -result {9 1 2.2222}
-
-test window_ends_slower_ptat {a PTAT ring at half the reference frequency gives its ratio} -body {
-    set reference [edges 1 1 10]
-    set ptat [edges 0.5 2 8.5]
-    set ends [model::window_ends $reference $ptat]
-    list [llength $ends] [format %.4f [measure::ratio_over $reference $ptat 6 [lindex $ends end]]]
-} -result {8 0.5000}
-
-test window_ends_no_ptat {a PTAT ring with no edge leaves no window} -body {
-    model::window_ends [edges 1 1 10] {}
-} -result {}
-
 # Agreement in degrees
 # Transistor ratios from 1.8 at -40 C to 3.12 at 125 C are 0.008 a degree, so a
 # model ratio 0.0048 low reads 0.6 C cold.

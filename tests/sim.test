@@ -85,4 +85,35 @@ test sim-ratio-retry-options {the longer run of a slow ring keeps the tolerance 
     unset -nocomplain ::env(SIGNOFF_DIR)
 } -result {{2.0 0.9e6 5.0} {{.options reltol=1e-6} {.options reltol=1e-6}}}
 
+# Window of a ratio
+# Reference edges every microsecond from 1 to 10 us. A PTAT ring that runs slower
+# leaves no PTAT edge after the ninth reference edge.
+
+proc edges {first step last} {
+    set edges {}
+    for {set time $first} {$time <= $last + 1e-9} {set time [expr {$time + $step}]} {
+        lappend edges [expr {$time * 1e-6}]
+    }
+    return $edges
+}
+
+test sim-window-ends-faster_ptat {a faster PTAT ring ends the window one reference edge before the last} -body {
+    set reference [edges 1 1 10]
+    set ptat [edges 0.2 0.45 10.3]
+    set ends [sim::window_ends $reference $ptat]
+    list [llength $ends] [expr {[lindex $ends end] == [lindex $reference end-1]}] \
+        [format %.4f [measure::ratio_over $reference $ptat 6 [lindex $ends end]]]
+} -result {9 1 2.2222}
+
+test sim-window-ends-slower_ptat {a PTAT ring at half the reference frequency gives its ratio} -body {
+    set reference [edges 1 1 10]
+    set ptat [edges 0.5 2 8.5]
+    set ends [sim::window_ends $reference $ptat]
+    list [llength $ends] [format %.4f [measure::ratio_over $reference $ptat 6 [lindex $ends end]]]
+} -result {8 0.5000}
+
+test sim-window-ends-no_ptat {a PTAT ring with no edge leaves no window} -body {
+    sim::window_ends [edges 1 1 10] {}
+} -result {}
+
 cleanupTests

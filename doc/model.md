@@ -36,7 +36,7 @@ R(T) is a least-squares quadratic in relative error through the unit's five poin
 
 The ring's coefficients are fitted at each temperature by least squares in relative error, on period times current against 1, ln I and I. At a fixed current the period bends with temperature, so a straight line between -40 and 125 °C would not follow it, and the ring gets a third temperature between the ends. The comparison at 27 °C, which is none of the ring's temperatures, checks the interpolation.
 
-The transistor runs take the ratio as the trim bench does, from the settled operating point over the last six reference cycles, except where the window ends. The trim bench ends it one reference edge before the last and needs a PTAT edge after that. A core whose PTAT ring runs slower than its reference ring may have none, so we end the window at the last reference edge before the last PTAT edge. That is the same edge whenever the PTAT ring is the faster, and a core with its rings the wrong way round then gives its ratio and fails the agreement rather than stopping the bench.
+The transistor runs take the ratio with the trim bench's own runs (scripts/sim.tcl), from the settled operating point over the last six reference cycles, at the same step limit and tolerance. The window ends at the last reference edge but one that a PTAT edge follows. That is the last but one whenever the PTAT ring is the faster, and a core with its rings the wrong way round then gives its ratio and fails the agreement rather than stopping the bench.
 
 The model then sweeps 1024-cycle conversions every 5 °C in tb/fentherm_model_sweep.sv, with its parameters written into model_fit.svh, and trims the counts at 0 and 100 °C. agreement_pct is the worst difference of its settled ratio from the transistors' at -40, 27 and 125 °C. The bench also gives each difference in degrees, on the transistors' mean slope between -40 and 125 °C. For the error budget it trims the model's settled ratio, which leaves out the counts' quantisation, and the ratio of the two currents alone, as if each ring's frequency followed its current exactly.
 
