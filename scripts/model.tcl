@@ -110,11 +110,10 @@ proc ::model::run_records {output name tag width count} {
 # Block runs
 
 # One deck of a block's bench in benches/
-proc ::model::block_run {name title include vdd control tag width count {extra ""}} {
+proc ::model::block_run {name title include vdd control tag width count} {
     set deck [join [list \
         "* $title" \
         [sim::header $::model::nominal $vdd] \
-        $extra \
         ".include [sim::environment SIGNOFF_NETLIST]" \
         ".include [file join $sim::root benches $include]" \
         ".control" {*}$control ".endc" ".end"] \n]
@@ -149,14 +148,11 @@ proc ::model::generator_run {vdd} {
 }
 
 # One ring bias and ring, fed with a swept current
-# The period is the mean over six cycles after the first three. The runs keep the
-# step limit and tolerance of the whole core's ratio runs, so that the fitted ring
-# and the transistor ratios that it is compared with carry the same numerics.
+# The period is the mean over six cycles after the first three.
 proc ::model::ring_run {vdd} {
     variable ring_temperatures
     variable ring_currents
     set half [expr {$vdd / 2.0}]
-    lassign [sim::numerics] step options
     set control [list \
         "save out" \
         "foreach t $ring_temperatures" \
@@ -164,7 +160,7 @@ proc ::model::ring_run {vdd} {
         "  foreach amps $ring_currents" \
         "    alter ibias dc = \$amps" \
         "    let tstop = 1.5e-6 + 11 / (2.0e12 * \$amps)" \
-        "    tran 1n \$&tstop 0 $step" \
+        "    tran 1n \$&tstop 0 5n" \
         "    meas tran first when v(out) = $half rise = 4" \
         "    meas tran last when v(out) = $half rise = 10" \
         "    let period = (last - first) / 6" \
@@ -174,7 +170,7 @@ proc ::model::ring_run {vdd} {
         "end" \
         "rusage time"]
     return [block_run ring "Fentherm ring for the model" model_ring.inc $vdd $control ring 3 \
-        [expr {[llength $ring_temperatures] * [llength $ring_currents]}] $options]
+        [expr {[llength $ring_temperatures] * [llength $ring_currents]}]]
 }
 
 # Fits
@@ -310,10 +306,13 @@ proc ::model::settle_seconds {fit} {
 
 # Whole core
 
-# Frequency ratio of the whole core, as the trim and supply benches take it
-proc ::model::transistor_ratio {name celsius vdd} {
+# Frequency ratios of the whole core at each temperature, as the trim and supply
+# benches take them, all three runs at once
+proc ::model::transistor_ratios {celsius_list vdd} {
     variable ratio_cycles
-    return [lindex [sim::ratio $name $celsius $vdd $ratio_cycles] 0]
+    set runs [lmap celsius $celsius_list {list transistors_[figure_name $celsius] $celsius $vdd}]
+    set results [sim::ratios $runs [llength $runs] $ratio_cycles]
+    return [lmap run $runs {lindex [dict get $results [lindex $run 0]] 0}]
 }
 
 # Model sweep
@@ -415,9 +414,8 @@ proc ::model::main {} {
     set worst 0.0
     set comparison {}
     set triples {}
-    foreach celsius $compare_temperatures {
+    foreach celsius $compare_temperatures ratio [transistor_ratios $compare_temperatures $vdd] {
         set name [figure_name $celsius]
-        set ratio [transistor_ratio transistors_$name $celsius $vdd]
         set model_ratio [dict get $sweep model_ratio_$name]
         set difference [expr {100 * ($model_ratio / $ratio - 1)}]
         lappend comparison $name $ratio $model_ratio $difference

@@ -42,11 +42,11 @@ The model then sweeps 1024-cycle conversions every 5 °C in tb/fentherm_model_sw
 
 ## Results
 
-These figures come from the model bench at tt in the CI run of .ci/run on a clean clone of the commit "Supply tests' headers carry the tolerance line that signoff writes" (`make model` runs the same bench). Its block runs and transistor runs simulate the PTAT core from its extracted layout, ota5t, ring_bias and ring5 from their schematics, and ref_gen and fentherm_analog from their netlists in netlist/. The errors after trim are the model's.
+These figures come from the model bench at tt in the CI run of .ci/run on a clean clone of the commit "Model's three transistor runs at once, its ring runs back at the header's tolerance" (`make model` runs the same bench). Its block runs and transistor runs simulate the PTAT core from its extracted layout, ota5t, ring_bias and ring5 from their schematics, and ref_gen and fentherm_analog from their netlists in netlist/. The errors after trim are the model's.
 
 | figure | value |
 |---|---|
-| agreement_pct | 0.24% (at most 1) |
+| agreement_pct | 0.44% (at most 1) |
 | trim_error_degc | 2.021 °C (stretch, at most 1.5) |
 | settled_error_degc, the settled ratio without the counts | 1.80 °C |
 | generators_error_degc, the currents' ratio alone | 0.60 °C |
@@ -61,15 +61,15 @@ The reference gain lies 0.20% below 1/21, the design's copy of one over 21 units
 
 | temperature | transistor ratio | model ratio | difference |
 |---|---|---|---|
-| -40 °C | 1.7946 | 1.7903 | -0.24%, -0.51 °C |
-| 27 °C | 2.3360 | 2.3327 | -0.14%, -0.39 °C |
-| 125 °C | 3.1767 | 3.1695 | -0.23%, -0.85 °C |
+| -40 °C | 1.7967 | 1.7903 | -0.35%, -0.76 °C |
+| 27 °C | 2.3400 | 2.3327 | -0.31%, -0.87 °C |
+| 125 °C | 3.1835 | 3.1695 | -0.44%, -1.66 °C |
 
-The degrees are the ratio differences over the transistors' mean slope, 0.00838 a degree between -40 and 125 °C. The model reads low at every temperature, most at 125 °C.
+The degrees are the ratio differences over the transistors' mean slope, 0.00840 a degree between -40 and 125 °C. The model reads low at every temperature, most at 125 °C.
 
-The bench ran for 189 s on one core, beside the other benches of the CI run. ngspice's rusage gave 24 s for the generator runs, 89 s for the ring runs and 63 s for the three transistor runs, and the fits and the Icarus sweep took the rest.
+The bench ran for BENCH_WALL beside the other benches of the CI run. ngspice's rusage gave GEN_S for the generator runs, RING_S for the ring runs and TR_S for the three transistor runs, which run at once, and the fits and the Icarus sweep took the rest.
 
-At 1024 cycles a count is about 0.15 °C, and the trimmed error carries the quantisation of three counts, the reading and both trim points, so it can move by a few tenths of a degree with small changes of the fit. The transistors' ratios come from six reference cycles at a 5 ns step limit and a tolerance of 1e-5, the trim bench's settings, which moved the trim figure by 0.02 °C when refined (Simulation cost and numerics, section Numerical error). The generators alone give 0.60 °C after trim and the settled ratio 1.80 °C, so most of the error is the rings'.
+At 1024 cycles a count is about 0.15 °C, and the trimmed error carries the quantisation of three counts, the reading and both trim points, so it can move by a few tenths of a degree with small changes of the fit. The transistors' ratios come from six reference cycles at a 5 ns step limit and a tolerance of 1e-5, the trim bench's settings, which moved the trim figure by 0.02 °C when refined (Simulation cost and numerics, section Numerical error). The ring's block runs keep the header's tolerance of 1e-4, since at 1e-5 they cost the model bench and its planted fault about 75 s each, which the CI run's 30 minutes could not carry. In a run of the bench with the ring runs at 1e-5 as well (`signoff sim signoff/fentherm.toml model --corner tt` on a copy with that change, not kept) the agreement was 0.24% instead of 0.44%, so about half of the model's difference from the transistors is that tolerance. The generators alone give 0.60 °C after trim and the settled ratio 1.80 °C, so most of the error is the rings'.
 
 ## Planted fault
 
