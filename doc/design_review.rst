@@ -207,7 +207,7 @@ The table keeps each finding with its failing case, its severity, what we change
    * - DR39
      - The model held the reference copy gain and R_R's unit count at design values while its own block run measured them, so the planted R_R fault was caught only because the model ignored its block run.
      - medium
-     - Every model parameter comes from the block runs at the same corner. The planted model fault is now a wrong connection between blocks that block runs cannot see, the two ring biases of netlist/fentherm_analog.spice taking each other's generator output. In the CI run named under DR35 it failed model_agreement at 907%, with the model at 0.24% on the circuits as designed.
+     - Every model parameter comes from the block runs at the same corner. The planted model fault is now a wrong connection between blocks that block runs cannot see, the two ring biases of netlist/fentherm_analog.spice taking each other's generator output. In the CI run of the commit "Model's three transistor runs at once, its ring runs back at the header's tolerance" it failed model_agreement at 909%, with the model at 0.44% on the circuits as designed.
      - model_agreement with its fault ring_bias_inputs_swapped
    * - DR40
      - Several documents made claims that no run bore out. doc/model.md gave about 0.9 C at -40 C where its own ratios give 0.6 C, doc/controller.md reported mutant counts with no committed patch or run and called the reset test "ever X or Z", doc/datasheet.md named no run, doc/crossings.md and doc/spread.md named "the commit that brought this note" after later edits, the generated symbols in cells/ did not say so, scripts/flow.tcl and doc/controller_flow.md named a temporary folder of the machine, and this table said two readings and listed four.

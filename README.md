@@ -22,7 +22,7 @@ The reference generator departs from the plan's drive of the pass device. The OT
 
 ## Results
 
-The PTAT core is drawn (layout/ptat_core.tcl), and every bench simulates its extracted netlist, capacitance only, with the drawn units merged into multiple devices. The other cells run as schematics with estimated wire loads. The rows model_agreement and trim_error_model come from the real-number model (rtl/fentherm_model.sv, doc/model.md), fitted from block runs of the same cells at tt. The flow rows come from the routed controller, timed with propagated clocks on the built clock tree (design review DR37). Every figure comes from `make test` in .ci/run on a clean clone of the commit "Supply tests' headers carry the tolerance line that signoff writes", which took 26 minutes on eight cores. Each figure is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and the row's temperatures. doc/datasheet.md, with its error budget and plots, was written by `make datasheet` from the run folders of the CI run of the next commit, "Figures of the CI run in the notes and the pending list, datasheet template on the five-supply bench", whose row figures equal those above.
+The PTAT core is drawn (layout/ptat_core.tcl), and every bench simulates its extracted netlist, capacitance only, with the drawn units merged into multiple devices. The other cells run as schematics with estimated wire loads. The rows model_agreement and trim_error_model come from the real-number model (rtl/fentherm_model.sv, doc/model.md), fitted from block runs of the same cells at tt. The flow rows come from the routed controller, timed with propagated clocks on the built clock tree (design review DR37). Every figure comes from `make test` in .ci/run on a clean clone of the commit "Model's three transistor runs at once, its ring runs back at the header's tolerance", which took 28.5 minutes on eight cores. Every figure but model_agreement equals that of the earlier CI run of the commit "Supply tests' headers carry the tolerance line that signoff writes", which the notes in doc/ name. Each figure is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 125 C, bcs passives) and the row's temperatures. doc/datasheet.md, with its error budget and plots, was written by `make datasheet` from the run folders of that CI run.
 
 | row | limit | figure (tt, slow_cold, fast_hot) | status | bench |
 |---|---|---|---|---|
@@ -44,11 +44,11 @@ The PTAT core is drawn (layout/ptat_core.tcl), and every bench simulates its ext
 | ref_frequency_passives (own, passives) | 0.8 to 2.5 MHz | 0.84 MHz at ff 1.32 V 125 C with wcs passives, 2.38 MHz at ss 1.08 V -40 C with bcs passives | met | fref |
 | vrp (own, ptat_core) | 2.95 to 3.06 UT | 3.005, 2.971, 3.018 UT | met | ptat |
 | vrp_mismatch (own, ptat_core, stretch) | at most 0.0063 | 0.0120 at tt | not met | ptat |
-| model_agreement | within 1% | 0.24% at tt, model against transistors at -40, 27 and 125 C | met | model |
+| model_agreement | within 1% | 0.44% at tt, model against transistors at -40, 27 and 125 C | met | model |
 | trim_error_model (stretch) | within 1.5 C | 2.02 C at tt, model | not met | model |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0 markers, 9.835 ns, 0.109 ns, propagated clocks | met | flow |
 
-The supply bench reads the trimmed reading at five supplies from 1.08 to 1.32 V at 27, -40 and 125 C. supply_shift takes the spread of the five readings at 27 C, and the own row supply_shift_extremes the larger of those at -40 and 125 C, where firmware derates (design review DR29 and DR35). With five supplies instead of two, supply_shift at tt is 2.02 C, where the two-supply form gave 0.65 C, because the reading bends over the supply range. The planted model fault (tests/faults/ring_bias_inputs_swapped.patch) has the two ring biases of netlist/fentherm_analog.spice take each other's generator output. Every block is unchanged, so the model's block runs fit the same parameters, and only its runs of the whole core see the slip. In the CI run above model_agreement failed at 907% under it, so the fault is caught. The planted logic fault fails logic_bench, and the planted start-up fault (tests/faults/no_startup.patch, in the schematic and the layout alike) fails startup. The planted layout fault (tests/faults/m5_source_open.patch, one M5 unit left off its source strap) fails LVS in the ptat_core configuration.
+The supply bench reads the trimmed reading at five supplies from 1.08 to 1.32 V at 27, -40 and 125 C. supply_shift takes the spread of the five readings at 27 C, and the own row supply_shift_extremes the larger of those at -40 and 125 C, where firmware derates (design review DR29 and DR35). With five supplies instead of two, supply_shift at tt is 2.02 C, where the two-supply form gave 0.65 C, because the reading bends over the supply range. The planted model fault (tests/faults/ring_bias_inputs_swapped.patch) has the two ring biases of netlist/fentherm_analog.spice take each other's generator output. Every block is unchanged, so the model's block runs fit the same parameters, and only its runs of the whole core see the slip. In the CI run above model_agreement failed at 909% under it, so the fault is caught. The planted logic fault fails logic_bench, and the planted start-up fault (tests/faults/no_startup.patch, in the schematic and the layout alike) fails startup. The planted layout fault (tests/faults/m5_source_open.patch, one M5 unit left off its source strap) fails LVS in the ptat_core configuration.
 
 The whole conversion runs at every corner with the controller in d_cosim, and its count lies within 0.46 of 128 times the ratio measured on the ring outputs. It took 329, 281 and 377 s of CPU at tt, slow_cold and fast_hot in the CI run above, against the budget of 1200 s a corner (doc/simulation.md). What is left is the rings' accuracy. The rings are plain self-cascoded current-starved stages, whose switches take over at a gate voltage that moves with ln(I). The two rings run at currents about 2 to 1 apart, so that term bends the ratio with temperature and moves it with the supply, most of all at slow_cold, where vdd less the switch threshold is smallest (doc/ring.md, doc/failures/ring-fixed-delay.md). A stage with a sharpener met ring_curvature in the ring sweep at tt and slow_cold, but its ring_supply was no better and ngspice could not run the whole core with it, so the project keeps the plain stage, with eight attempts recorded. Rerun at slow_cold with half the step limit and a tenth of the tolerance, the trim, supply and ring figures moved by at most 0.06 C, and ring_supply by 0.016% (design review DR28, doc/simulation.md). The untrimmed spread under mismatch is ten times its stretch limit, and the rings' weak-inversion mirrors set most of it (doc/spread.md). signoff/pending lists every open row and part.
 

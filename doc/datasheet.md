@@ -3,7 +3,7 @@
 
 Fentherm is a digital-output temperature sensor IP for IHP SG13G2. A subthreshold PTAT current generator and a reference generator, which holds a 0.3 V reference across a resistor of the same rppd unit, each starve an identical five-stage ring oscillator. The PTAT ring runs at twice the PTAT current, so the frequency ratio is about 2.3 at 27 °C and grows with absolute temperature. The controller counts PTAT ring cycles over 128 or 1024 reference cycles. Firmware turns the count into degrees with a two-point trim at 0 and 100 °C.
 
-Every figure below comes from the `signoff run` of each configuration that `make test` makes, in the run of commit 84c09a5c268f, unless it names the model bench. Each is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 °C, wcs passives) and fast_hot (ff, 1.32 V, 125 °C, bcs passives) and over the row's temperatures, unless the row names fewer. The PTAT core runs as its extracted layout in every bench, and the other analog cells as schematics with estimated wire loads. signoff's status column says "on the schematic" for every analog row, because some of its cells are schematics. The rows model_agreement and trim_error_model, and every figure marked model, come from the real-number model, whose parameters are fitted from the same cells at tt. The controller's rows come from its RTL and its routed netlist.
+Every figure below comes from the `signoff run` of each configuration that `make test` makes, in the run of commit 8e07d0ab5848, unless it names the model bench. Each is the worst over the corners tt, slow_cold (ss, 1.08 V, -40 °C, wcs passives) and fast_hot (ff, 1.32 V, 125 °C, bcs passives) and over the row's temperatures, unless the row names fewer. The PTAT core runs as its extracted layout in every bench, and the other analog cells as schematics with estimated wire loads. signoff's status column says "on the schematic" for every analog row, because some of its cells are schematics. The rows model_agreement and trim_error_model, and every figure marked model, come from the real-number model, whose parameters are fitted from the same cells at tt. The controller's rows come from its RTL and its routed netlist.
 
 ## Pins
 
@@ -46,7 +46,7 @@ The whole sensor, with the specification's rows and the project's own. Rows mark
 | reference oscillator frequency | at least 0.8, at most 2.5 | 1.2407 | MHz | fast_hot, 125 °C | 1.2407 | 1.5981 | met on the schematic |
 | time from enable until both currents stay within 1% of final, after a 10 us supply ramp | at most 50 | 26.29 | us | slow_cold, -40 °C | 8.95 | 26.29 | met on the schematic |
 | phase margin of the reference generator's OTA loop | at least 55 | 82.478 | deg | fast_hot | 82.478 | 84.136 | met on the schematic |
-| worst difference of the model's frequency ratio from the transistors' at -40, 27 and 125 degC | at most 1 | 0.2368 | % | tt | 0.2368 | 0.2368 | met on the schematic |
+| worst difference of the model's frequency ratio from the transistors' at -40, 27 and 125 degC | at most 1 | 0.4382 | % | tt | 0.4382 | 0.4382 | met on the schematic |
 | controller count against 128 times the measured frequency ratio, whole circuit with the controller | at most 1 | 0.074 | counts | tt | 0.074 | 0.074 | met on the schematic |
 | controller count against 128 times the measured frequency ratio, whole circuit with the controller | at most 1 | 0.452 | counts | slow_cold | 0.074 | 0.452 | met on the schematic |
 | failed checks of the controller's self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
@@ -185,9 +185,9 @@ The whole circuit runs with the controller in ngspice's d_cosim, and the count i
 
 | temperature | transistors | model | difference |
 |---|---|---|---|
-| -40 °C | 1.794557 | 1.790308 | -0.24% |
-| 27 °C | 2.336041 | 2.332746 | -0.14% |
-| 125 °C | 3.176651 | 3.169502 | -0.23% |
+| -40 °C | 1.796654 | 1.790308 | -0.35% |
+| 27 °C | 2.340037 | 2.332746 | -0.31% |
+| 125 °C | 3.183451 | 3.169502 | -0.44% |
 
 The model's generator equations keep their design unit counts and copy gains. Against its own block runs the PTAT current is within 0.02% of its equation and the reference current within 0.00%, and the ring's fitted period within 0.09%.
 

@@ -67,12 +67,12 @@ The reference gain lies 0.20% below 1/21, the design's copy of one over 21 units
 
 The degrees are the ratio differences over the transistors' mean slope, 0.00840 a degree between -40 and 125 °C. The model reads low at every temperature, most at 125 °C.
 
-The bench ran for BENCH_WALL beside the other benches of the CI run. ngspice's rusage gave GEN_S for the generator runs, RING_S for the ring runs and TR_S for the three transistor runs, which run at once, and the fits and the Icarus sweep took the rest.
+The bench ran for 210 s beside the other benches of the CI run. ngspice's rusage gave 26 s for the generator runs, 105 s for the ring runs and 57 to 66 s each for the three transistor runs, which run at once, and the fits and the Icarus sweep took the rest.
 
-At 1024 cycles a count is about 0.15 °C, and the trimmed error carries the quantisation of three counts, the reading and both trim points, so it can move by a few tenths of a degree with small changes of the fit. The transistors' ratios come from six reference cycles at a 5 ns step limit and a tolerance of 1e-5, the trim bench's settings, which moved the trim figure by 0.02 °C when refined (Simulation cost and numerics, section Numerical error). The ring's block runs keep the header's tolerance of 1e-4, since at 1e-5 they cost the model bench and its planted fault about 75 s each, which the CI run's 30 minutes could not carry. In a run of the bench with the ring runs at 1e-5 as well (`signoff sim signoff/fentherm.toml model --corner tt` on a copy with that change, not kept) the agreement was 0.24% instead of 0.44%, so about half of the model's difference from the transistors is that tolerance. The generators alone give 0.60 °C after trim and the settled ratio 1.80 °C, so most of the error is the rings'.
+At 1024 cycles a count is about 0.15 °C, and the trimmed error carries the quantisation of three counts, the reading and both trim points, so it can move by a few tenths of a degree with small changes of the fit. The transistors' ratios come from six reference cycles at a 5 ns step limit and a tolerance of 1e-5, the trim bench's settings, which moved the trim figure by 0.02 °C when refined (Simulation cost and numerics, section Numerical error). The ring's block runs keep the header's tolerance of 1e-4, since at 1e-5 they cost the model bench and its planted fault about 75 s each, which the CI run's 30 minutes could not carry. In the CI run of the commit "Model's transistor ratios through the ratio runs of trim and supply, one window rule for both, model ring runs at the same numerics", with the ring runs at 1e-5 as well, the whole run took 31 minutes, and in a run of the bench alone on that commit (`signoff sim signoff/fentherm.toml model --corner tt`) the agreement was 0.24% instead of 0.44%, so about half of the model's difference from the transistors is that tolerance. The generators alone give 0.60 °C after trim and the settled ratio 1.80 °C, so most of the error is the rings'.
 
 ## Planted fault
 
-tests/faults/ring_bias_inputs_swapped.patch swaps the two ring biases' inputs in netlist/fentherm_analog.spice, so the PTAT ring runs on the reference current and the reference ring on the PTAT current. Every block is unchanged, so the block runs fit the same parameters, and only the whole core's runs see the slip. The faults check runs the spec check on model_agreement alone, at tt, in a patched copy of the project. That run, in the same CI run, gave transistor ratios of 0.5572, 0.4281 and 0.3147 at -40, 27 and 125 °C, while the model's stayed as above, and model_agreement failed at 907.06%.
+tests/faults/ring_bias_inputs_swapped.patch swaps the two ring biases' inputs in netlist/fentherm_analog.spice, so the PTAT ring runs on the reference current and the reference ring on the PTAT current. Every block is unchanged, so the block runs fit the same parameters, and only the whole core's runs see the slip. The faults check runs the spec check on model_agreement alone, at tt, in a patched copy of the project. That run, in the same CI run, gave transistor ratios of 0.5566, 0.4273 and 0.3141 at -40, 27 and 125 °C, while the model's stayed as above, and model_agreement failed at 909.18%.
 
 A fault inside a block, such as R_R one unit short, moves that block's fitted gain and the model follows it, so model_agreement does not catch it. tests/model.test holds that case.

@@ -59,5 +59,5 @@ Figures from the conversion bench in the CI run of .ci/run on a clean clone of t
 
 The budget is 20 minutes (1200 s) of CPU a corner, and every corner meets it. In the CI run of the commit "Real-number model with its fit from block runs, model bench and its planted fault, controller through the stock OpenROAD flow, datasheet generator and template, controller bench on the model", on the same ring and a PTAT core without the loop sizes of design review DR36, the same bench took 629, 571 and 778 s and 289766, 260056 and 395296 iterations. The iteration counts are within 10% of each other, and the CPU time halved, so the machine's load makes most of the difference. In the CI run of the commit "Ring sweep at reltol 1e-5, hold and pull-off devices 4 um long, conversion clock as a digital oscillator, start-up settling on a 2 us average, review rows DR17 to DR31", with gear at 1e-4 and ngspice's own 10 ns step limit, the same bench took 1806, 1283 and 2274 s and 913142, 650213 and 1162763 iterations.
 
-The whole CI run took 1567 s, with 8742 s of user CPU. In fentherm the model bench took 189 s at tt (ngspice's analysis 24 s for the generator runs, 89 s for the ring runs and 63 s for the three transistor runs), and the planted faults 183 s. The three ring sweeps start last, 12.5 minutes in, since signoff starts the benches in the order of the specification's rows that use them, and at gear 1e-6 they ran for about 9 minutes. The planted faults, the passives and ptat_core followed them.
+The whole CI run took 1567 s, with 8742 s of user CPU. In fentherm the model bench took 189 s at tt (ngspice's analysis 24 s for the generator runs, 89 s for the ring runs and 63 s for the three transistor runs), and the planted faults 183 s. The three ring sweeps start last, 12.5 minutes in, since signoff starts the benches in the order of the specification's rows that use them, and at gear 1e-6 they ran for about 9 minutes. The planted faults, the passives and ptat_core followed them. With the model's ring runs at 1e-5 and its three transistor runs one after another, the model bench and its planted fault each took about two minutes more, and a CI run took 31 minutes. The ring runs went back to 1e-4 and the transistor runs now run at once (doc/model.md), and the CI run of the commit "Model's three transistor runs at once, its ring runs back at the header's tolerance" took 28.5 minutes.
 
