@@ -26,7 +26,7 @@ The PTAT core is drawn (layout/ptat_core.tcl), and every bench simulates its ext
 
 | row | limit | figure (tt, slow_cold, fast_hot) | status | bench |
 |---|---|---|---|---|
-| trim_error | within 3 C | 2.34, 5.14, 2.26 C | met at tt and fast_hot, not at slow_cold | trim |
+| trim_error | within 3 C | 2.34, 5.14, 2.26 C | met at the tt (1.2 V) and fast_hot corners, missed at slow_cold and at tt with a 1.08 V supply | trim |
 | supply_shift | at most 1.5 C | 2.02, 8.67, 5.67 C over five supplies at 27 C | not met | supply |
 | supply_shift_extremes (own) | at most 1.5 C | 7.55, 6.97, 10.29 C, the larger of -40 and 125 C | not met | supply, in the same run as supply_shift |
 | analog_power | at most 20 uW | 10.26 uW at tt, 27 C, 1.2 V | met | power |

@@ -32,7 +32,7 @@ A stopped reference ring ends the conversion by a watchdog of 2^17 clk cycles, a
 
 At tt a 128-cycle conversion took 146.9 µs from en to data_valid in the whole-circuit run, 139.9 µs at slow_cold and 167.5 µs at fast_hot. A 1024-cycle conversion takes 896 reference cycles more.
 
-Firmware reads the temperature as 100 °C times (count - count at 0 °C) / (count at 100 °C - count at 0 °C), with both trim counts taken at the same window. In the model's 1024-cycle conversions at tt the count is 2161 at 0 °C and 3022 at 100 °C.
+Firmware reads the temperature as 100 °C times (count - count at 0 °C) / (count at 100 °C - count at 0 °C), with both trim counts taken at the same window. Take both trim counts at the supply at which the part will run. The error after trim given below assumes this, and a reading at another supply moves by up to the supply shift also given below. In the model's 1024-cycle conversions at tt the count is 2161 at 0 °C and 3022 at 100 °C.
 
 ## Electrical characteristics
 
@@ -84,6 +84,8 @@ The error after the two-point trim is at most 5.14 degC at slow_cold (schematic)
 | tt | 2.342 °C | 0.355 °C |
 | slow_cold | 5.140 °C | 1.705 °C |
 | fast_hot | 2.258 °C | -0.634 °C |
+
+At tt with a 1.08 V supply the error also exceeds 3 °C at -40 °C.
 
 ![Error after trim against temperature](datasheet_trim_error.png)
 

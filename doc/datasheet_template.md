@@ -53,7 +53,7 @@ A stopped reference ring ends the conversion by a watchdog of 2^17 clk cycles, a
 
 At tt a 128-cycle conversion took {{figure fentherm conversion tt t_valid_us %.1f}} µs from en to data_valid in the whole-circuit run, {{figure fentherm conversion slow_cold t_valid_us %.1f}} µs at slow_cold and {{figure fentherm conversion fast_hot t_valid_us %.1f}} µs at fast_hot. A 1024-cycle conversion takes 896 reference cycles more.
 
-Firmware reads the temperature as 100 °C times (count - count at 0 °C) / (count at 100 °C - count at 0 °C), with both trim counts taken at the same window. In the model's 1024-cycle conversions at tt the count is {{figure fentherm model tt count_t0}} at 0 °C and {{figure fentherm model tt count_t100}} at 100 °C.
+Firmware reads the temperature as 100 °C times (count - count at 0 °C) / (count at 100 °C - count at 0 °C), with both trim counts taken at the same window. Take both trim counts at the supply at which the part will run. The error after trim given below assumes this, and a reading at another supply moves by up to the supply shift also given below. In the model's 1024-cycle conversions at tt the count is {{figure fentherm model tt count_t0}} at 0 °C and {{figure fentherm model tt count_t100}} at 100 °C.
 
 ## Electrical characteristics
 
@@ -78,6 +78,8 @@ The error after the two-point trim is at most {{row fentherm trim_error}} from t
 | tt | {{figure fentherm trim tt error_tm40_degc}} °C | {{figure fentherm trim tt error_t125_degc}} °C |
 | slow_cold | {{figure fentherm trim slow_cold error_tm40_degc}} °C | {{figure fentherm trim slow_cold error_t125_degc}} °C |
 | fast_hot | {{figure fentherm trim fast_hot error_tm40_degc}} °C | {{figure fentherm trim fast_hot error_t125_degc}} °C |
+
+At tt with a 1.08 V supply the error also exceeds 3 °C at -40 °C.
 
 ![Error after trim against temperature]({{plot trim_error fentherm tt slow_cold fast_hot}})
 
